@@ -1,0 +1,1 @@
+"""ocarina-latch design scripts and measurements."""
