@@ -1,0 +1,170 @@
+* macro: checkerboard and inverse written and read back through the whole macro at 20 MHz
+.include ../spice/ocarina_sram16x16.sp
+.include ../build/ctrl/ocarina_ctrl.spice
+.include macro_stimulus.inc
+.param vdd=1.8 vdda=1.8 trim_code=4
+
+* supplies; the macro ramps up while RST_N is low, the bench supply is steady
+vvdd vdd 0 pwl(0 0 50n {vdd})
+vvdda vdda 0 pwl(0 0 50n {vdda})
+vbench vbench 0 {vdd}
+
+* inputs through kit buffers on the bench supply
+xin_clk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
+xin_rst_n rst_n_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
+xin_cen cen_src 0 0 vbench vbench cen sky130_fd_sc_hd__buf_2
+xin_wen wen_src 0 0 vbench vbench wen sky130_fd_sc_hd__buf_2
+xin_a0 a0_src 0 0 vbench vbench a0 sky130_fd_sc_hd__buf_2
+xin_a1 a1_src 0 0 vbench vbench a1 sky130_fd_sc_hd__buf_2
+xin_a2 a2_src 0 0 vbench vbench a2 sky130_fd_sc_hd__buf_2
+xin_a3 a3_src 0 0 vbench vbench a3 sky130_fd_sc_hd__buf_2
+xin_d0 d0_src 0 0 vbench vbench d0 sky130_fd_sc_hd__buf_2
+xin_d1 d1_src 0 0 vbench vbench d1 sky130_fd_sc_hd__buf_2
+xin_d2 d2_src 0 0 vbench vbench d2 sky130_fd_sc_hd__buf_2
+xin_d3 d3_src 0 0 vbench vbench d3 sky130_fd_sc_hd__buf_2
+xin_d4 d4_src 0 0 vbench vbench d4 sky130_fd_sc_hd__buf_2
+xin_d5 d5_src 0 0 vbench vbench d5 sky130_fd_sc_hd__buf_2
+xin_d6 d6_src 0 0 vbench vbench d6 sky130_fd_sc_hd__buf_2
+xin_d7 d7_src 0 0 vbench vbench d7 sky130_fd_sc_hd__buf_2
+xin_d8 d8_src 0 0 vbench vbench d8 sky130_fd_sc_hd__buf_2
+xin_d9 d9_src 0 0 vbench vbench d9 sky130_fd_sc_hd__buf_2
+xin_d10 d10_src 0 0 vbench vbench d10 sky130_fd_sc_hd__buf_2
+xin_d11 d11_src 0 0 vbench vbench d11 sky130_fd_sc_hd__buf_2
+xin_d12 d12_src 0 0 vbench vbench d12 sky130_fd_sc_hd__buf_2
+xin_d13 d13_src 0 0 vbench vbench d13 sky130_fd_sc_hd__buf_2
+xin_d14 d14_src 0 0 vbench vbench d14 sky130_fd_sc_hd__buf_2
+xin_d15 d15_src 0 0 vbench vbench d15 sky130_fd_sc_hd__buf_2
+
+* trim code, static
+vtrim0 trim0_src 0 {vdd*(trim_code-2*floor(trim_code/2))}
+vtrim1 trim1_src 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+vtrim2 trim2_src 0 {vdd*floor(trim_code/4)}
+xin_trim0 trim0_src 0 0 vbench vbench trim0 sky130_fd_sc_hd__buf_2
+xin_trim1 trim1_src 0 0 vbench vbench trim1 sky130_fd_sc_hd__buf_2
+xin_trim2 trim2_src 0 0 vbench vbench trim2 sky130_fd_sc_hd__buf_2
+
+xm vdd 0 vdda clk rst_n cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 trim0 trim1 trim2 ocarina_sram16x16
+
+* Q loads, a flip-flop D pin and 10 fF of route each
+xload0 0 q0 0 0 vbench vbench qff0 sky130_fd_sc_hd__dfxtp_1
+cq0 q0 0 10f
+xload1 0 q1 0 0 vbench vbench qff1 sky130_fd_sc_hd__dfxtp_1
+cq1 q1 0 10f
+xload2 0 q2 0 0 vbench vbench qff2 sky130_fd_sc_hd__dfxtp_1
+cq2 q2 0 10f
+xload3 0 q3 0 0 vbench vbench qff3 sky130_fd_sc_hd__dfxtp_1
+cq3 q3 0 10f
+xload4 0 q4 0 0 vbench vbench qff4 sky130_fd_sc_hd__dfxtp_1
+cq4 q4 0 10f
+xload5 0 q5 0 0 vbench vbench qff5 sky130_fd_sc_hd__dfxtp_1
+cq5 q5 0 10f
+xload6 0 q6 0 0 vbench vbench qff6 sky130_fd_sc_hd__dfxtp_1
+cq6 q6 0 10f
+xload7 0 q7 0 0 vbench vbench qff7 sky130_fd_sc_hd__dfxtp_1
+cq7 q7 0 10f
+xload8 0 q8 0 0 vbench vbench qff8 sky130_fd_sc_hd__dfxtp_1
+cq8 q8 0 10f
+xload9 0 q9 0 0 vbench vbench qff9 sky130_fd_sc_hd__dfxtp_1
+cq9 q9 0 10f
+xload10 0 q10 0 0 vbench vbench qff10 sky130_fd_sc_hd__dfxtp_1
+cq10 q10 0 10f
+xload11 0 q11 0 0 vbench vbench qff11 sky130_fd_sc_hd__dfxtp_1
+cq11 q11 0 10f
+xload12 0 q12 0 0 vbench vbench qff12 sky130_fd_sc_hd__dfxtp_1
+cq12 q12 0 10f
+xload13 0 q13 0 0 vbench vbench qff13 sky130_fd_sc_hd__dfxtp_1
+cq13 q13 0 10f
+xload14 0 q14 0 0 vbench vbench qff14 sky130_fd_sc_hd__dfxtp_1
+cq14 q14 0 10f
+xload15 0 q15 0 0 vbench vbench qff15 sky130_fd_sc_hd__dfxtp_1
+cq15 q15 0 10f
+
+.save v(clk) v(xm.sae) v(xm.wl_en) v(xm.rwl) v(xm.xrep.rbl) v(xm.pre_n) v(xm.wr_en) v(xm.wl0) v(xm.wl1) v(xm.wl2) v(xm.wl3) v(xm.wl4) v(xm.wl5) v(xm.wl6) v(xm.wl7) v(xm.wl8) v(xm.wl9) v(xm.wl10) v(xm.wl11) v(xm.wl12) v(xm.wl13) v(xm.wl14) v(xm.wl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xm.xcol0.bl) v(xm.xcol0.blb) v(xm.xcol1.bl) v(xm.xcol1.blb) v(xm.xcol2.bl) v(xm.xcol2.blb) v(xm.xcol3.bl) v(xm.xcol3.blb) v(xm.xcol4.bl) v(xm.xcol4.blb) v(xm.xcol5.bl) v(xm.xcol5.blb) v(xm.xcol6.bl) v(xm.xcol6.blb) v(xm.xcol7.bl) v(xm.xcol7.blb) v(xm.xcol8.bl) v(xm.xcol8.blb) v(xm.xcol9.bl) v(xm.xcol9.blb) v(xm.xcol10.bl) v(xm.xcol10.blb) v(xm.xcol11.bl) v(xm.xcol11.blb) v(xm.xcol12.bl) v(xm.xcol12.blb) v(xm.xcol13.bl) v(xm.xcol13.blb) v(xm.xcol14.bl) v(xm.xcol14.blb) v(xm.xcol15.bl) v(xm.xcol15.blb) i(vvdd) i(vvdda)
+* The step limit stays at 1 ns. A 50 ps limit costs over 40 minutes a corner, and the edges are
+* resolved anyway because every PWL corner is a breakpoint.
+.tran 1n {t_stop}
+
+* supply current over the back-to-back reads and writes, cycles 16 to 47
+.meas tran vdd_current avg i(vvdd) from={t_window_start} to={t_window_stop}
+.meas tran vdda_current avg i(vvdda) from={t_window_start} to={t_window_stop}
+.meas tran supply_current_ua param='-(vdd_current+vdda_current)*1e6'
+
+.control
+run
+let clk = v(clk)
+let sae = v(xm.sae)
+let wl_en = v(xm.wl_en)
+let rwl = v(xm.rwl)
+let rbl = v(xm.xrep.rbl)
+let pre_n = v(xm.pre_n)
+let wr_en = v(xm.wr_en)
+let wl0 = v(xm.wl0)
+let wl1 = v(xm.wl1)
+let wl2 = v(xm.wl2)
+let wl3 = v(xm.wl3)
+let wl4 = v(xm.wl4)
+let wl5 = v(xm.wl5)
+let wl6 = v(xm.wl6)
+let wl7 = v(xm.wl7)
+let wl8 = v(xm.wl8)
+let wl9 = v(xm.wl9)
+let wl10 = v(xm.wl10)
+let wl11 = v(xm.wl11)
+let wl12 = v(xm.wl12)
+let wl13 = v(xm.wl13)
+let wl14 = v(xm.wl14)
+let wl15 = v(xm.wl15)
+let q0 = v(q0)
+let q1 = v(q1)
+let q2 = v(q2)
+let q3 = v(q3)
+let q4 = v(q4)
+let q5 = v(q5)
+let q6 = v(q6)
+let q7 = v(q7)
+let q8 = v(q8)
+let q9 = v(q9)
+let q10 = v(q10)
+let q11 = v(q11)
+let q12 = v(q12)
+let q13 = v(q13)
+let q14 = v(q14)
+let q15 = v(q15)
+let bl0 = v(xm.xcol0.bl)
+let blb0 = v(xm.xcol0.blb)
+let bl1 = v(xm.xcol1.bl)
+let blb1 = v(xm.xcol1.blb)
+let bl2 = v(xm.xcol2.bl)
+let blb2 = v(xm.xcol2.blb)
+let bl3 = v(xm.xcol3.bl)
+let blb3 = v(xm.xcol3.blb)
+let bl4 = v(xm.xcol4.bl)
+let blb4 = v(xm.xcol4.blb)
+let bl5 = v(xm.xcol5.bl)
+let blb5 = v(xm.xcol5.blb)
+let bl6 = v(xm.xcol6.bl)
+let blb6 = v(xm.xcol6.blb)
+let bl7 = v(xm.xcol7.bl)
+let blb7 = v(xm.xcol7.blb)
+let bl8 = v(xm.xcol8.bl)
+let blb8 = v(xm.xcol8.blb)
+let bl9 = v(xm.xcol9.bl)
+let blb9 = v(xm.xcol9.blb)
+let bl10 = v(xm.xcol10.bl)
+let blb10 = v(xm.xcol10.blb)
+let bl11 = v(xm.xcol11.bl)
+let blb11 = v(xm.xcol11.blb)
+let bl12 = v(xm.xcol12.bl)
+let blb12 = v(xm.xcol12.blb)
+let bl13 = v(xm.xcol13.bl)
+let blb13 = v(xm.xcol13.blb)
+let bl14 = v(xm.xcol14.bl)
+let blb14 = v(xm.xcol14.blb)
+let bl15 = v(xm.xcol15.bl)
+let blb15 = v(xm.xcol15.blb)
+write macro.raw clk sae wl_en rwl rbl pre_n wr_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
+
+* batch mode would run the analysis again after this block
+quit
+.endc
+.end
