@@ -1,0 +1,44 @@
+# ocarina-latch: build from source, run the macro bench at tt, and sign off
+
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+GENERATED := spice/ocarina_column.sp spice/ocarina_replica.sp spice/ocarina_rowdec.sp spice/ocarina_sram16x16.sp
+
+.PHONY: all build netlists stimulus macro test pytest signoff clean
+
+all: build macro
+
+build: ctrl netlists stimulus sizing
+
+include scripts/ctrl.mk
+include scripts/tables.mk
+
+# Regular netlists and the macro stimulus are committed; these rules remake them from their generators.
+netlists: $(GENERATED)
+
+$(GENERATED) &: scripts/gen_netlists.py
+	$(PYTHON) scripts/gen_netlists.py spice
+
+stimulus: benches/macro_stimulus.inc
+
+benches/macro_stimulus.inc: scripts/make_stimulus.py ocarina/pattern.py
+	$(PYTHON) scripts/make_stimulus.py $@
+
+# The main job: the whole macro with its logic at the typical corner
+macro: build
+	signoff sim signoff/ocarina.toml macro --corner tt
+
+pytest: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@echo 'open items, signoff/pending:'
+	@cat signoff/pending
+	signoff run signoff/ocarina.toml
+
+test: build pytest signoff
+
+clean:
+	rm -rf build

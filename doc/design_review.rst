@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading the specification, the plan and the
+locked limits and working failing cases through them by hand. A second reading of the plan added
+cases S1 to S4. Each finding below was fixed in the plan or the design, and the last column names
+the project's own test or run that now covers it. Where nothing covers it yet, the column says so,
+and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ``pre_n`` written with the wrong polarity keeps precharge and equalize on against the cells
+       and the write drivers in every access (about 270 uA average), and lets the bitlines and RBL
+       float in idle cycles and in reset.
+     - high
+     - ``pre_n = act | act_dly`` with ``act = CLK & sel``, 1 turning precharge off. Reset clears
+       ``sel``, so precharge is on in reset and idle cycles.
+     - macro bench at every corner: ``bits_correct`` and ``supply_current_ua`` (tt). The logic
+       bench around the model is not built yet.
+   * - R2
+     - Replica cells that store data power up holding anything, and on the first read the late
+       RWL writes every inactive replica cell, so k becomes 16 at every code and trim does nothing.
+     - high
+     - Replica cells store nothing. The RBL-side node is pulled down through its group's enable,
+       its pull-up is held off, and a disabled cell floats with RBL.
+     - replica bench: after a supply ramp, ten reads at codes 0, 4 and 7, read 1 against read 10.
+   * - R3
+     - A 0.9 ns replica budget against a cell current of 50 to 80 uA on a 17 to 25 fF bitline.
+       The replica stage is then 35 to 80 ps, the detector chain sets the timing, and trim moves
+       SAE by only 60 to 120 ps.
+     - medium
+     - Budgets restated from I_read and C_BL. RBL carries m bitlines of its own kind of load, and
+       m and the default code make t_rep at least t_det at ss_cold with 0.3 ns of trim range at tt.
+     - ``ocarina.tables`` (I_read and C_BL at every corner) and ``ocarina.sizing``; replica bench
+       (t_rep, t_det and split per code); macro bench ``bitline_split_mv`` at every corner.
+   * - R4
+     - CLK through a clock tree to ``wl_en`` and an inverter-chain detector put read access at 3.3
+       to 4.0 ns at ss_cold.
+     - medium
+     - The CLK pin drives the ``wl_en`` gate (``wordline_gate``, an and3 kept by name) outside
+       any clock tree. Budget restated at 2.4 ns.
+     - macro bench prints each stage of the worst read beside ``read_access_ns``.
+   * - R5
+     - "CLK or delayed CLK" reduces to CLK in synthesis, so precharge came back about 0.15 ns
+       before the wordline and write drivers were off, and a deselect after a write raced through
+       the input latches.
+     - medium
+     - ``act_dly`` from three named ``dlygate4sd3_1`` cells kept through synthesis. Input latches
+       open only while CLK and ``act_dly`` are both low.
+     - macro bench: ``precharge_lead_margin_ps`` and ``precharge_trail_margin_ps``, project rows
+       ``precharge_lead`` and ``precharge_trail`` (at least 50 ps at every corner). The pattern
+       holds a write, a deselected cycle and a read.
+   * - R6
+     - Planted faults rerun their row at every corner. A fault on a macro row would add an hour of
+       CPU time.
+     - medium
+     - Circuit faults aim at DC rows (the bitcell fault at ``read_snm``).
+     - CPU time of each macro run and wall time of the CI run, recorded with each change.
+   * - R7
+     - With CLK held high after a read, leakage lifts RBL over the detector threshold within
+       microseconds at ff_hot. SAE falls and ``wl_en`` would start a second read on bitlines that
+       were never precharged.
+     - low
+     - A done flop, clocked by SAE and cleared while CLK is low, holds ``wl_en`` low.
+     - Nothing yet. The logic bench with the held clock is not built (pending).
+   * - R8
+     - Array standby leakage with minimum-length cell devices is over the 400 nA stretch row, and
+       the bench measured the whole macro rather than the array.
+     - low
+     - The standby bench reports the array on its own supplies and the macro beside it. The cell
+       NMOS use L = 0.18 um.
+     - standby bench at ff_hot: ``standby_leakage_na`` and ``macro_standby_na``.
+   * - S1
+     - A write with CLK held high leaves RBL floating. Leakage through the enabled replica access
+       devices pulls it down within about 10 us at fs_hot, SAE fires, and Q takes the written data.
+     - medium
+     - The RBL precharge is gated by ``pre_n`` and ``rd_en`` together, so RBL is held high in every
+       write and idle cycle.
+     - hold bench: a write held for 100 us after a read, at every corner.
+   * - S2
+     - A decoder that ignores an address bit passes a pattern that writes all words and then reads
+       each one straight after writing its inverse, because words of equal parity hold equal data.
+     - medium
+     - The pattern writes the checkerboard to every word, then reads each word and writes its
+       inverse, then reads every inverse. A shared row is overwritten before its partner is read.
+     - macro bench pattern (``ocarina.pattern``).
+   * - S3
+     - A deselected cycle inside the window of the supply-current average lowers the figure, so a
+       macro over the limit in back-to-back accesses passes.
+     - medium
+     - The average runs over cycles 16 to 47 only, which alternate a read and a write with no
+       deselected cycle. The deselected cycle comes after the window.
+     - macro bench ``supply_current_ua``.
+   * - S4
+     - The precharge ordering was printed but bound by no row, and is simulated on the synthesised
+       logic rather than the routed netlist, whose buffers move ``pre_n`` against ``wr_en``.
+     - medium
+     - Project rows ``precharge_lead`` and ``precharge_trail`` at every corner. The macro bench is
+       to use the flow's final netlist once the flow is built.
+     - macro bench on the synthesised logic. The routed netlist is not simulated yet (pending
+       with the flow).
