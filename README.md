@@ -82,23 +82,40 @@ replica at m = 16 and the default code. Nothing is from an extracted layout or a
 | Precharge off before WL or write driver (project row) | at least 50 ps | 272 ps | 201 ps (ff_hot) |
 | Precharge on after WL and write driver (project row) | at least 50 ps | 1066 ps | 826 ps (ff_hot) |
 | Held write, SAE peak and Q change over 100 us (project rows) | at most 180 mV | 0.17 mV, 0.10 mV | 0.39 mV, 0.12 mV (ff_hot) |
-| Array standby leakage at ff_hot (stretch) | at most 400 nA | | 4040 nA, missed |
+| Array standby leakage at ff_hot (stretch) | at most 400 nA | | 4038 nA, missed (cells 973 nA, column periphery the rest; whole macro 7.6 uA) |
 | Model against transistors | within 15% | not built | |
 
 The worst read at ss_cold breaks down into CLK to `wl_en` 0.37 ns, `wl_en` to the wordline
 0.44 ns, RWL to RBL at 50% 0.49 ns, RBL to SAE 0.67 ns and SAE to Q 0.41 ns, with RWL 0.07 ns
 ahead of the wordline. The macro bench takes 16 to 19 minutes of CPU time a corner on one thread.
 
-The split is close to the full supply at every corner. The detector and SAE driver (t_det) are
-still slower than the replica bitline itself (t_rep), so the inverter chain sets part of the sense
-timing. The replica bench gives these figures for each code (t_rep from RWL at 50% to RBL at 50%,
+The split is close to the full supply at every corner. At the default code the detector and SAE
+driver (t_det) are still slower than the replica bitline itself (t_rep) at tt, ss_cold and
+sf_cold, so the inverter chain sets part of the sense timing there. A detector that trips nearer
+the supply is the next step. The replica bench gives these figures for each code (t_rep from RWL at 50% to RBL at 50%,
 t_det from RBL at 50% to SAE at 50%, drift as read 1 less read 10 after a supply ramp):
 
 | Corner | Code | t_rep (ps) | t_det (ps) | Split (mV) | Drift (ps) |
 |---|---|---|---|---|---|
+| tt | 0 | 199 | 331 | 1780 | 6 |
+| tt | 4 | 361 | 400 | 1791 | 18 |
+| tt | 7 | 1400 | 616 | 1806 | 29 |
 | ss_cold | 0 | 276 | 516 | 1632 | 8 |
 | ss_cold | 4 | 496 | 676 | 1635 | 24 |
 | ss_cold | 7 | 1865 | 1314 | 1631 | 69 |
+| ff_hot | 0 | 159 | 244 | 1884 | 6 |
+| ff_hot | 4 | 294 | 279 | 1935 | 15 |
+| ff_hot | 7 | 1157 | 400 | 2009 | 35 |
+| sf_cold | 0 | 184 | 430 | 1635 | 6 |
+| sf_cold | 4 | 325 | 554 | 1635 | 18 |
+| sf_cold | 7 | 1212 | 1053 | 1631 | 58 |
+| fs_hot | 0 | 323 | 378 | 1542 | 13 |
+| fs_hot | 4 | 596 | 420 | 1602 | 36 |
+| fs_hot | 7 | 2360 | 365 | 1642 | 37 |
+
+At tt, SAE moves by 1.49 ns from code 0 to code 7, steadily with the code. The first read after
+power-up is slower than the tenth by up to 69 ps (code 7 at ss_cold), because the floating nodes
+of the disabled replica cells start from their power-up level rather than from the last read.
 
 ## Building and signing off
 
