@@ -31,7 +31,9 @@ and the item stands in ``signoff/pending``.
      - high
      - Replica cells store nothing. The RBL-side node is pulled down through its group's enable,
        its pull-up is held off, and a disabled cell floats with RBL.
-     - replica bench: after a supply ramp, ten reads at codes 0, 4 and 7, read 1 against read 10.
+     - replica bench, run with ``signoff sim`` at every corner (it holds no row): after a supply
+       ramp, ten reads at codes 0, 4 and 7. Read 1 is up to 69 ps slower than read 10 at code 7,
+       because the floating nodes of the disabled cells start from their power-up level.
    * - R3
      - A 0.9 ns replica budget against a cell current of 50 to 80 uA on a 17 to 25 fF bitline.
        The replica stage is then 35 to 80 ps, the detector chain sets the timing, and trim moves
@@ -39,6 +41,8 @@ and the item stands in ``signoff/pending``.
      - medium
      - Budgets restated from I_read and C_BL. RBL carries m bitlines of its own kind of load, and
        m and the default code make t_rep at least t_det at ss_cold with 0.3 ns of trim range at tt.
+       Built with m = 16. The trim range at tt is 1.49 ns, but t_rep (496 ps) is still short of
+       t_det (676 ps) at ss_cold, so this case stays open.
      - ``ocarina.tables`` (I_read and C_BL at every corner) and ``ocarina.sizing``; replica bench
        (t_rep, t_det and split per code); macro bench ``bitline_split_mv`` at every corner.
    * - R4
