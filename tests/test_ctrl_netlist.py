@@ -113,32 +113,15 @@ endmodule
     assert lines[4] == "xout alias VSS VSS VDD VDD Y sky130_fd_sc_hd__inv_1"
 
 
-def test_converter_rejects_garbled_netlist(tmp_path):
-    verilog = "module top(a, y);\n  input a;\n  output y;\n  sky130_fd_sc_hd__inv_1 u (.A(a) .Y(y));\nendmodule\n"
+@pytest.mark.parametrize("body, message", [
+    ("sky130_fd_sc_hd__inv_1 u (.A(a) .Y(y));", "expected"),
+    ("sky130_fd_sc_hd__nocell_1 u (.A(a), .Y(y));", "sky130_fd_sc_hd__nocell_1"),
+    ("sky130_fd_sc_hd__inv_1 u (.A(a));", "pin Y"),
+    ("assign y = a;", ""),
+], ids=["garbled", "unknown_cell", "unmapped_pin", "port_alias"])
+def test_converter_rejects(tmp_path, body, message):
+    verilog = f"module top(a, y);\n  input a;\n  output y;\n  {body}\nendmodule\n"
     result, output = run_converter(tmp_path, verilog)
     assert result.returncode != 0
-    assert "expected" in result.stderr
-    assert not output.exists()
-
-
-def test_converter_rejects_unknown_cell(tmp_path):
-    verilog = "module top(a, y);\n  input a;\n  output y;\n  sky130_fd_sc_hd__nocell_1 u (.A(a), .Y(y));\nendmodule\n"
-    result, output = run_converter(tmp_path, verilog)
-    assert result.returncode != 0
-    assert "sky130_fd_sc_hd__nocell_1" in result.stderr
-    assert not output.exists()
-
-
-def test_converter_rejects_unmapped_pin(tmp_path):
-    verilog = "module top(a, y);\n  input a;\n  output y;\n  sky130_fd_sc_hd__inv_1 u (.A(a));\nendmodule\n"
-    result, output = run_converter(tmp_path, verilog)
-    assert result.returncode != 0
-    assert "pin Y" in result.stderr
-    assert not output.exists()
-
-
-def test_converter_rejects_port_alias(tmp_path):
-    verilog = "module top(a, y);\n  input a;\n  output y;\n  assign y = a;\nendmodule\n"
-    result, output = run_converter(tmp_path, verilog)
-    assert result.returncode != 0
+    assert message in result.stderr
     assert not output.exists()
