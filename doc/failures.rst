@@ -10,8 +10,10 @@ Standby current of milliamperes
 The first standby run at ff_hot gave 14.5 mA for the array. Every 6T cell is symmetric, so the
 operating point put both storage nodes at about 0.85 V, where each cell draws about 57 uA of
 crowbar current, and nothing in a standby transient ever pushes a cell off that point. The bench
-now starts every cell from a checkerboard with ``.ic``, as a written array would be. The macro
-bench needs no such start because it writes every word before it reads one.
+now starts every cell from a checkerboard with ``.ic``, as a written array would be. The replica
+bench met the same thing after its supply ramp (the word it reads sat at 0.79 V) and seeds its
+cells the same way. The macro bench needs no such start because it writes every word before it
+reads one.
 
 Macro bench timed out at 40 minutes
 -----------------------------------
