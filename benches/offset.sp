@@ -1,41 +1,63 @@
-* offset: input offset of the column sense amplifier, one mismatch sample by bisection
-.include ../spice/ocarina_sense_amp.sp
-.include ../spice/ocarina_dout.sp
-.param vdd=1.8 split=0
+* offset: input offset of one column's sense amplifier, one mismatch sample by bisection
+.include ../spice/ocarina_column.sp
+.param vdd=1.8 vdda=1.8 diff=0
+
+* Precharge is released, then both bitlines lose the same charge except for a part
+* diff*t that one loses and the other keeps. A read at the default code leaves the
+* bitlines about 100 mV below precharge on average, so the common part is set to that.
+.param t_release=1n t_pull=1.5n t_sense=2.6n t_stop=4.5n
+.param i_common=2u
+.csparam vhalf={vdd/2}
+.csparam t_pull={t_pull}
+.csparam t_sense={t_sense}
+.csparam t_stop={t_stop}
+.csparam i_common={i_common}
 
 vsup vdd 0 {vdd}
+varr vdda 0 {vdda}
+vbench vbench 0 {vdd}
 
-* bitlines 200 mV below precharge, split symmetrically, through 1 kOhm onto the bitline load
-vbl bl_src 0 {vdd - 0.2 + split/2}
-vblb blb_src 0 {vdd - 0.2 - split/2}
-rbl bl_src bl 1k
-rblb blb_src blb 1k
-cbl bl 0 20f
-cblb blb 0 20f
+* controls through kit buffers on the bench supply
+vpre_n pre_n_src 0 pwl(0 0 {t_release} 0 {t_release + 100p} {vdd})
+vsae sae_src 0 pwl(0 0 {t_sense} 0 {t_sense + 100p} {vdd})
+vq_clr_n q_clr_n_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
+xin_pre_n pre_n_src 0 0 vbench vbench pre_n sky130_fd_sc_hd__buf_2
+xin_q_clr_n q_clr_n_src 0 0 vbench vbench q_clr_n sky130_fd_sc_hd__buf_2
 
-* sae from a kit driver with a real edge, loaded by its own share of the line
-vsae sae_src 0 pwl(0 0 1n 0 1.1n {vdd})
-xsaedrv sae_src 0 0 vdd vdd sae sky130_fd_sc_hd__buf_4
-csae sae 0 5f
+* SAE from a strong driver into the other 15 columns' share of the line, lumped as in the
+* replica bench, so that its edge is the macro's
+xin_sae sae_src 0 0 vbench vbench sae sky130_fd_sc_hd__buf_16
+xsae_iso vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.31 as=7.31 pd=50.98 ps=50.98
+xsae_dout_p vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78
+xsae_tail 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xsae_dout_n 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 ad=7.31 as=7.31 pd=50.98 ps=50.98
+csae sae 0 9f
 
-xsa bl blb sae sa sab vdd 0 ocarina_sense_amp
-xdout sa sab sae vdd q vdd 0 ocarina_dout
+* the column, every wordline and the write driver off
+xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n 0 0 sae q_clr_n q vdd vdda 0 ocarina_column
+
+* Q load, a flip-flop D pin and 10 fF of route
+xqff 0 q 0 0 vbench vbench qff sky130_fd_sc_hd__dfxtp_1
 cq q 0 10f
 
+* charge drawn off the floating bitlines, ending before SAE rises
+ibl xcol.bl 0 pwl(0 0 {t_pull} 0 {t_pull + 50p} {i_common - diff} {t_sense - 100p} {i_common - diff} {t_sense - 50p} 0)
+iblb xcol.blb 0 pwl(0 0 {t_pull} 0 {t_pull + 50p} {i_common + diff} {t_sense - 100p} {i_common + diff} {t_sense - 50p} 0)
+
+.save v(q) v(xcol.bl) v(xcol.blb) v(sae)
+
 .control
-* Bisection on the split: a latch that resolves with sa high had more than its offset.
-let low = -0.1
-let high = 0.1
+* Bisection on diff: Q high means the latch resolved with bl above blb.
+let low = -1u
+let high = 1u
 let step = 0
-while step < 14
+while step < 12
   let mid = (low + high) / 2
-  alterparam split = $&mid
+  alterparam diff = $&mid
   reset
-  tran 10p 2.5n
+  tran 10p $&t_stop
   let last = length(time) - 1
-  let sa_end = v(sa)[last]
-  let sab_end = v(sab)[last]
-  if sa_end > sab_end
+  if v(q)[last] > vhalf
     let high = mid
   else
     let low = mid
@@ -43,7 +65,20 @@ while step < 14
   destroy
   let step = step + 1
 end
-let sa_offset_mv = (low + high) / 2 * 1000
-print sa_offset_mv
+
+* The offset is the split that this charge would leave on two equal bitlines. Taking it from
+* both drops keeps a capacitance imbalance between bl and blb in the figure.
+let mid = (low + high) / 2
+alterparam diff = $&mid
+reset
+tran 10p $&t_stop
+meas tran bl_start find v(xcol.bl) at=$&t_pull
+meas tran blb_start find v(xcol.blb) at=$&t_pull
+meas tran bl_end find v(xcol.bl) at=$&t_sense
+meas tran blb_end find v(xcol.blb) at=$&t_sense
+let drops = (bl_start - bl_end) + (blb_start - blb_end)
+let sa_offset_mv = mid / i_common * drops * 1000
+let common_drop_mv = drops / 2 * 1000
+print sa_offset_mv common_drop_mv
 .endc
 .end
