@@ -9,10 +9,9 @@ PFET = "sky130_fd_pr__pfet_01v8"
 ROWS = 16
 COLUMNS = 16
 
-# estimated wire loads, 0.15 fF/um on a 2.5 um by 4 um cell pitch
+# estimated wire loads of the schematic blocks, 0.15 fF/um on a 2.5 um cell pitch
 WIRE_FF_PER_UM = 0.15
 CELL_HEIGHT_UM = 2.5
-CELL_WIDTH_UM = 4.0
 BITLINE_UM = ROWS * CELL_HEIGHT_UM + 10.0
 
 # replica: rbl carries m bitlines of cell drains and route. ocarina.sizing gave m = 6 from a table
@@ -69,11 +68,6 @@ def column():
               "xwd bl blb wr_en d vdd vss ocarina_write_driver",
               "xsa bl blb sae sa sab vdd vss ocarina_sense_amp",
               "xdout sa sab sae q_clr_n q vdd vss ocarina_dout"]
-    lines += ["", "* bitline route over the cells and through the periphery"]
-    lines += [wire("cbl", "bl", BITLINE_UM), wire("cblb", "blb", BITLINE_UM)]
-    lines += ["", "* row and control lines across one column pitch"]
-    lines += [wire(f"cwl{row}", f"wl{row}", CELL_WIDTH_UM) for row in range(ROWS)]
-    lines += [wire(f"c{node}", node, CELL_WIDTH_UM) for node in ("pre_n", "wr_en", "sae")]
     lines += [".ends ocarina_column"]
     return "\n".join(lines) + "\n"
 
