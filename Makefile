@@ -1,16 +1,17 @@
 # ocarina-latch: build from source, run the macro bench at tt, and sign off
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 GENERATED := spice/ocarina_column.sp spice/ocarina_replica.sp spice/ocarina_rowdec.sp spice/ocarina_sram16x16.sp
 
-.PHONY: all build netlists stimulus macro test pytest signoff clean
+.PHONY: all build netlists stimulus layout layout-picture macro test pytest signoff clean
 
 all: build macro
 
-build: ctrl netlists stimulus sizing
+build: ctrl netlists stimulus sizing layout
 
 include scripts/ctrl.mk
 include scripts/tables.mk
@@ -25,6 +26,18 @@ stimulus: benches/macro_stimulus.inc
 
 benches/macro_stimulus.inc: scripts/make_stimulus.py ocarina/pattern.py
 	$(PYTHON) scripts/make_stimulus.py $@
+
+# The drawn column; its GDS is built, never committed. PYTHON_EXE is a Python with the klayout module.
+layout: build/layout/ocarina_column.gds
+
+build/layout/ocarina_column.gds: scripts/draw_column.py
+	$(PYTHON_EXE) scripts/draw_column.py $@
+
+# The committed picture of the column, remade from the built GDS
+layout-picture: doc/ocarina_column_layout.png
+
+doc/ocarina_column_layout.png: build/layout/ocarina_column.gds scripts/plot_column.py
+	$(PYTHON_EXE) scripts/plot_column.py $< $@
 
 # The main job: the whole macro with its logic at the typical corner
 macro: build

@@ -418,7 +418,8 @@ def latch_pair(frame, width, kind):
     frame.pair("poly", 720, row2_bottom - 485, 720 + gate, row2_top + 130)
     for x in (-GATE_CONTACT_X, GATE_CONTACT_X):
         gate_contact(frame, x, row2_contacts)
-        via(frame, x // GATE_CONTACT_X * BITLINE_X, row2_contacts, horizontal=True)
+    for x in (-BITLINE_X, BITLINE_X):
+        via(frame, x, row2_contacts, horizontal=True)
     frame.pair("met1", GATE_CONTACT_X - 145, row2_contacts - 115, 1270, row2_contacts + 115)
     frame.box("li", -665, drain_upper - 85, -495, row2_top - 60)
     frame.box("li", 495, drain_lower - 85, 665, row2_top - 60)
@@ -440,7 +441,6 @@ def latch_pair(frame, width, kind):
 
     frame.box(implant, -HALF_WIDTH, row2_bottom - 125, HALF_WIDTH, 125)
     frame.box("li", -85, drain_lower - 85, 85, -60)
-    return drain_lower - 115
 
 
 def gate_contact(frame, x, y):
@@ -460,6 +460,8 @@ def sense_latch(canvas):
     canvas.box("li", -85, -12650, 85, -8970)
     stack(canvas, SUPPLY_X, -12650, horizontal=True)
 
+    # The n pair is drawn as the mirror image of the p pair, so that sa takes the track next to
+    # row 1 in one pair and sab in the other. Drawn alike, sa extracted 3.6% above sab.
     latch_pair(Frame(canvas, -17320, flipped=True, mirrored=True), 1000, "n")
 
     # tail, two fingers on sae
@@ -503,8 +505,9 @@ def output_latch(canvas):
     hw = HALF_WIDTH
 
     # sense-node buffers: sa_n | sa | vss | sab | sab_n
+    contact_on_gate(canvas, -430, -20025, -565, -140, li_along_x=True)
+    contact_on_gate(canvas, 430, -20025, 140, 565, li_along_x=True)
     for x in (-430, 430):
-        contact_on_gate(canvas, x, -20025, min(x - 135, x // abs(x) * 140), max(x + 135, x // abs(x) * 140), True)
         mcon(canvas, x, -20025)
     canvas.pair("met1", 285, -20140, 1270, -19910)
     for x in (-BITLINE_X, BITLINE_X):
@@ -530,8 +533,9 @@ def output_latch(canvas):
     canvas.pair("met1", 895, -22630, 1125, -21335)
 
     # set and reset nands: vdd | sa_n | rst_n | sae | vdd | sae | set_n | sab_n | vdd
+    contact_on_gate(canvas, -1010, -22485, -1145, -850)
+    contact_on_gate(canvas, 1010, -22485, 850, 1145)
     for x in (-1010, 1010):
-        contact_on_gate(canvas, x, -22485, min(x - 135, x // abs(x) * 850), max(x + 135, x // abs(x) * 850))
         canvas.box("mcon", x - 85, -22570, x + 85, -22400)
     for x in (-495, 495):
         contact_on_gate(canvas, x, -22485, x - 135, x + 135)
@@ -619,7 +623,7 @@ def output_latch(canvas):
     # Q driver
     canvas.box("met1", -175, -29535, 55, -28270)
     canvas.box("met1", -175, -29535, 365, -29305)
-    contact_on_gate(canvas, 220, -29420, -75, 355, True)
+    contact_on_gate(canvas, 220, -29420, -75, 355, li_along_x=True)
     canvas.box("mcon", 135, -29505, 305, -29335)
     canvas.box("poly", -75, -32910, 75, -29420)
     canvas.box("diff", -365, -31420, 365, -29740)
