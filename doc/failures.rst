@@ -55,3 +55,45 @@ code (against 198 ps and 497 ps with m = 6), because the slower RBL ramp also sl
 The replica now sets most of the timing, but t_rep is still short of t_det. A detector with its
 trip point nearer the supply, so that it answers early on the RBL ramp, is the next step, and the
 case stays open.
+
+Precharge n-well left floating
+------------------------------
+
+The first LVS of the drawn column found one net more in the layout than in the schematic, a well
+holding the bodies of four PMOS and the sources of three. The n-tap under the precharge devices
+had its vdd vias on both met2 supply tracks, but only the left track was drawn down from there,
+and it ended short of every other vdd piece, so the precharge well and the data inverter were
+tied to nothing. Both tracks now run from that n-tap down to the write driver, and the right one
+goes on through the sense latch to the output latch.
+
+Sense-node capacitance out of balance
+-------------------------------------
+
+The first extraction gave C(sa) = 7.02 fF against C(sab) = 6.77 fF, 3.6% apart, although the
+column is drawn as a mirror image about its axis. In a cross-quad pair two connections of each
+node must cross the axis, and the crossings of sa and sab can't share a track. Both latch pairs
+had sa on the track next to row 1 and sab on the one below it, so the difference added up. The
+n pair is now drawn as the mirror image of the p pair, which hands the upper track to sab there,
+and the extraction gives 6.97 fF against 6.95 fF (0.30%).
+
+Data pad under one bitline
+--------------------------
+
+The same extraction had C(blb) 0.56% above C(bl). Most of the difference was the met1 pad that
+carries the d port, which lies under the blb track (62 aF to blb against 11 aF from d_n to bl).
+The d_n contact now has an equal li and met1 pad under bl, and the bitlines are 0.22% apart.
+
+Butted li with a 5 nm gap
+-------------------------
+
+Straps drawn to the edge of the li that the contact helper had placed over a licon column left
+gaps of 5 nm wherever the helper had rounded its start down to the grid, and both Magic (li.3)
+and KLayout flagged them as spacing errors. Every strap now overlaps the li it joins instead of
+ending on its computed edge.
+
+Poly contact too near a p-tap
+-----------------------------
+
+Magic's full rules flagged the wr_en poly contacts 0.20 um from the p-tap below the write driver
+(licon.9 with psdm.5a asks 0.235 um from a poly contact to any p+ diffusion, taps included),
+which KLayout's deck does not check. The tap was moved down by 95 nm.

@@ -1,0 +1,102 @@
+The drawn column
+================
+
+``ocarina_column`` is drawn under SKY130 logic rules by ``scripts/draw_column.py``, which places
+every device as rectangles on the kit's GDS layers and writes ``build/layout/ocarina_column.gds``
+(``make layout``). Nothing drawn or extracted is committed. The column is 3.8 um wide and
+83.2 um tall (316 um2). From the top it holds the sixteen cells, precharge and equalize, the data
+inverter and write driver, the isolation pair, the sense latch and the output latch.
+
+.. image:: ocarina_column_layout.png
+
+The picture (``make layout-picture``) shows the bottom 42.6 um in three slices, left to right:
+the output latch; the sense latch, isolation devices and write driver; and the data inverter,
+precharge and first cells.
+
+Floor plan
+----------
+
+The column is drawn as a mirror image about its vertical axis, wherever the circuit allows it.
+Bitlines run on met2 at x = -1.11 um (bl) and +1.11 um (blb) from the top cell down to the
+isolation devices, and the same tracks carry sa and sab from there down to the output latch's
+buffers. Down to the write driver vss runs on met2 along the axis, with vdda (over the array) or
+vdd (over the precharge and write driver) on both sides at 0.55 um. Below that the axis carries
+sae, with vss on the left and vdd on the right.
+Wordlines and the control lines run across the column on met1 and reach both edges.
+
+Every cell row is bounded by a p-tap on one side and an n-tap on the other, shared with its
+mirrored neighbour, so wells and substrate are tied within 3.1 um everywhere in the array. Each
+periphery block has its own taps.
+
+Cell
+----
+
+The cell pitch is 3.8 um across by 3.095 um along the bitlines. Odd rows are flipped, so that
+neighbours share their tap strips and the vss and vdda vias on them. The n-diffusion runs across
+the cell as bl | access | q | pull-down | vss | pull-down | qb | access | blb, with the access
+devices 0.42/0.18 um and the pull-downs 0.84/0.18 um. The pull-ups (0.42/0.15 um) sit on one
+p-diffusion beside it, toward the n-tap, sharing the vdda contact. Each inverter gate runs straight from its
+pull-down to its pull-up and narrows from 0.18 to 0.15 um between them. The two cross-coupling
+straps are li at two heights in the gap. Only they break the mirror symmetry, and they stay
+within 0.74 um of the axis, while the bitline contacts sit at 1.11 um.
+
+Sense latch
+-----------
+
+Each cross-coupled pair is a cross-quad in two rows. With A the device whose drain is sa and gate
+sab, and B the reverse, the rows read
+
+=====  =======  ======  ======  ======  =======
+row    dummy    left    centre  right   dummy
+=====  =======  ======  ======  ======  =======
+1      on sa    A       source  B       on sab
+2      on sab   B       source  A       on sa
+=====  =======  ======  ======  ======  =======
+
+Each finger is half the schematic's width (0.5/0.3 um in the p pair, 1.0/0.3 um in the n pair),
+and LVS merges the two fingers back into one device. A dummy shares the diffusion at each row
+end, with its gate and both terminals on the drain beside it, so it is off and LVS drops it. Each
+node reaches across the axis once by a gate and once by a drain, on met1, and the n pair is the
+mirror image of the p pair so that sa and sab each take the crossing track next to row 1 once.
+The tail is two 1.0/0.15 um fingers on sae below the n pair.
+
+Ports
+-----
+
+Every port is labelled in the top cell on metal, and so are the internal nets bl, blb, sa and
+sab. signoff's LVS keeps the schematic's 25 ports and matches the internal labels as plain nets,
+and the extraction keeps all four names, so benches probe ``v(xcol.bl)`` and the like.
+
+============  =====  ==========================================
+Port          Layer  Where
+============  =====  ==========================================
+wl0 to wl15   met1   one line across each cell
+pre_n         met1   line across the precharge devices
+wr_en         met1   line below the write driver
+d             met1   pad on the data inverter's gate
+sae           met2   axis, from the isolation gate down
+q_clr_n       met1   pad on the output nand's third gate
+q             met1   pad on the Q driver's drain
+vdd           met2   right supply track of the periphery
+vdda          met2   supply tracks over the array
+vss           met2   axis over the array, left track below
+============  =====  ==========================================
+
+Checks
+------
+
+``signoff run signoff/ocarina_column.toml --only drc,lvs,pex`` finds no violation in Magic's full
+rules or KLayout's deck, matches 161 devices in 76 nets, and extracts C only. The balance bench
+(``ocarina.measure.balance``) adds up every extracted capacitor on each net:
+
+====  ========
+Net   C (fF)
+====  ========
+bl    10.92
+blb   10.94
+sa    6.97
+sab   6.95
+====  ========
+
+The bitlines are 0.22% apart and the sense nodes 0.30%, against the project's limit of 1% on
+each pair.
