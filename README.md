@@ -9,7 +9,8 @@ corners. A 3-bit trim code on pins sets how many replica cells discharge the rep
 (k = 8 - TRIM), so the timing can be moved after silicon.
 
 This is a first cut. Every block is a schematic with estimated wire loads, and the logic is the
-synthesised kit netlist. Nothing is drawn yet.
+synthesised kit netlist. One column is drawn (see `doc/column_layout.rst`) and is signed off alone
+in `signoff/ocarina_column.toml`; the macro benches do not use its extraction yet.
 
 ## Block diagram
 
@@ -120,9 +121,10 @@ of the disabled replica cells start from their power-up level rather than from t
 ## Building and signing off
 
 The project needs ngspice, Yosys (with read_slang), the SKY130 PDK under `PDK_ROOT` (default
-`/opt/pdk`), Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool.
+`/opt/pdk`), Python 3 with NumPy, pytest and the klayout module, and `signoff`, the project's sign-off tool.
 
-    make          # synthesise the logic, make the tables and first-cut sizes, run the macro bench at tt
+    make          # synthesise the logic, make the tables and first-cut sizes, draw the column, run the macro bench at tt
+    make layout   # draw the column into build/layout/ocarina_column.gds (needs a Python with klayout in PYTHON_EXE)
     make test     # pytest, then signoff run signoff/ocarina.toml, whole
 
 `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. While parts are
@@ -138,5 +140,6 @@ its reason. `.ci/run` installs what the build uses and calls `make test`.
 | `benches/` | ngspice testbenches; `macro_stimulus.inc` is written by `scripts/make_stimulus.py` |
 | `ocarina/` | tables, first-cut sizing, stimulus pattern and the Python measurements |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | design review and design failures |
-| `tests/` | pytest tests, their cases and the planted fault |
+| `doc/` | design review, design failures and the drawn column with its picture (`make layout-picture`) |
+| `scripts/draw_column.py` | the column's layout, drawn rectangle by rectangle on the kit's layers |
+| `tests/` | pytest tests, their cases and the planted faults |
