@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -35,14 +36,14 @@ def main():
         dy = SLICES[0][0] - bottom
         sheet.insert(db.DCellInstArray(piece, db.DTrans(dx, dy)))
 
-    # the view reads from a file, so the sheet goes through a scratch GDS beside the picture
-    scratch = arguments.png.with_suffix(".sheet.gds")
+    # the view reads from a file, so the sheet goes through a scratch GDS
     options = db.SaveLayoutOptions()
     options.add_cell(sheet.cell_index())
-    layout.write(str(scratch), options)
-
     view = lay.LayoutView()
-    view.load_layout(str(scratch), True)
+    with tempfile.TemporaryDirectory() as folder:
+        scratch = Path(folder, "sheet.gds")
+        layout.write(str(scratch), options)
+        view.load_layout(str(scratch), True)
     view.load_layer_props(str(LAYER_PROPERTIES))
     view.max_hier()
     view.set_config("background-color", "#ffffff")
@@ -53,7 +54,6 @@ def main():
     height = int(arguments.width * box.height() / box.width())
     arguments.png.parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(arguments.png), arguments.width, height)
-    scratch.unlink()
 
 
 if __name__ == "__main__":
