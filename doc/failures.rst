@@ -96,4 +96,4 @@ Poly contact too near a p-tap
 
 Magic's full rules flagged the wr_en poly contacts 0.20 um from the p-tap below the write driver
 (licon.9 with psdm.5a asks 0.235 um from a poly contact to any p+ diffusion, taps included),
-which KLayout's deck does not check. The tap was moved down by 95 nm.
+which KLayout's deck did not flag. The tap was moved down by 95 nm.
