@@ -73,18 +73,6 @@ def licon_column(canvas, x, y0, y1, pitch=340):
     return start - 80, start + span + 80
 
 
-def poly_contact(canvas, x, y, horizontal=True):
-    """Poly pad, licon, npc and li pad; the 80 nm enclosures run along x when horizontal."""
-    long, short = (80, 50) if horizontal else (50, 80)
-    canvas.box("licon", x - 85, y - 85, x + 85, y + 85)
-    canvas.box("poly", x - 85 - long, y - 85 - short, x + 85 + long, y + 85 + short)
-    canvas.box("npc", x - 185, y - 185, x + 185, y + 185)
-    if horizontal:
-        canvas.box("li", x - 165, y - 85, x + 165, y + 85)
-    else:
-        canvas.box("li", x - 85, y - 165, x + 85, y + 165)
-
-
 def mcon(canvas, x, y, horizontal=True):
     canvas.box("mcon", x - 85, y - 85, x + 85, y + 85)
     if horizontal:
