@@ -6,7 +6,7 @@
 * diff*t that one loses and the other keeps. A read at the default code leaves the
 * bitlines about 100 mV below precharge on average, so the common part is set to that.
 .param t_release=1n t_pull=1.5n t_sense=2.6n t_stop=4.5n
-.param i_common=2u
+.param i_common=3.5u
 .csparam vhalf={vdd/2}
 .csparam t_pull={t_pull}
 .csparam t_sense={t_sense}
@@ -36,6 +36,11 @@ csae sae 0 9f
 * the column, every wordline and the write driver off
 xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n 0 0 sae q_clr_n q vdd vdda 0 ocarina_column
 
+* cells hold a checkerboard, as written; a cell left at its metastable point resolves on the
+* first edge that reaches it and kicks the bitlines through its coupling to them
+.ic v(xcol.xcell0.q)=0 v(xcol.xcell0.qb)={vdda} v(xcol.xcell1.q)={vdda} v(xcol.xcell1.qb)=0 v(xcol.xcell2.q)=0 v(xcol.xcell2.qb)={vdda} v(xcol.xcell3.q)={vdda} v(xcol.xcell3.qb)=0 v(xcol.xcell4.q)=0 v(xcol.xcell4.qb)={vdda} v(xcol.xcell5.q)={vdda} v(xcol.xcell5.qb)=0 v(xcol.xcell6.q)=0 v(xcol.xcell6.qb)={vdda} v(xcol.xcell7.q)={vdda} v(xcol.xcell7.qb)=0
+.ic v(xcol.xcell8.q)=0 v(xcol.xcell8.qb)={vdda} v(xcol.xcell9.q)={vdda} v(xcol.xcell9.qb)=0 v(xcol.xcell10.q)=0 v(xcol.xcell10.qb)={vdda} v(xcol.xcell11.q)={vdda} v(xcol.xcell11.qb)=0 v(xcol.xcell12.q)=0 v(xcol.xcell12.qb)={vdda} v(xcol.xcell13.q)={vdda} v(xcol.xcell13.qb)=0 v(xcol.xcell14.q)=0 v(xcol.xcell14.qb)={vdda} v(xcol.xcell15.q)={vdda} v(xcol.xcell15.qb)=0
+
 * Q load, a flip-flop D pin and 10 fF of route
 xqff 0 q 0 0 vbench vbench qff sky130_fd_sc_hd__dfxtp_1
 cq q 0 10f
@@ -48,8 +53,8 @@ iblb xcol.blb 0 pwl(0 0 {t_pull} 0 {t_pull + 50p} {i_common + diff} {t_sense - 1
 
 .control
 * Bisection on diff: Q high means the latch resolved with bl above blb.
-let low = -1u
-let high = 1u
+let low = -i_common
+let high = i_common
 let step = 0
 while step < 12
   let mid = (low + high) / 2
