@@ -7,7 +7,6 @@
 * bitlines about 100 mV below precharge on average, so the common part is set to that.
 .param t_release=1n t_pull=1.5n t_sense=2.6n t_stop=4.5n
 .param i_common=3.5u
-.csparam vhalf={vdd/2}
 .csparam t_pull={t_pull}
 .csparam t_sense={t_sense}
 .csparam t_stop={t_stop}
@@ -49,10 +48,12 @@ cq q 0 10f
 ibl xcol.bl 0 pwl(0 0 {t_pull} 0 {t_pull + 50p} {i_common - diff} {t_sense - 100p} {i_common - diff} {t_sense - 50p} 0)
 iblb xcol.blb 0 pwl(0 0 {t_pull} 0 {t_pull + 50p} {i_common + diff} {t_sense - 100p} {i_common + diff} {t_sense - 50p} 0)
 
-.save v(q) v(xcol.bl) v(xcol.blb) v(sae)
+.save v(q) v(xcol.bl) v(xcol.blb) v(xcol.sa) v(xcol.sab) v(sae)
 
 .control
-* Bisection on diff: Q high means the latch resolved with bl above blb.
+* Bisection on diff, judged on which latch node is higher at the end. Near its offset the latch
+* sits close to its balance point for a nanosecond or more at the cold corners, and a decision
+* taken from Q, cleared low, counted every late resolution as a low and moved the boundary.
 let low = -i_common
 let high = i_common
 let step = 0
@@ -62,7 +63,7 @@ while step < 12
   reset
   tran 10p $&t_stop
   let last = length(time) - 1
-  if v(q)[last] > vhalf
+  if v(xcol.sa)[last] > v(xcol.sab)[last]
     let high = mid
   else
     let low = mid

@@ -97,3 +97,25 @@ Poly contact too near a p-tap
 Magic's full rules flagged the wr_en poly contacts 0.20 um from the p-tap below the write driver
 (licon.9 with psdm.5a asks 0.235 um from a poly contact to any p+ diffusion, taps included),
 which KLayout's deck did not flag. The tap was moved down by 95 nm.
+
+Cells resolving on the precharge edge
+-------------------------------------
+
+The first offset run on the extracted column gave -12.9 mV at tt with no mismatch, and
+``bl`` stood 11 mV above ``blb`` straight after precharge was released. The bench left the
+sixteen cells at their metastable operating point. In the extraction each storage node couples
+to its bitline (about 35 aF), so the ``pre_n`` edge tipped every cell the same way and their
+swing kicked the two bitlines apart. The bench now starts the cells from a checkerboard with
+``.ic``, as a written column would be, and the figure fell to 0.46 mV.
+
+Slow resolution counted as offset
+---------------------------------
+
+At ss_cold the extracted column then gave 3.7 mV of nominal offset, against 0.5 mV on the
+schematic. Edits to a copy of the extraction showed that balancing every coupling of ``sa`` and
+``sab`` removed only 0.6 mV of it. Near its balance point the latch holds ``sa`` and ``sab``
+together at 0.6 to 0.8 V for more than a nanosecond at the cold corners, and the bench judged
+each step from Q, which starts cleared low, at a fixed time. Every late resolution counted as a
+low and moved the boundary. The bisection now judges which latch node is higher at the end of
+the run, which leans the right way however late it resolves, and the five corners give 0.26 to
+0.55 mV.
