@@ -4,12 +4,12 @@ The drawn column
 ``ocarina_column`` is drawn under SKY130 logic rules by ``scripts/draw_column.py``, which places
 every device as rectangles on the kit's GDS layers and writes ``build/layout/ocarina_column.gds``
 (``make layout``). Nothing drawn or extracted is committed. The column is 3.8 um wide and
-83.2 um tall (316 um2). From the top it holds the sixteen cells, precharge and equalize, the data
+84.1 um tall (320 um2). From the top it holds the sixteen cells, precharge and equalize, the data
 inverter and write driver, the isolation pair, the sense latch and the output latch.
 
 .. image:: ocarina_column_layout.png
 
-The picture (``make layout-picture``) shows the bottom 42.6 um in three slices, left to right:
+The picture (``make layout-picture``) shows the bottom 43.2 um in three slices, left to right:
 the output latch; the sense latch, isolation devices and write driver; and the data inverter,
 precharge and first cells.
 
@@ -53,7 +53,7 @@ row    dummy    left    centre  right   dummy
 2      on sab   B       source  A       on sa
 =====  =======  ======  ======  ======  =======
 
-Each finger is half the schematic's width (0.5/0.3 um in the p pair, 1.0/0.3 um in the n pair),
+Each finger is half the schematic's width (0.5/0.3 um in the p pair, 1.42/0.3 um in the n pair),
 and LVS merges the two fingers back into one device. A dummy shares the diffusion at each row
 end, with its gate and both terminals on the drain beside it, so it is off and LVS drops it. Each
 node reaches across the axis once by a gate and once by a drain, on met1, and the n pair is the

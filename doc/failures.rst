@@ -119,3 +119,16 @@ each step from Q, which starts cleared low, at a fixed time. Every late resoluti
 low and moved the boundary. The bisection now judges which latch node is higher at the end of
 the run, which leans the right way however late it resolves, and the five corners give 0.26 to
 0.55 mV.
+
+Fingered latch pair with no margin on offset
+--------------------------------------------
+
+The first full run of ``signoff/ocarina_column.toml`` met the offset sigma row with 11.7 to
+11.9 mV against 12 mV, where the schematic column gave 8.4 mV at tt. Widening each device in
+turn in a copy of the extraction showed that the nfet pair sets nearly all of it (twice its width
+cut the RMS of eight samples from 15.8 to 9.5 mV, twice the pfet pair's width changed nothing).
+The layout draws each 2.0 um pull-down as two 1.0 um fingers, and the kit's mismatch term grows
+for narrow devices, so two 1.0 um fingers match worse than one 2.0 um device (7.5 against
+6.2 mV). ``ocarina.sizing`` now sizes the pull-downs for fingers by counting the nfet pair alone,
+which asks 2.83 um. They are 2.84 um, two 1.42 um fingers, and the extracted column gives 9.0 mV
+at tt and 8.8 mV at ss_cold. The column is 0.83 um taller.

@@ -39,7 +39,9 @@ PRECHARGE_TIME = 5e-9
 CELL_PULLUP_UM = 0.42
 
 OFFSET_TARGET = 8e-3
-PAIR_LENGTH_UM = 0.25
+PAIR_LENGTH_UM = 0.3
+PAIR_FINGERS = 2
+LATCH_PFET_UM = 1.0
 DETECT_CORNER = "ss_cold"
 
 
@@ -427,10 +429,16 @@ def size_sense_pair(nfet, pfet, target=OFFSET_TARGET, length=PAIR_LENGTH_UM):
             "offset": offset(width_n, width_p)}
 
 
-def size_nfet_pair(nfet, target=OFFSET_TARGET, length=PAIR_LENGTH_UM):
+def size_nfet_pair(nfet, target=OFFSET_TARGET, length=PAIR_LENGTH_UM, fingers=1):
+    """Least width of each pull-down, drawn as equal fingers that each draw their own mismatch."""
     for width in grid_widths(50.0):
-        if math.sqrt(2) * nfet.sigma(float(width), length) <= target:
-            return {"w_um": round(float(width), 2), "l_um": length}
+        finger = float(width) / fingers
+        if finger < MIN_WIDTH_UM:
+            continue
+        device = nfet.sigma(finger, length) / math.sqrt(fingers)
+        if math.sqrt(2) * device <= target:
+            return {"w_um": round(float(width), 2), "l_um": length, "fingers": fingers,
+                    "offset": math.sqrt(2) * device}
     raise TableError("no nfet pair width up to 50 um meets the offset target")
 
 
@@ -477,7 +485,7 @@ def first_cut(tables):
     precharge = size_precharge(tables)
     nfet, pfet = Mismatch("nfet_01v8"), Mismatch("pfet_01v8")
     pair = size_sense_pair(nfet, pfet)
-    pair_nfet_only = size_nfet_pair(nfet)
+    pair_nfet_only = size_nfet_pair(nfet, fingers=PAIR_FINGERS)
 
     return {
         "detect_vdd": detect_vdd, "sae": sae, "t_det": t_det, "wordline": wordline,
@@ -523,11 +531,11 @@ def device_rows(result):
     rows.append(("Precharge", "precharge pfet (x2)", precharge["w_um"], DRIVER_LENGTH_UM, reason))
     rows.append(("Precharge", "equalize pfet", precharge["w_um"], DRIVER_LENGTH_UM,
                  "same as precharge, the restore does not count on it"))
-    pair = result["pair"]
-    rows.append(("Sense amplifier", "latch nfet (x2, matched)", pair["w_n_um"], pair["l_um"],
-                 f"sigma VT {pair['sigma_n'] * 1e3:.2f} mV, area {pair['w_n_um'] * pair['l_um']:.2f} um2"))
-    rows.append(("Sense amplifier", "latch pfet (x2, matched)", pair["w_p_um"], pair["l_um"],
-                 f"sigma VT {pair['sigma_p'] * 1e3:.2f} mV, area {pair['w_p_um'] * pair['l_um']:.2f} um2"))
+    pair, alone = result["pair"], result["pair_nfet_only"]
+    rows.append(("Sense amplifier", f"latch nfet (x2, matched, {alone['fingers']} fingers)", alone["w_um"],
+                 alone["l_um"], f"pair offset {alone['offset'] * 1e3:.2f} mV counting the nfets alone"))
+    rows.append(("Sense amplifier", "latch pfet (x2, matched)", LATCH_PFET_UM, pair["l_um"],
+                 f"restores the high side only; the full count would ask {pair['w_p_um']:.2f} um"))
     return rows
 
 
@@ -593,8 +601,10 @@ def report(result, tables):
                  "counting both pairs in full (sqrt(2 sigma_n^2 + 2 sigma_p^2)).")
     alone = result["pair_nfet_only"]
     lines.append(f"Counting the nfet pair alone, as in a latch whose pfet pair conducts only once the split "
-                 f"has built, {alone['w_um']:.2f} um at L = {alone['l_um']:.2f} um would do "
-                 f"(area {alone['w_um'] * alone['l_um']:.2f} um2). The offset bench decides between the two.")
+                 f"has built, {alone['w_um']:.2f} um at L = {alone['l_um']:.2f} um in {alone['fingers']} fingers "
+                 f"gives {alone['offset'] * 1e3:.2f} mV (area {alone['w_um'] * alone['l_um']:.2f} um2). "
+                 "The latch is sized by this count, because the offset bench on the extracted column moved "
+                 "with the nfet pair's width and not with the pfet pair's.")
     lines.append(f"Mismatch from the kit: {nfet.source} = {nfet.coefficient * 1e3:.3f} mV um, "
                  f"{pfet.source} = {pfet.coefficient * 1e3:.3f} mV um, evaluated through each device's "
                  "delvto expression in models_fet.spice (the nfet's includes a geometry factor).")

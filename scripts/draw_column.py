@@ -132,6 +132,29 @@ def tap_contacts(canvas, y, x0, x1):
     canvas.box("li", centre - steps * 340 - 165, y - 85, centre + steps * 340 + 165, y + 85)
 
 
+class Lowered:
+    """A canvas on which everything below y0 is drawn dy lower, and boxes across y0 stretch.
+
+    Used for what lies below the n latch pair, which grows downward with its finger width."""
+
+    def __init__(self, canvas, y0, dy):
+        self.canvas = canvas
+        self.y0 = y0
+        self.dy = dy
+
+    def y(self, value):
+        return value + self.dy if value < self.y0 else value
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.canvas.box(layer, x0, self.y(y0), x1, self.y(y1))
+
+    def pair(self, layer, x0, y0, x1, y1):
+        self.canvas.pair(layer, x0, self.y(y0), x1, self.y(y1))
+
+    def label(self, layer, x, y, text):
+        self.canvas.label(layer, x, self.y(y), text)
+
+
 class Frame:
     """A canvas seen through a vertical offset and an optional flip about y = 0."""
 
@@ -343,6 +366,13 @@ def bitline_periphery(canvas):
 # isolation devices and the sense latch
 
 LATCH_GATE = 300
+P_FINGER = 500
+N_FINGER = 1420
+
+# The n pair below was first drawn with 1.0 um fingers; everything under it moves down by what
+# its two rows gained.
+N_PAIR_ORIGIN = -17320
+N_PAIR_GROWTH = 2 * (N_FINGER - 1000)
 GATE_CONTACT_X = 340
 
 
@@ -443,14 +473,15 @@ def gate_contact(frame, x, y):
 def sense_latch(canvas):
     hw = HALF_WIDTH
     isolation(canvas)
-    latch_pair(Frame(canvas, -8970), 500, "p")
+    latch_pair(Frame(canvas, -8970), P_FINGER, "p")
     ntap_strip(canvas, -12650)
     canvas.box("li", -85, -12650, 85, -8970)
     stack(canvas, SUPPLY_X, -12650, horizontal=True)
 
     # The n pair is drawn as the mirror image of the p pair, so that sa takes the track next to
     # row 1 in one pair and sab in the other. Drawn alike, sa extracted 3.6% above sab.
-    latch_pair(Frame(canvas, -17320, flipped=True, mirrored=True), 1000, "n")
+    latch_pair(Frame(canvas, N_PAIR_ORIGIN - N_PAIR_GROWTH, flipped=True, mirrored=True), N_FINGER, "n")
+    canvas = Lowered(canvas, N_PAIR_ORIGIN + 120, -N_PAIR_GROWTH)
 
     # tail, two fingers on sae
     canvas.box("diff", -575, -19165, 575, -18165)
@@ -645,7 +676,7 @@ def main():
     array(canvas, 0)
     bitline_periphery(canvas)
     sense_latch(canvas)
-    output_latch(canvas)
+    output_latch(Lowered(canvas, N_PAIR_ORIGIN + 120, -N_PAIR_GROWTH))
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
     canvas.write(arguments.output)
 

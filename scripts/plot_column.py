@@ -13,7 +13,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LAYER_PROPERTIES = PDK_ROOT / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 # slices in um, bottom to top: output latch, sense latch and isolation, write driver to the first cells
-SLICES = [(-33.6, -19.4), (-19.4, -5.2), (-5.2, 9.0)]
+SLICES = [(-34.4, -20.0), (-20.0, -5.6), (-5.6, 8.8)]
 GAP = 1.5
 
 

@@ -276,12 +276,37 @@ def test_size_precharge_by_hand():
 
 def test_nfet_pair_by_hand():
     # sqrt(2) 3.4 mV um / sqrt(W 0.25 um) <= 8 mV needs W >= 1.445 um
-    assert size_nfet_pair(Pelgrom(3.4e-3)) == {"w_um": 1.45, "l_um": 0.25}
+    pair = size_nfet_pair(Pelgrom(3.4e-3), length=0.25)
+    assert (pair["w_um"], pair["l_um"], pair["fingers"]) == (1.45, 0.25, 1)
+    assert 7.9e-3 < pair["offset"] <= 8e-3
+
+
+def test_nfet_pair_at_its_drawn_length():
+    # at L = 0.3 um the same bound needs W >= 2 (3.4 mV um)^2 / (8 mV)^2 / 0.3 um = 1.204 um
+    assert size_nfet_pair(Pelgrom(3.4e-3))["w_um"] == 1.21
+
+
+class NarrowPenalty(Pelgrom):
+    """Pelgrom with the kit's extra mismatch for narrow devices, 1 + 0.245/W."""
+
+    def sigma(self, width, length):
+        return super().sigma(width, length) * (0.035 * 7 / width + 0.965)
+
+
+def test_fingers_cost_nothing_under_pelgrom():
+    assert size_nfet_pair(Pelgrom(3.4e-3), fingers=2)["w_um"] == approx(1.21, abs=0.01)
+
+
+def test_narrow_fingers_need_more_width():
+    whole = size_nfet_pair(NarrowPenalty(3.4e-3))
+    fingered = size_nfet_pair(NarrowPenalty(3.4e-3), fingers=2)
+    assert fingered["w_um"] > whole["w_um"] * 1.1
+    assert fingered["fingers"] == 2 and fingered["offset"] <= 8e-3
 
 
 def test_sense_pair_splits_area_by_coefficient():
     # least area puts W L in proportion to A: 0.75 and 1.25 um2 at L = 0.25 um
-    pair = size_sense_pair(Pelgrom(3e-3), Pelgrom(5e-3))
+    pair = size_sense_pair(Pelgrom(3e-3), Pelgrom(5e-3), length=0.25)
     assert pair["w_n_um"] == approx(3.0, abs=0.02)
     assert pair["w_p_um"] == approx(5.0, abs=0.02)
     assert 7.9e-3 < pair["offset"] <= 8e-3
