@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading the specification, the plan and the
 locked limits and working failing cases through them by hand. A second reading of the plan added
-cases S1 to S4. Each finding below was fixed in the plan or the design, and the last column names
+cases S1 to S4. After the first cut was built and measured, a second round started from its
+measured faults (R9 to R12) and a fresh reading of the revised plan with the first cut's netlists
+and results (R13 to R17). R9 replaces the fix first given for R3. Each finding below was fixed in the plan or the design, and the last column names
 the project's own test or run that now covers it. Where nothing covers it yet, the column says so,
 and the item stands in ``signoff/pending``.
 
@@ -41,8 +43,8 @@ and the item stands in ``signoff/pending``.
      - medium
      - Budgets restated from I_read and C_BL. RBL carries m bitlines of its own kind of load, and
        m and the default code make t_rep at least t_det at ss_cold with 0.3 ns of trim range at tt.
-       Built with m = 16. The trim range at tt is 1.49 ns, but t_rep (496 ps) is still short of
-       t_det (676 ps) at ss_cold, so this case stays open.
+       Built with m = 16, which swung the bitlines fully at every code (R9). The fix is replaced
+       by R9's.
      - ``ocarina.tables`` (I_read and C_BL at every corner) and ``ocarina.sizing``; replica bench
        (t_rep, t_det and split per code); macro bench ``bitline_split_mv`` at every corner.
    * - R4
@@ -111,3 +113,71 @@ and the item stands in ``signoff/pending``.
        to use the flow's final netlist once the flow is built.
      - macro bench on the synthesised logic. The routed netlist is not simulated yet (pending
        with the flow).
+   * - R9
+     - Replica mis-ratioed. With m = 16 bitlines on RBL and the rule "t_rep at least t_det", the
+       split at SAE was 1589 to 1935 mV at codes 0, 4 and 7 at every corner, so the code moved
+       only the access time.
+     - high
+     - split = dV_det m / k + S (t_det - t_lead), with m of one or two bitlines' worth of load,
+       k = 8 - TRIM and RWL leading the wordline by most of t_det.
+     - replica bench at every corner, all eight codes; project rows ``split_step_min``,
+       ``det_lead_margin`` and ``split_code0``; macro ``bitline_split_mv``.
+   * - R10
+     - Disabled and tied-off replica cells float, so the first read after power-up or a code
+       change shares their charge with RBL (69 ps of drift in the first cut).
+     - high
+     - No replica cell carries charge from one read to the next (see the replica's netlist).
+     - replica bench: read 1 against read 10 after the supply ramp and after a code change, every
+       code, printed as ``drift_worst_ps``.
+   * - R11
+     - The macro run held 2.7 GB from its first step and took 16 to 19 CPU-minutes a corner, and
+       eight such runs at once exhausted the machine.
+     - medium
+     - At most 10 CPU-minutes a corner through what the deck saves and how it is solved, never by
+       shortening the pattern; ``signoff run -j`` bounds the runs at once.
+     - ``doc/macro_cost.md``: CPU time, peak memory and every figure per corner, before and after;
+       the CI log.
+   * - R12
+     - The offset bench measured the latch alone on ideal capacitors driven through resistors, and
+       nothing held the nominal offset, so unequal routes would pass.
+     - medium
+     - The offset bench instantiates the column (extracted where it is drawn), releases the
+       precharged bitlines and pulls them apart by charge.
+     - offset bench in both configurations, with and without mismatch; project row
+       ``sa_offset_nominal`` at every corner.
+   * - R13
+     - A t_lead that cancels t_det leaves a margin of 7 to 40 ps, which corners and codes move by
+       more, and SAE can fire before the wordline rises.
+     - high
+     - t_lead about 0.8 t_det from stages of the detector chain's own gate types, and only the
+       wordline's rising edge slowed.
+     - project row ``det_lead_margin`` (t_det - t_lead at codes 0 and 7) and ``split_code0`` at
+       every corner.
+   * - R14
+     - m counted cell drains and route only (about 12 fF), while a read bitline also carries its
+       periphery drains and the sense node (about 19 fF), so m = 1 gave 57 to 70 mV at code 0.
+     - high
+     - m is a ratio of whole capacitances, each measured by charge at each corner, on the
+       extracted column once drawn.
+     - replica bench prints ``c_bl_ff``, ``c_rbl_ff`` and ``m`` at every corner.
+   * - R15
+     - The energy estimate was about 1 pJ a cycle low, and a slowed wordline fall would keep the
+       bitlines swinging after SAE.
+     - medium
+     - Only the wordline's rising edge is slowed; the estimate is restated from the measured
+       6.2 pJ.
+     - macro ``supply_current_ua`` and the energy a cycle of each supply branch.
+   * - R16
+     - The CPU budget left out the replica, standby and hold benches and assumed eight
+       macro-sized runs fit in memory.
+     - medium
+     - Budget restated; at most six macro-sized runs at once.
+     - CI wall time and peak memory, recorded with each change.
+   * - R17
+     - bl, blb, sa and sab were not ports, so after extraction neither a bench nor a layout fault
+       could reach them, and a resistor-driven bench hides a capacitance imbalance.
+     - medium
+     - The four nets are labelled on metal in the column's top cell; the offset bench pulls
+       floating bitlines apart by charge.
+     - project rows ``bitline_balance`` and ``latch_balance`` (within 1%) and
+       ``sa_offset_nominal``; the planted layout fault ``layout_long_sa_route``.
