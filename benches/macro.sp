@@ -79,7 +79,7 @@ cq14 q14 0 10f
 xload15 0 q15 0 0 vbench vbench qff15 sky130_fd_sc_hd__dfxtp_1
 cq15 q15 0 10f
 
-.save v(clk) v(xm.sae) v(xm.wl_en) v(xm.rwl) v(xm.xrep.rbl) v(xm.pre_n) v(xm.wr_en) v(xm.wl0) v(xm.wl1) v(xm.wl2) v(xm.wl3) v(xm.wl4) v(xm.wl5) v(xm.wl6) v(xm.wl7) v(xm.wl8) v(xm.wl9) v(xm.wl10) v(xm.wl11) v(xm.wl12) v(xm.wl13) v(xm.wl14) v(xm.wl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xm.xcol0.bl) v(xm.xcol0.blb) v(xm.xcol1.bl) v(xm.xcol1.blb) v(xm.xcol2.bl) v(xm.xcol2.blb) v(xm.xcol3.bl) v(xm.xcol3.blb) v(xm.xcol4.bl) v(xm.xcol4.blb) v(xm.xcol5.bl) v(xm.xcol5.blb) v(xm.xcol6.bl) v(xm.xcol6.blb) v(xm.xcol7.bl) v(xm.xcol7.blb) v(xm.xcol8.bl) v(xm.xcol8.blb) v(xm.xcol9.bl) v(xm.xcol9.blb) v(xm.xcol10.bl) v(xm.xcol10.blb) v(xm.xcol11.bl) v(xm.xcol11.blb) v(xm.xcol12.bl) v(xm.xcol12.blb) v(xm.xcol13.bl) v(xm.xcol13.blb) v(xm.xcol14.bl) v(xm.xcol14.blb) v(xm.xcol15.bl) v(xm.xcol15.blb) i(vvdd) i(vvdda)
+.save v(clk) v(xm.sae) v(xm.wl_en) v(xm.xrep.rwl) v(xm.xrep.rbl) v(xm.pre_n) v(xm.wr_en) v(xm.wl0) v(xm.wl1) v(xm.wl2) v(xm.wl3) v(xm.wl4) v(xm.wl5) v(xm.wl6) v(xm.wl7) v(xm.wl8) v(xm.wl9) v(xm.wl10) v(xm.wl11) v(xm.wl12) v(xm.wl13) v(xm.wl14) v(xm.wl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xm.xcol0.bl) v(xm.xcol0.blb) v(xm.xcol1.bl) v(xm.xcol1.blb) v(xm.xcol2.bl) v(xm.xcol2.blb) v(xm.xcol3.bl) v(xm.xcol3.blb) v(xm.xcol4.bl) v(xm.xcol4.blb) v(xm.xcol5.bl) v(xm.xcol5.blb) v(xm.xcol6.bl) v(xm.xcol6.blb) v(xm.xcol7.bl) v(xm.xcol7.blb) v(xm.xcol8.bl) v(xm.xcol8.blb) v(xm.xcol9.bl) v(xm.xcol9.blb) v(xm.xcol10.bl) v(xm.xcol10.blb) v(xm.xcol11.bl) v(xm.xcol11.blb) v(xm.xcol12.bl) v(xm.xcol12.blb) v(xm.xcol13.bl) v(xm.xcol13.blb) v(xm.xcol14.bl) v(xm.xcol14.blb) v(xm.xcol15.bl) v(xm.xcol15.blb) i(vvdd) i(vvdda)
 * The step limit stays at 1 ns. A 50 ps limit costs over 40 minutes a corner, and the edges are
 * resolved anyway because every PWL corner is a breakpoint.
 .tran 1n {t_stop}
@@ -94,7 +94,7 @@ run
 let clk = v(clk)
 let sae = v(xm.sae)
 let wl_en = v(xm.wl_en)
-let rwl = v(xm.rwl)
+let rwl = v(xm.xrep.rwl)
 let rbl = v(xm.xrep.rbl)
 let pre_n = v(xm.pre_n)
 let wr_en = v(xm.wr_en)
