@@ -22,8 +22,6 @@ DRIVER_LENGTH_UM = 0.15
 
 DEFAULT_TRIM = 4
 TRIM_CODES = range(8)
-MIN_TRIM_RANGE = 0.3e-9
-MAX_REPLICA_M = 64
 
 SAE_LOAD = 180e-15
 WORDLINE_GATES = 32
@@ -41,6 +39,19 @@ CELL_PULLUP_UM = 0.42
 OFFSET_TARGET = 8e-3
 PAIR_LENGTH_UM = 0.25
 DETECT_CORNER = "ss_cold"
+
+# Replica: the split at SAE is dV_det m sag / k + S (t_det - t_lead)
+REPLICA_CORNER = "tt"
+REPLICA_SHARE = 0.2
+LEAD_FRACTION = 0.93
+DETECTOR_NFET = 0.42
+DETECTOR_SKEWS = (2, 4, 8)
+DETECTOR_SKEW = 4
+SAE_FINGERS = 4
+REPLICA_CELLS = 16
+RBL_ROUTE_UM = 50.0
+RBL_PRECHARGE_UM = 0.84
+MAX_EXTRA_DRAINS = 64
 
 
 class TableError(RuntimeError):
@@ -124,6 +135,9 @@ class Tables:
     def c_bl(self, corner):
         return self.bitline[corner]["c_bl_ff"] * 1e-15
 
+    def c_cell(self, corner):
+        return self.bitline[corner]["c_cell_ff"] * 1e-15
+
     def gate_cap_per_um(self, device, corner, length):
         """Gate charge over a full swing divided by the swing, at VDS = vdd/2."""
         rows = [row for row in self.gmid(device, corner) if abs(row["l_um"] - length) < 1e-9]
@@ -134,31 +148,85 @@ class Tables:
 
 # Replica
 
-def replica_delay(m, c_bl, dv_trip, i_read, code=DEFAULT_TRIM):
+def gmid_curve(tables, device, corner, length=DRIVER_LENGTH_UM):
+    rows = sorted((abs(row["vgs_v"]), row["id_ua_per_um"]) for row in tables.gmid(device, corner)
+                  if abs(row["l_um"] - length) < 1e-9)
+    if len(rows) < 2:
+        raise TableError(f"gmid_{device}_{corner}.csv has no sweep at L = {length} um")
+    vgs, current = (np.array(column) for column in zip(*rows))
+    return vgs, current * 1e-6
+
+
+def trip_point(tables, corner, width_n, width_p):
+    """Input level at which an inverter's pull-down and pull-up currents are equal.
+
+    Both currents come from the gm/ID sweeps at vds = vdd/2, so this is the switching point
+    of the inverter with its output at half the supply.
+    """
+    vdd = CORNERS[corner].vdd
+    vgs_n, id_n = gmid_curve(tables, "nfet_01v8", corner)
+    vgs_p, id_p = gmid_curve(tables, "pfet_01v8", corner)
+    level = np.linspace(0.0, vdd, 4001)
+    pull_down = width_n * np.interp(level, vgs_n, id_n)
+    pull_up = width_p * np.interp(vdd - level, vgs_p, id_p)
+    above = np.nonzero(pull_down >= pull_up)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise TableError(f"no switching point for an inverter of {width_n} and {width_p} um at {corner}")
+    index = above[0]
+    low, high = np.log(pull_down[index - 1] / pull_up[index - 1]), np.log(pull_down[index] / pull_up[index])
+    return float(level[index - 1] + (level[index] - level[index - 1]) * -low / (high - low))
+
+
+def stack_sag(tables, corner, swing):
+    """Mean of I(vdd) / I(v) for a read stack whose drain falls from vdd by swing."""
+    vdd = CORNERS[corner].vdd
+    rows = tables.iv(corner)
+    vds = np.array([row["vds_v"] for row in rows])
+    stack = np.array([row["id_nfet_stack_ua_per_um"] for row in rows])
+    level = np.linspace(vdd - swing, vdd, 201)
+    current = np.interp(level, vds, stack)
+    if np.any(current <= 0):
+        raise TableError(f"stack current vanishes above {vdd - swing:.2f} V at {corner}")
+    return float(np.mean(np.interp(vdd, vds, stack) / current))
+
+
+def replica_share(m, dv_det, sag, code=DEFAULT_TRIM):
     if code not in TRIM_CODES:
         raise ValueError(f"trim code {code} outside 0..7")
-    if i_read <= 0:
-        raise ValueError("read current must be positive")
-    return m * c_bl * dv_trip / ((8 - code) * i_read)
+    return dv_det * m * sag / (8 - code)
 
 
-def trim_range(m, c_bl, dv_trip, i_read):
-    return replica_delay(m, c_bl, dv_trip, i_read, 7) - replica_delay(m, c_bl, dv_trip, i_read, 0)
+def replica_split(m, dv_det, sag, slope, t_det, t_lead, code=DEFAULT_TRIM):
+    return replica_share(m, dv_det, sag, code) + slope * (t_det - t_lead)
 
 
-def smallest_m(works, limit=MAX_REPLICA_M):
-    for m in range(1, limit + 1):
-        if works(m):
-            return m
-    raise TableError(f"no replica multiple up to {limit} meets the condition")
+def choose_replica_m(dv_det, sag, share=REPLICA_SHARE, code=DEFAULT_TRIM):
+    if dv_det <= 0 or sag <= 0:
+        raise ValueError("detector swing and sag must be positive")
+    return share / replica_share(1.0, dv_det, sag, code)
 
 
-def choose_replica_m(t_det, c_bl, dv_trip, i_read, code=DEFAULT_TRIM):
-    return smallest_m(lambda m: replica_delay(m, c_bl, dv_trip, i_read, code) >= t_det)
+def extra_drains(c_target, c_base, c_drain, limit=MAX_EXTRA_DRAINS):
+    """Access drains to add to rbl so that it reaches c_target, none if it is there already."""
+    if c_drain <= 0:
+        raise ValueError("drain capacitance must be positive")
+    count = max(0, math.ceil(round((c_target - c_base) / c_drain, 6)))
+    if count > limit:
+        raise TableError(f"rbl needs {count} extra access drains, more than {limit}")
+    return count
 
 
-def split_at_sae(i_read, c_bl, t_rep, t_det, vdd):
-    return min(vdd, i_read / c_bl * (t_rep + t_det))
+def solve_fanout(delay, target, low=0.5, high=4.0):
+    """Load factor at which delay(factor) meets target, by bisection; delay rises with the factor."""
+    if not delay(low) <= target <= delay(high):
+        raise TableError(f"no copy load between x{low} and x{high} gives {target * 1e12:.0f} ps")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if delay(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 # Delay fits and chains
@@ -434,6 +502,76 @@ def size_nfet_pair(nfet, target=OFFSET_TARGET, length=PAIR_LENGTH_UM):
     raise TableError("no nfet pair width up to 50 um meets the offset target")
 
 
+# Replica sizing
+
+def inverter_input(tables, corner):
+    """Input capacitance of a unit inverter."""
+    return (INVERTER_NFET * tables.gate_cap_per_um("nfet_01v8", corner, DRIVER_LENGTH_UM)
+            + INVERTER_PFET * tables.gate_cap_per_um("pfet_01v8", corner, DRIVER_LENGTH_UM))
+
+
+def driver_stages(tables, corner, fingers, load, fanout=1.0):
+    """Delays of one finger of each sae driver stage, with the finger's share of the last load
+    raised by fanout. At fanout 1 these are the drivers' own delays."""
+    model = DelayModel(tables.delay(corner))
+    unit = inverter_input(tables, corner)
+    first = model.delay("inv", "fall", fingers[0], unit * fingers[1])
+    second = model.delay("inv", "rise", fingers[1], fanout * load / SAE_FINGERS)
+    return float(first), float(second)
+
+
+def detector_delay(tables, corner, fingers):
+    model = DelayModel(tables.delay(corner))
+    scale = DETECTOR_SKEW * DETECTOR_NFET / INVERTER_PFET
+    return float(model.delay("inv", "rise", scale, SAE_FINGERS * inverter_input(tables, corner) * fingers[0]))
+
+
+def rbl_base(tables, corner):
+    """rbl without extra drains: the replica cells' drains, route, precharge drain, detector gate."""
+    drain = tables.c_cell(corner)
+    detector = (DETECTOR_NFET * tables.gate_cap_per_um("nfet_01v8", corner, DRIVER_LENGTH_UM)
+                + DETECTOR_SKEW * DETECTOR_NFET * tables.gate_cap_per_um("pfet_01v8", corner, DRIVER_LENGTH_UM))
+    return (REPLICA_CELLS * drain + RBL_ROUTE_UM * ROUTE_FF_PER_UM * 1e-15
+            + RBL_PRECHARGE_UM / ACCESS_WIDTH_UM * drain + detector)
+
+
+def size_replica(tables):
+    # detector trip points, dV_det below the supply
+    trips = {skew: {name: CORNERS[name].vdd - trip_point(tables, name, DETECTOR_NFET, skew * DETECTOR_NFET)
+                    for name in CORNERS}
+             for skew in DETECTOR_SKEWS}
+    dv_det = trips[DETECTOR_SKEW]
+
+    # The detector's own stage is the one part of t_det that the lead stages can't copy, so it
+    # drives the least first stage, minimum-width fingers. The second stage is sized for least delay.
+    first = SAE_FINGERS * MIN_WIDTH_UM / INVERTER_NFET
+    sae = Chain(["inv"] * 3, ["rise", "fall", "rise"], [DETECTOR_SKEW * DETECTOR_NFET / INVERTER_PFET, first, 1.0],
+                SAE_LOAD, tables, DETECT_CORNER)
+    size_chain(sae, free=[2], base_nfet=INVERTER_NFET)
+    fingers = [on_grid(INVERTER_NFET * scale / SAE_FINGERS) / INVERTER_NFET for scale in sae.scales[1:]]
+    t_det = {name: detector_delay(tables, name, fingers) + sum(driver_stages(tables, name, fingers, SAE_LOAD))
+             for name in CORNERS}
+
+    # lead stages, one finger of each driver stage, the last one's load raised to take LEAD_FRACTION of t_det
+    fanout = solve_fanout(lambda factor: sum(driver_stages(tables, DETECT_CORNER, fingers, SAE_LOAD, factor)),
+                          LEAD_FRACTION * t_det[DETECT_CORNER])
+    fanout = math.ceil(round(fanout * 20, 6)) / 20
+    t_lead = {name: sum(driver_stages(tables, name, fingers, SAE_LOAD, fanout)) for name in CORNERS}
+
+    # replica ratio
+    sag = {name: stack_sag(tables, name, dv_det[name]) for name in CORNERS}
+    m_target = choose_replica_m(dv_det[REPLICA_CORNER], sag[REPLICA_CORNER])
+    drains = extra_drains(m_target * tables.c_bl(REPLICA_CORNER), rbl_base(tables, REPLICA_CORNER),
+                          tables.c_cell(REPLICA_CORNER))
+    m = {name: (rbl_base(tables, name) + drains * tables.c_cell(name)) / tables.c_bl(name) for name in CORNERS}
+    split = {name: [replica_split(m[name], dv_det[name], sag[name], tables.i_read(name) / tables.c_bl(name),
+                                  t_det[name], t_lead[name], code) for code in TRIM_CODES]
+             for name in CORNERS}
+    return {"trips": trips, "dv_det": dv_det, "sae": sae, "fingers": fingers, "t_det": t_det,
+            "fanout": fanout, "t_lead": t_lead, "sag": sag, "m_target": m_target, "drains": drains,
+            "m": m, "split": split}
+
+
 # Whole first cut
 
 def wordline_load(tables, corner):
@@ -444,10 +582,7 @@ def wordline_load(tables, corner):
 def first_cut(tables):
     detect_vdd = CORNERS[DETECT_CORNER].vdd
 
-    # SAE chain: RBL falls, so the detector output rises
-    sae = Chain(["inv"] * 3, ["rise", "fall", "rise"], [1.0, 1.0, 1.0], SAE_LOAD, tables, DETECT_CORNER)
-    size_chain(sae, free=[1, 2], base_nfet=INVERTER_NFET)
-    t_det = {name: chain_at(sae, tables, name).total() for name in CORNERS}
+    replica = size_replica(tables)
 
     # wordline: predecoded NAND2 then one inverter
     wl_load = {name: wordline_load(tables, name) for name in CORNERS}
@@ -460,19 +595,6 @@ def first_cut(tables):
         at_corner.load = wl_load[name]
         t_wordline[name] = at_corner.total()
 
-    # replica multiple
-    def unit(name):
-        return tables.c_bl(name), CORNERS[name].vdd / 2, tables.i_read(name)
-
-    m_detector = choose_replica_m(t_det[DETECT_CORNER], *unit(DETECT_CORNER))
-    m_range = smallest_m(lambda m: trim_range(m, *unit("tt")) >= MIN_TRIM_RANGE)
-    m = max(m_detector, m_range)
-    t_rep = {name: [replica_delay(m, *unit(name), code) for code in TRIM_CODES] for name in CORNERS}
-    split = {name: {code: split_at_sae(tables.i_read(name), tables.c_bl(name), t_rep[name][code],
-                                       t_det[name], CORNERS[name].vdd)
-                    for code in TRIM_CODES}
-             for name in CORNERS}
-
     write = size_write_driver(tables)
     precharge = size_precharge(tables)
     nfet, pfet = Mismatch("nfet_01v8"), Mismatch("pfet_01v8")
@@ -480,23 +602,33 @@ def first_cut(tables):
     pair_nfet_only = size_nfet_pair(nfet)
 
     return {
-        "detect_vdd": detect_vdd, "sae": sae, "t_det": t_det, "wordline": wordline,
-        "wl_load": wl_load, "t_wordline": t_wordline, "m": m, "m_detector": m_detector,
-        "m_range": m_range, "t_rep": t_rep, "split": split, "write": write,
+        "detect_vdd": detect_vdd, "replica": replica, "wordline": wordline,
+        "wl_load": wl_load, "t_wordline": t_wordline, "write": write,
         "precharge": precharge, "pair": pair, "pair_nfet_only": pair_nfet_only, "mismatch": (nfet, pfet),
     }
 
 
 def device_rows(result):
     rows = []
-    sae, wordline = result["sae"], result["wordline"]
-    for index, scale in enumerate(sae.scales):
-        role = "detector inverter" if index == 0 else f"stage {index + 1}"
+    replica, wordline = result["replica"], result["wordline"]
+    width_p = round(DETECTOR_SKEW * DETECTOR_NFET, 2)
+    trip = replica["dv_det"][DETECT_CORNER]
+    rows.append(("SAE driver", "detector nfet", DETECTOR_NFET, DRIVER_LENGTH_UM,
+                 f"minimum, so rbl carries little gate"))
+    rows.append(("SAE driver", "detector pfet", width_p, DRIVER_LENGTH_UM,
+                 f"{DETECTOR_SKEW} x the nfet, trips {trip * 1e3:.0f} mV below vdd at {DETECT_CORNER}"))
+    for index, scale in enumerate(replica["fingers"]):
         width_n = round(INVERTER_NFET * scale, 2)
-        reason = ("minimum inverter, trips near vdd/2 on RBL" if index == 0
-                  else f"least chain delay into {SAE_LOAD * 1e15:.0f} fF at ss_cold")
-        rows.append(("SAE driver", f"{role} nfet", width_n, DRIVER_LENGTH_UM, reason))
-        rows.append(("SAE driver", f"{role} pfet", round(2 * width_n, 2), DRIVER_LENGTH_UM, "twice the nfet"))
+        reason = (f"{SAE_FINGERS} fingers, minimum width for the least load on the detector" if index == 0
+                  else f"{SAE_FINGERS} fingers, least chain delay into {SAE_LOAD * 1e15:.0f} fF at {DETECT_CORNER}")
+        rows.append(("SAE driver", f"stage {index + 2} nfet finger", width_n, DRIVER_LENGTH_UM, reason))
+        rows.append(("SAE driver", f"stage {index + 2} pfet finger", round(2 * width_n, 2), DRIVER_LENGTH_UM,
+                     "twice the nfet"))
+    rows.append(("Wordline lead", "copy of each driver finger", round(INVERTER_NFET * replica["fingers"][0], 2),
+                 DRIVER_LENGTH_UM, f"one finger a stage, last load x{replica['fanout']:.2f}, "
+                 f"t_lead = {LEAD_FRACTION:.2f} t_det at {DETECT_CORNER}"))
+    rows.append(("Replica", "extra rbl access drains", replica["drains"], ACCESS_LENGTH_UM,
+                 f"count, for m = {replica['m_target']:.2f} of the table's C_BL at {REPLICA_CORNER}"))
     rows.append(("Wordline driver", "NAND2 nfet (x2, series)", NAND_NFET, DRIVER_LENGTH_UM,
                  "unit NAND2, it loads the predecode line"))
     rows.append(("Wordline driver", "NAND2 pfet (x2, parallel)", NAND_PFET, DRIVER_LENGTH_UM, "unit NAND2"))
@@ -535,38 +667,36 @@ def report(result, tables):
     lines = []
     names = list(CORNERS)
 
-    lines.append("Bitline and chains per corner")
-    lines.append(f"{'corner':<9} {'vdd':>5} {'I_read uA':>10} {'C_BL fF':>8} {'t_det ps':>9} "
-                 f"{'WL ps':>7} {'t_rep ps':>9} {'split mV':>9}")
+    replica = result["replica"]
+    lines.append("Bitline, wordline and replica per corner")
+    lines.append(f"{'corner':<9} {'vdd':>5} {'I_read uA':>10} {'C_BL fF':>8} {'S V/ns':>7} {'WL ps':>6} "
+                 f"{'dV_det mV':>10} {'sag':>5} {'t_det ps':>9} {'t_lead ps':>10} {'m':>5}")
     for name in names:
         lines.append(f"{name:<9} {CORNERS[name].vdd:>5.2f} {tables.i_read(name) * 1e6:>10.1f} "
-                     f"{tables.c_bl(name) * 1e15:>8.2f} {result['t_det'][name] * 1e12:>9.0f} "
-                     f"{result['t_wordline'][name] * 1e12:>7.0f} "
-                     f"{result['t_rep'][name][DEFAULT_TRIM] * 1e12:>9.0f} "
-                     f"{result['split'][name][DEFAULT_TRIM] * 1e3:>9.0f}")
+                     f"{tables.c_bl(name) * 1e15:>8.2f} {tables.i_read(name) / tables.c_bl(name) * 1e-9:>7.2f} "
+                     f"{result['t_wordline'][name] * 1e12:>6.0f} {replica['dv_det'][name] * 1e3:>10.0f} "
+                     f"{replica['sag'][name]:>5.2f} {replica['t_det'][name] * 1e12:>9.0f} "
+                     f"{replica['t_lead'][name] * 1e12:>10.0f} {replica['m'][name]:>5.2f}")
     lines.append(f"C_BL = {CELLS_ON_BITLINE} cell drains + {route_ff():.1f} fF route "
                  f"({CELLS_ON_BITLINE} x {CELL_PITCH_UM} um at {ROUTE_FF_PER_UM} fF/um) + "
-                 f"{PERIPHERY_FF:.0f} fF periphery, the periphery an estimate until the column exists.")
+                 f"{PERIPHERY_FF:.0f} fF periphery, the periphery an estimate; the replica bench measures C_BL by charge.")
     largest = max(INVERTER_SCALES)
-    if any(scale > largest for scale in result["sae"].scales + result["wordline"].scales[1:]):
+    if any(scale > largest for scale in replica["sae"].scales + result["wordline"].scales[1:]):
         lines.append(f"A driver stage is larger than x{largest}, the largest tabulated inverter, so its "
                      f"delay is read from the x{largest} row at equal fanout.")
     lines.append("")
 
-    lines.append(f"Replica: m = {result['m']} bitlines on RBL, k = 8 - TRIM, dV_trip = vdd/2 "
-                 f"(m >= {result['m_detector']} for t_rep >= t_det at ss_cold, "
-                 f"m >= {result['m_range']} for {MIN_TRIM_RANGE * 1e9:.1f} ns of trim range at tt)")
-    lines.append(f"{'code':>4} {'k':>2} {'tt t_rep ps':>12} {'tt split mV':>12} "
-                 f"{'ss t_rep ps':>12} {'ss split mV':>12}")
+    skews = " ".join(f"{skew}:{replica['trips'][skew][DETECT_CORNER] * 1e3:.0f}" for skew in DETECTOR_SKEWS)
+    lines.append(f"Replica: split = dV_det m sag / k + S (t_det - t_lead), k = 8 - TRIM. m = {replica['m_target']:.2f} "
+                 f"puts the replica share at {REPLICA_SHARE * 1e3:.0f} mV at code {DEFAULT_TRIM} at {REPLICA_CORNER}; "
+                 f"rbl reaches it with {replica['drains']} extra access drains. dV_det in mV at {DETECT_CORNER} "
+                 f"by pfet/nfet skew, {skews}.")
+    lines.append(f"{'code':>4} {'k':>2} " + " ".join(f"{name + ' mV':>12}" for name in names))
     for code in TRIM_CODES:
-        lines.append(f"{code:>4} {8 - code:>2} {result['t_rep']['tt'][code] * 1e12:>12.0f} "
-                     f"{result['split']['tt'][code] * 1e3:>12.0f} "
-                     f"{result['t_rep']['ss_cold'][code] * 1e12:>12.0f} "
-                     f"{result['split']['ss_cold'][code] * 1e3:>12.0f}")
-    span = result["t_rep"]["tt"][7] - result["t_rep"]["tt"][0]
-    lines.append(f"Trim range at tt (code 7 - code 0): {span * 1e9:.3f} ns, "
-                 f"{'meets' if span >= MIN_TRIM_RANGE else 'MISSES'} {MIN_TRIM_RANGE * 1e9:.1f} ns")
-    lines.append("Split is (I_read / C_BL)(t_rep + t_det), capped at vdd.")
+        lines.append(f"{code:>4} {8 - code:>2} "
+                     + " ".join(f"{replica['split'][name][code] * 1e3:>12.0f}" for name in names))
+    lines.append("Split from the tables: the detector sees a sharp edge here, so t_det and the split at high codes "
+                 "come out short; the replica bench has the figures.")
     lines.append("")
 
     rows = device_rows(result)
@@ -602,23 +732,27 @@ def report(result, tables):
 
 
 def as_json(result, tables):
+    replica = result["replica"]
     corners = {
         name: {"vdd": CORNERS[name].vdd, "i_read_ua": tables.i_read(name) * 1e6,
-               "c_bl_ff": tables.c_bl(name) * 1e15, "t_det_ps": result["t_det"][name] * 1e12,
+               "c_bl_ff": tables.c_bl(name) * 1e15, "t_det_ps": replica["t_det"][name] * 1e12,
+               "t_lead_ps": replica["t_lead"][name] * 1e12, "dv_det_mv": replica["dv_det"][name] * 1e3,
+               "sag": replica["sag"][name], "m": replica["m"][name],
                "t_wordline_ps": result["t_wordline"][name] * 1e12,
                "wordline_load_ff": result["wl_load"][name] * 1e15,
-               "t_rep_ps": [t * 1e12 for t in result["t_rep"][name]],
-               "split_mv": [result["split"][name][code] * 1e3 for code in TRIM_CODES]}
+               "split_mv": [value * 1e3 for value in replica["split"][name]]}
         for name in CORNERS
     }
     return {
         "grid_um": GRID_UM, "min_width_um": MIN_WIDTH_UM,
         "c_route_ff": route_ff(), "c_periphery_ff": PERIPHERY_FF, "c_periphery_estimated": True,
         "corners": corners,
-        "replica": {"m": result["m"], "m_for_detector": result["m_detector"],
-                    "m_for_trim_range": result["m_range"], "default_trim": DEFAULT_TRIM,
-                    "k_default": 8 - DEFAULT_TRIM,
-                    "trim_range_tt_ps": (result["t_rep"]["tt"][7] - result["t_rep"]["tt"][0]) * 1e12},
+        "replica": {"m_target": replica["m_target"], "extra_drains": replica["drains"],
+                    "default_trim": DEFAULT_TRIM, "k_default": 8 - DEFAULT_TRIM,
+                    "detector_um": [DETECTOR_NFET, round(DETECTOR_SKEW * DETECTOR_NFET, 2)],
+                    "driver_fingers_um": [round(INVERTER_NFET * scale, 2) for scale in replica["fingers"]],
+                    "sae_fingers": SAE_FINGERS, "copy_fanout": replica["fanout"],
+                    "lead_fraction": LEAD_FRACTION},
         "write_driver": {"w_um": result["write"]["w_um"], "worst_corner": result["write"]["worst"],
                          "time_ns": {n: t * 1e9 for n, t in result["write"]["times"].items()}},
         "precharge": {"w_um": result["precharge"]["w_um"], "worst_corner": result["precharge"]["worst"],

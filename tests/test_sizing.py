@@ -3,17 +3,16 @@ import math
 import numpy as np
 import pytest
 
-from ocarina.sizing import (Chain, DelayModel, TableError, Tables, choose_replica_m, grid_widths,
-                            integrate_time, interpolate, on_grid, precharge_time, replica_delay,
-                            size_chain, size_for_time, size_nfet_pair, size_precharge,
-                            size_sense_pair, size_write_driver, smallest_m, split_at_sae, trim_range,
-                            write_time)
+from ocarina.sizing import (Chain, DelayModel, TableError, Tables, choose_replica_m, driver_stages,
+                            extra_drains, grid_widths, integrate_time, interpolate, on_grid,
+                            precharge_time, rbl_base, replica_share, replica_split, size_chain,
+                            size_for_time, size_nfet_pair, size_precharge, size_sense_pair,
+                            size_write_driver, solve_fanout, stack_sag, trip_point, write_time)
 from ocarina.tables import CORNERS
 
-# a 20 fF bitline, 50 uA of read current, trip at 0.9 V
+# a 20 fF bitline, 50 uA of read current
 C_BL = 20e-15
 I_READ = 50e-6
-TRIP = 0.9
 
 
 def delay_rows(cell, scales, intrinsic_ps, slope_ps_per_ff):
@@ -29,14 +28,30 @@ def approx(expected, rel=1e-9, abs=0.0):
     return pytest.approx(expected, rel=rel, abs=abs)
 
 
-class FakeTables:
-    """Flat 1 fF/um gates, linear delays, and flat I-V curves at every corner."""
+def square_law(vgs, threshold=0.5):
+    """100 uA/um/V^2 above threshold, the same for both devices."""
+    return 100.0 * max(0.0, vgs - threshold) ** 2
 
-    def __init__(self, c_bl=C_BL, stack_ua=200.0, pfet_ua=100.0):
+
+class FakeTables:
+    """Flat 1 fF/um gates, linear delays, flat I-V curves and square-law devices at every corner."""
+
+    def __init__(self, c_bl=C_BL, stack_ua=200.0, pfet_ua=100.0, c_cell=0.3e-15):
         self.rows = delay_rows("inv", (1, 2, 4, 8, 16), 10.0, 1.0) + delay_rows("nand2", (1, 2, 4), 10.0, 1.0)
         self.c_bl_value = c_bl
+        self.c_cell_value = c_cell
         self.iv_rows = [{"vds_v": vds, "id_nfet_ua_per_um": 2 * stack_ua, "id_nfet_stack_ua_per_um": stack_ua,
                          "id_pfet_ua_per_um": pfet_ua} for vds in np.linspace(0, 2.0, 21)]
+        sweep = np.round(np.arange(0, 2.001, 0.01), 6)
+        self.gmid_rows = {device: [{"l_um": 0.15, "vgs_v": sign * vgs, "id_ua_per_um": square_law(vgs),
+                                    "cgg_ff_per_um": 1.0} for vgs in sweep]
+                          for device, sign in (("nfet_01v8", 1), ("pfet_01v8", -1))}
+
+    def gmid(self, device, corner):
+        return self.gmid_rows[device]
+
+    def c_cell(self, corner):
+        return self.c_cell_value
 
     def delay(self, corner):
         return self.rows
@@ -61,65 +76,82 @@ class Pelgrom:
 
 # replica
 
-def test_replica_delay_by_hand():
-    # unit delay m C dV / I = 360 ps at m = 1, divided by k = 8 - code
-    assert replica_delay(4, C_BL, TRIP, I_READ) == approx(360e-12)
-    assert replica_delay(4, C_BL, TRIP, I_READ, code=0) == approx(180e-12)
-    assert replica_delay(4, C_BL, TRIP, I_READ, code=7) == approx(1440e-12)
-    assert replica_delay(8, C_BL, TRIP, I_READ) == approx(720e-12)
+def test_replica_share_by_hand():
+    # 0.8 V of detector swing on one bitline's worth of rbl, shared by k = 8 - code cells
+    assert replica_share(1.0, 0.8, 1.0) == approx(0.2)
+    assert replica_share(1.0, 0.8, 1.0, code=0) == approx(0.1)
+    assert replica_share(1.0, 0.8, 1.0, code=7) == approx(0.8)
+    assert replica_share(0.5, 0.8, 1.25, code=4) == approx(0.125)
 
 
-def test_replica_delay_rises_with_code():
-    delays = [replica_delay(4, C_BL, TRIP, I_READ, code) for code in range(8)]
-    assert all(later > earlier for earlier, later in zip(delays, delays[1:]))
+def test_replica_split_adds_the_chain_term():
+    # 5 V/ns for the 20 ps by which t_det exceeds t_lead
+    assert replica_split(1.0, 0.8, 1.0, 5e9, 200e-12, 180e-12) == approx(0.3)
+    assert replica_split(1.0, 0.8, 1.0, 5e9, 180e-12, 200e-12, code=0) == approx(0.0, abs=1e-12)
 
 
-@pytest.mark.parametrize("code, current", [(8, I_READ), (-1, I_READ), (4, 0.0), (4, -1e-6)])
-def test_replica_delay_rejects_bad_inputs(code, current):
+def test_replica_split_rises_with_code():
+    splits = [replica_split(0.7, 0.85, 1.05, 6e9, 200e-12, 185e-12, code) for code in range(8)]
+    assert all(later > earlier for earlier, later in zip(splits, splits[1:]))
+
+
+@pytest.mark.parametrize("code", [8, -1])
+def test_replica_share_rejects_bad_codes(code):
     with pytest.raises(ValueError):
-        replica_delay(4, C_BL, TRIP, current, code)
+        replica_share(1.0, 0.8, 1.0, code)
 
 
-def test_trim_range_by_hand():
-    # 1440 ps at code 7 less 180 ps at code 0
-    assert trim_range(4, C_BL, TRIP, I_READ) == approx(1.26e-9)
-    assert trim_range(1, C_BL, TRIP, I_READ) == approx(0.315e-9)
+def test_choose_replica_m_by_hand():
+    # 200 mV at k = 4 from 0.8 V with a sag of 1.25 needs m = 0.8
+    assert choose_replica_m(0.8, 1.25) == approx(0.8)
+    assert choose_replica_m(0.8, 1.0, share=0.1, code=0) == approx(1.0)
+    with pytest.raises(ValueError):
+        choose_replica_m(0.0, 1.0)
 
 
-@pytest.mark.parametrize("t_det, code, m", [
-    (350e-12, 4, 4),
-    (400e-12, 4, 5),
-    (400e-12, 0, 9),
-    (50e-12, 4, 1),
-])
-def test_choose_replica_m_by_hand(t_det, code, m):
-    # 90 ps per bitline at code 4, 45 ps at code 0
-    assert choose_replica_m(t_det, C_BL, TRIP, I_READ, code) == m
+def test_extra_drains_by_hand():
+    assert extra_drains(20e-15, 15e-15, 0.3e-15) == 17
+    assert extra_drains(15.3e-15, 15e-15, 0.3e-15) == 1
+    assert extra_drains(12e-15, 15e-15, 0.3e-15) == 0
+    with pytest.raises(TableError, match="extra access drains"):
+        extra_drains(100e-15, 0.0, 0.3e-15, limit=64)
 
 
-def test_choose_replica_m_out_of_reach():
-    with pytest.raises(TableError, match="no replica multiple"):
-        choose_replica_m(1e-6, C_BL, TRIP, I_READ)
+def test_solve_fanout_by_hand():
+    assert solve_fanout(lambda factor: (10 + 20 * factor) * 1e-12, 40e-12) == approx(1.5, rel=1e-9)
+    with pytest.raises(TableError, match="no copy load"):
+        solve_fanout(lambda factor: (10 + 20 * factor) * 1e-12, 200e-12)
 
 
-def test_smallest_m():
-    assert smallest_m(lambda m: m * m >= 50) == 8
-    assert smallest_m(lambda m: True) == 1
-    with pytest.raises(TableError):
-        smallest_m(lambda m: m > 10, limit=10)
+def test_trip_point_by_hand():
+    # equal square-law devices: (v - 0.5)^2 = (w_p / w_n)(1.3 - v)^2 at vdd = 1.8 V
+    tables = FakeTables()
+    assert trip_point(tables, "tt", 1.0, 1.0) == approx(0.9, abs=1e-3)
+    assert trip_point(tables, "tt", 1.0, 4.0) == approx(3.1 / 3, abs=1e-3)
+    assert trip_point(tables, "ss_cold", 1.0, 4.0) == approx((0.5 + 2 * 1.12) / 3, abs=1e-3)
 
 
-def test_split_at_sae_by_hand():
-    # 2.5 V/ns for 100 ps
-    assert split_at_sae(I_READ, C_BL, 60e-12, 40e-12, 1.8) == approx(0.25)
-    assert split_at_sae(I_READ, C_BL, 120e-12, 80e-12, 1.8) == approx(0.5)
-    assert split_at_sae(I_READ, C_BL, 1e-9, 0.0, 1.8) == approx(1.8, rel=1e-12)
+def test_stack_sag_by_hand():
+    assert stack_sag(FakeTables(), "tt", 0.9) == approx(1.0)
+    tables = FakeTables()
+    tables.iv_rows = [{"vds_v": vds, "id_nfet_ua_per_um": vds, "id_nfet_stack_ua_per_um": vds,
+                       "id_pfet_ua_per_um": vds} for vds in np.linspace(0, 2.0, 201)]
+    # a current in proportion to the drain level: the mean of 1.8 / v over 0.9 to 1.8 V, 2 ln 2
+    assert stack_sag(tables, "tt", 0.9) == approx(2 * math.log(2), rel=2e-3)
 
 
-def test_split_of_one_replica_bitline_is_the_trip():
-    # one bitline and one cell: the replica trips when a bitline has fallen by dV_trip
-    t_rep = replica_delay(1, C_BL, TRIP, I_READ, code=7)
-    assert split_at_sae(I_READ, C_BL, t_rep, 0.0, 1.8) == approx(TRIP)
+def test_driver_stages_by_hand():
+    # unit inverter input 1.26 fF; a falling first stage costs 10 + 2 load/scale ps, a rising one 10 + load/scale
+    first, second = driver_stages(FakeTables(), "tt", [1.0, 4.0], 160e-15)
+    assert first == approx((10 + 2 * 4 * 1.26) * 1e-12)
+    assert second == approx((10 + 40 / 4) * 1e-12)
+    _, loaded = driver_stages(FakeTables(), "tt", [1.0, 4.0], 160e-15, fanout=1.5)
+    assert loaded == approx((10 + 60 / 4) * 1e-12)
+
+
+def test_rbl_base_by_hand():
+    # 16 drains of 0.3 fF, 50 um of route, a 0.84 um precharge drain, a 0.42/1.68 um detector on 1 fF/um
+    assert rbl_base(FakeTables(), "tt") == approx((4.8 + 7.5 + 0.6 + 2.1) * 1e-15)
 
 
 # grid and fits
