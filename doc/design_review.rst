@@ -29,11 +29,10 @@ and the item stands in ``signoff/pending``.
      - Replica cells that store data power up holding anything, and on the first read the late
        RWL writes every inactive replica cell, so k becomes 16 at every code and trim does nothing.
      - high
-     - Replica cells store nothing. The RBL-side node is pulled down through its group's enable,
-       its pull-up is held off, and a disabled cell floats with RBL.
-     - replica bench, run with ``signoff sim`` at every corner (it holds no row): after a supply
-       ramp, ten reads at codes 0, 4 and 7. Read 1 is up to 69 ps slower than read 10 at code 7,
-       because the floating nodes of the disabled cells start from their power-up level.
+     - Replica cells store nothing. The RBL-side node is held low and the pull-up held off. See R10
+       for the disabled cells.
+     - replica bench at every corner: after a supply ramp, ten reads at each of the eight codes,
+       and a read after each code change (``drift_worst_ps``).
    * - R3
      - A 0.9 ns replica budget against a cell current of 50 to 80 uA on a 17 to 25 fF bitline.
        The replica stage is then 35 to 80 ps, the detector chain sets the timing, and trim moves
@@ -41,8 +40,7 @@ and the item stands in ``signoff/pending``.
      - medium
      - Budgets restated from I_read and C_BL. RBL carries m bitlines of its own kind of load, and
        m and the default code make t_rep at least t_det at ss_cold with 0.3 ns of trim range at tt.
-       Built with m = 16. The trim range at tt is 1.49 ns, but t_rep (496 ps) is still short of
-       t_det (676 ps) at ss_cold, so this case stays open.
+       Built with m = 16, which swung the bitlines fully at every code. Replaced by R9.
      - ``ocarina.tables`` (I_read and C_BL at every corner) and ``ocarina.sizing``; replica bench
        (t_rep, t_det and split per code); macro bench ``bitline_split_mv`` at every corner.
    * - R4
@@ -111,3 +109,32 @@ and the item stands in ``signoff/pending``.
        to use the flow's final netlist once the flow is built.
      - macro bench on the synthesised logic. The routed netlist is not simulated yet (pending
        with the flow).
+   * - R9
+     - With m = 16 and t_rep at least t_det, the split at SAE was 1589 to 1935 mV at codes 0, 4
+       and 7 at every corner, so the code moved only the access time.
+     - high
+     - Sized by split = dV_det m / k + S (t_det - t_lead): RBL carries about two thirds of a
+       bitline, and a wordline's rising edge waits for a copy of the SAE driver stages.
+     - replica bench at every corner: split per code; project rows ``replica_split_step`` and
+       ``replica_split_code0``; macro bench ``bitline_split_mv``.
+   * - R10
+     - Disabled and load replica cells floated, so the first read after power-up or a code change
+       moved SAE (69 ps in the first cut).
+     - high
+     - Every replica cell holds its node low. Each group's wordline is gated by its enable through
+       a row gate and wordline driver, and the load cells' access gates are tied to VSS.
+     - replica bench ``drift_worst_ps``, read 1 against read 10 after the ramp and after each code
+       change, at every corner.
+   * - R13
+     - A lead that cancels t_det leaves the split to a difference that the corners and codes move
+       by more than it is worth.
+     - high
+     - t_lead is 0.90 to 0.95 of t_det at code 0, built from one finger of each SAE driver stage,
+       and only the wordline's rising edge waits for it.
+     - project row ``replica_lead_margin`` (t_det - t_lead at codes 0 and 7) at every corner.
+   * - R14
+     - m counted only cell drains and route, not the periphery and the sense node behind the
+       isolation devices.
+     - high
+     - m is the ratio of whole capacitances, both measured by charge in the read state.
+     - replica bench ``c_bl_ff``, ``c_rbl_ff`` and ``m`` at every corner.
