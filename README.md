@@ -27,7 +27,7 @@ synthesised kit netlist. Nothing is drawn yet.
        | rowdec    |--->| 16 cells, precharge and    |  | 16 replica cells,|
        | predecode,|    | equalize, write driver,    |  | RBL load, SAE    |
        | NAND, WL  |    | isolation, latch SA,       |<-| detector, driver |
-       | drivers   |RWL | output latch               |SAE+-----^---------+
+       | drivers   |rsel| output latch               |SAE+-----^---------+
        +-----------+----+------------+--------------+        |
                                      v Q[15:0]         SAE also to ctrl
 ```
@@ -53,9 +53,10 @@ are both low. Bit c of a word is stored in column c.
 ## Operation
 
 In a read, CLK rising with CEN low turns precharge off (`pre_n` high) and raises `wl_en`, which
-the CLK pin drives through its own gate. The row decoder raises one wordline and the replica
-wordline through identical gates. When the replica bitline falls through the detector threshold,
-SAE rises. SAE isolates the bitlines from the sense latches and fires them, opens the output
+the CLK pin drives through its own gate. The row decoder raises the replica wordline of every
+enabled replica group, and one wordline a little later: a wordline's rising edge waits for a copy
+of the two SAE driver stages, its falling edge does not. When the replica bitline falls through
+the detector threshold, SAE rises. SAE isolates the bitlines from the sense latches and fires them, opens the output
 latches, and sets a done flop in the logic that drops `wl_en`. When CLK falls, the done flop
 clears, precharge comes back after a chain of three kit delay cells, and SAE falls.
 
@@ -67,55 +68,73 @@ only in a read, so SAE can't fire however long CLK stays high.
 ## Results
 
 All figures are from the schematic (transistors, estimated wire loads, synthesised logic as kit
-cells) in `signoff sim signoff/ocarina.toml BENCH --corner CORNER` runs of this revision, with the
-replica at m = 16 and the default code. Nothing is from an extracted layout or a model yet.
+cells) in `signoff sim signoff/ocarina.toml BENCH --corner CORNER` runs at the default code.
+The macro's tt column, the held write, standby and replica figures are from the re-ratioed
+replica. The macro's other corners and the offset, SNM and write-trip rows are from the first
+cut (m = 16) and have yet to be rerun. Nothing is from an extracted layout or a model yet.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
 | Function (bits correct of 512) | 512 | 512 | 512 at every corner |
-| Read access, CLK to Q | at most 4.0 ns (stretch 3.0) | 1.52 ns | 2.32 ns (ss_cold) |
-| Bitline split at SAE | at least 100 mV | 1773 mV | 1589 mV (fs_hot) |
+| Read access, CLK to Q | at most 4.0 ns (stretch 3.0) | 1.17 ns | 2.32 ns (ss_cold, first cut) |
+| Bitline split at SAE | at least 100 mV | 517 mV | 1589 mV (fs_hot, first cut) |
 | Sense offset sigma, 30 seeds | at most 12 mV | 8.6 mV | 8.8 mV (ff_hot) |
 | Read SNM, -20 and 85 C | at least 140 mV | 409 mV | 326 mV (sf_cold, 85 C) |
 | Write trip, -20 and 85 C | at least 300 mV | 579 mV | 357 mV (fs_hot, 85 C) |
-| Supply current, 20 MHz alternating | at most 80 uA at tt | 68.5 uA | 83.6 uA at ff_hot (not held to the row) |
-| Precharge off before WL or write driver (project row) | at least 50 ps | 272 ps | 201 ps (ff_hot) |
-| Precharge on after WL and write driver (project row) | at least 50 ps | 1066 ps | 826 ps (ff_hot) |
-| Held write, SAE peak and Q change over 100 us (project rows) | at most 180 mV | 0.17 mV, 0.10 mV | 0.39 mV, 0.12 mV (ff_hot) |
-| Array standby leakage at ff_hot (stretch) | at most 400 nA | | 4038 nA, missed (cells 973 nA, column periphery the rest; whole macro 7.6 uA) |
+| Supply current, 20 MHz alternating | at most 80 uA at tt | 63.9 uA | 83.6 uA at ff_hot (first cut, not held to the row) |
+| Precharge off before WL or write driver (project row) | at least 50 ps | 300 ps | 201 ps (ff_hot, first cut) |
+| Precharge on after WL and write driver (project row) | at least 50 ps | 1003 ps | 826 ps (ff_hot, first cut) |
+| Held write, SAE peak and Q change over 100 us (project rows) | at most 180 mV | 0.19 mV, 0.10 mV | 0.40 mV, 0.11 mV (ff_hot) |
+| Array standby leakage at ff_hot (stretch) | at most 400 nA | | 3464 nA, missed (cells 1003 nA, column periphery the rest; whole macro 8.9 uA) |
 | Model against transistors | within 15% | not built | |
+| Replica split step, lead margin, code-0 split (project rows) | at least 1 mV, 1 ps, 92 mV | 14.2 mV, 15.7 ps, 218 mV | 11.7 mV (sf_cold), 13.0 ps (ff_hot), 141 mV (fs_hot) |
 
-The worst read at ss_cold breaks down into CLK to `wl_en` 0.37 ns, `wl_en` to the wordline
-0.44 ns, RWL to RBL at 50% 0.49 ns, RBL to SAE 0.67 ns and SAE to Q 0.41 ns, with RWL 0.07 ns
-ahead of the wordline. The macro bench takes 16 to 19 minutes of CPU time a corner on one thread.
+The worst read at tt breaks down into CLK to `wl_en` 0.23 ns, `wl_en` to the wordline 0.48 ns,
+RWL to RBL at 50% 0.06 ns, RBL to SAE 0.23 ns and SAE to Q 0.35 ns, with RWL 0.18 ns ahead of the
+wordline. The macro bench took 10.7 minutes of CPU time at tt on one thread.
 
-The split is close to the full supply at every corner. At the default code the detector and SAE
-driver (t_det) are still slower than the replica bitline itself (t_rep) at tt, ss_cold and
-sf_cold, so the inverter chain sets part of the sense timing there. A detector that trips nearer
-the supply is the next step. The replica bench gives these figures for each code (t_rep from RWL at 50% to RBL at 50%,
-t_det from RBL at 50% to SAE at 50%, drift as read 1 less read 10 after a supply ramp):
+The macro's 517 mV split at tt is partly its integrator's. Run with gear and trtol=1, as the
+replica bench is, the same deck gives 383 mV (the replica bench gives 381 mV at the default code),
+t_lead 0.19 ns, RBL to SAE 0.21 ns and a read access of 1.10 ns, but takes 29 minutes of CPU time.
+The default trapezoidal steps put RWL 9 ps closer to the wordline and SAE 13 ps later.
 
-| Corner | Code | t_rep (ps) | t_det (ps) | Split (mV) | Drift (ps) |
+The replica sets the split as split = dV_det m / k + S (t_det - t_lead), with k = 8 - TRIM
+enabled replica cells. RBL carries m = 0.67 to 0.69 of a bitline's whole capacitance, the detector
+trips dV_det = 650 to 930 mV below the supply, and RWL leads the wordline by 0.90 to 0.95 of t_det
+at code 0. A bitline falls at S = 4 to 8 V/ns here, so a lead of 0.8 t_det would put the default
+code over 500 mV at sf_cold. The replica bench gives, for read 10 after a supply ramp (t_lead from
+RWL to the wordline, t_rep from RWL to RBL at the trip point, t_det from there to SAE, all at 50%):
+
+| Corner | Code | t_lead (ps) | t_rep (ps) | t_det (ps) | Split (mV) |
 |---|---|---|---|---|---|
-| tt | 0 | 199 | 331 | 1780 | 6 |
-| tt | 4 | 361 | 400 | 1791 | 18 |
-| tt | 7 | 1400 | 616 | 1806 | 29 |
-| ss_cold | 0 | 276 | 516 | 1632 | 8 |
-| ss_cold | 4 | 496 | 676 | 1635 | 24 |
-| ss_cold | 7 | 1865 | 1314 | 1631 | 69 |
-| ff_hot | 0 | 159 | 244 | 1884 | 6 |
-| ff_hot | 4 | 294 | 279 | 1935 | 15 |
-| ff_hot | 7 | 1157 | 400 | 2009 | 35 |
-| sf_cold | 0 | 184 | 430 | 1635 | 6 |
-| sf_cold | 4 | 325 | 554 | 1635 | 18 |
-| sf_cold | 7 | 1212 | 1053 | 1631 | 58 |
-| fs_hot | 0 | 323 | 378 | 1542 | 13 |
-| fs_hot | 4 | 596 | 420 | 1602 | 36 |
-| fs_hot | 7 | 2360 | 365 | 1642 | 37 |
+| tt | 0 | 192 | 38 | 208 | 218 |
+| tt | 4 | 194 | 57 | 216 | 381 |
+| tt | 7 | 197 | 147 | 257 | 1167 |
+| ss_cold | 0 | 283 | 61 | 305 | 214 |
+| ss_cold | 4 | 286 | 87 | 320 | 379 |
+| ss_cold | 7 | 292 | 211 | 397 | 1191 |
+| ff_hot | 0 | 150 | 26 | 163 | 228 |
+| ff_hot | 4 | 151 | 41 | 168 | 388 |
+| ff_hot | 7 | 154 | 113 | 191 | 1147 |
+| sf_cold | 0 | 213 | 43 | 235 | 277 |
+| sf_cold | 4 | 215 | 64 | 243 | 451 |
+| sf_cold | 7 | 221 | 158 | 288 | 1297 |
+| fs_hot | 0 | 257 | 54 | 272 | 141 |
+| fs_hot | 4 | 259 | 78 | 288 | 270 |
+| fs_hot | 7 | 262 | 197 | 358 | 878 |
 
-At tt, SAE moves by 1.49 ns from code 0 to code 7, steadily with the code. The first read after
-power-up is slower than the tenth by up to 69 ps (code 7 at ss_cold), because the floating nodes
-of the disabled replica cells start from their power-up level rather than from the last read.
+| Corner | C_BL (fF) | C_RBL (fF) | m | Smallest split step (mV) | t_det - t_lead, codes 0 and 7 (ps) | Drift (ps) |
+|---|---|---|---|---|---|---|
+| tt | 21.8 | 14.7 | 0.67 | 14.2 | 15.7 | 2.8 |
+| ss_cold | 22.6 | 15.1 | 0.67 | 15.7 | 21.9 | 4.6 |
+| ff_hot | 21.1 | 14.5 | 0.69 | 14.9 | 13.0 | 1.3 |
+| sf_cold | 21.1 | 14.0 | 0.67 | 11.7 | 22.8 | 2.6 |
+| fs_hot | 23.0 | 15.7 | 0.68 | 14.9 | 15.3 | 2.4 |
+
+Drift is the largest shift of SAE between read 1 and read 10 after the supply ramp, and between
+the read after a code change and the settled read at that code. A code change moves nothing by
+more than 0.5 ps. The first read after power-up is 3 to 5 ps slower than the tenth at every code,
+the same at every code, so it comes from the column's first read rather than the replica.
 
 ## Building and signing off
 
