@@ -689,7 +689,8 @@ def report(result, tables):
     skews = " ".join(f"{skew}:{replica['trips'][skew][DETECT_CORNER] * 1e3:.0f}" for skew in DETECTOR_SKEWS)
     lines.append(f"Replica: split = dV_det m sag / k + S (t_det - t_lead), k = 8 - TRIM. m = {replica['m_target']:.2f} "
                  f"puts the replica share at {REPLICA_SHARE * 1e3:.0f} mV at code {DEFAULT_TRIM} at {REPLICA_CORNER}; "
-                 f"rbl reaches it with {replica['drains']} extra access drains. dV_det in mV at {DETECT_CORNER} "
+                 f"rbl reaches it with {replica['drains']} extra access drain{'' if replica['drains'] == 1 else 's'}. "
+                 f"dV_det in mV at {DETECT_CORNER} "
                  f"by pfet/nfet skew, {skews}.")
     lines.append(f"{'code':>4} {'k':>2} " + " ".join(f"{name + ' mV':>12}" for name in names))
     for code in TRIM_CODES:
