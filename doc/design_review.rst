@@ -5,9 +5,9 @@ The plan was reviewed before any circuit was drawn, by reading the specification
 locked limits and working failing cases through them by hand. A second reading of the plan added
 cases S1 to S4. After the first cut was built and measured, a second round started from its
 measured faults (R9 to R12) and a fresh reading of the revised plan with the first cut's netlists
-and results (R13 to R17). R9 replaces the fix first given for R3. Each finding below was fixed in the plan or the design, and the last column names
-the project's own test or run that now covers it. Where nothing covers it yet, the column says so,
-and the item stands in ``signoff/pending``.
+and results (R13 to R17). R9 replaces the fix first given for R3. Each finding below was fixed in
+the plan or the design, and the last column names the project's own test or run that now covers
+it. Where nothing covers it yet, the column says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -31,11 +31,10 @@ and the item stands in ``signoff/pending``.
      - Replica cells that store data power up holding anything, and on the first read the late
        RWL writes every inactive replica cell, so k becomes 16 at every code and trim does nothing.
      - high
-     - Replica cells store nothing. The RBL-side node is pulled down through its group's enable,
-       its pull-up is held off, and a disabled cell floats with RBL.
-     - replica bench, run with ``signoff sim`` at every corner (it holds no row): after a supply
-       ramp, ten reads at codes 0, 4 and 7. Read 1 is up to 69 ps slower than read 10 at code 7,
-       because the floating nodes of the disabled cells start from their power-up level.
+     - Replica cells store nothing. The RBL-side node is held low and the pull-up held off. See R10
+       for the disabled cells.
+     - replica bench at every corner: after a supply ramp, ten reads at each of the eight codes,
+       and a read after each code change (``drift_worst_ps``).
    * - R3
      - A 0.9 ns replica budget against a cell current of 50 to 80 uA on a 17 to 25 fF bitline.
        The replica stage is then 35 to 80 ps, the detector chain sets the timing, and trim moves
@@ -43,8 +42,7 @@ and the item stands in ``signoff/pending``.
      - medium
      - Budgets restated from I_read and C_BL. RBL carries m bitlines of its own kind of load, and
        m and the default code make t_rep at least t_det at ss_cold with 0.3 ns of trim range at tt.
-       Built with m = 16, which swung the bitlines fully at every code (R9). The fix is replaced
-       by R9's.
+       Built with m = 16, which swung the bitlines fully at every code. Replaced by R9.
      - ``ocarina.tables`` (I_read and C_BL at every corner) and ``ocarina.sizing``; replica bench
        (t_rep, t_det and split per code); macro bench ``bitline_split_mv`` at every corner.
    * - R4
@@ -114,21 +112,21 @@ and the item stands in ``signoff/pending``.
      - macro bench on the synthesised logic. The routed netlist is not simulated yet (pending
        with the flow).
    * - R9
-     - Replica mis-ratioed. With m = 16 bitlines on RBL and the rule "t_rep at least t_det", the
-       split at SAE was 1589 to 1935 mV at codes 0, 4 and 7 at every corner, so the code moved
-       only the access time.
+     - With m = 16 and t_rep at least t_det, the split at SAE was 1589 to 1935 mV at codes 0, 4
+       and 7 at every corner, so the code moved only the access time.
      - high
-     - split = dV_det m / k + S (t_det - t_lead), with m of one or two bitlines' worth of load,
-       k = 8 - TRIM and RWL leading the wordline by most of t_det.
-     - replica bench at every corner, all eight codes; project rows ``split_step_min``,
-       ``det_lead_margin`` and ``split_code0``; macro ``bitline_split_mv``.
+     - Sized by split = dV_det m / k + S (t_det - t_lead): RBL carries about two thirds of a
+       bitline, and a wordline's rising edge waits for a copy of the SAE driver stages.
+     - replica bench at every corner: split per code; project rows ``replica_split_step``,
+       ``replica_lead_margin`` and ``replica_split_code0``; macro bench ``bitline_split_mv``.
    * - R10
-     - Disabled and tied-off replica cells float, so the first read after power-up or a code
-       change shares their charge with RBL (69 ps of drift in the first cut).
+     - Disabled and load replica cells floated, so the first read after power-up or a code change
+       moved SAE (69 ps in the first cut).
      - high
-     - No replica cell carries charge from one read to the next (see the replica's netlist).
-     - replica bench: read 1 against read 10 after the supply ramp and after a code change, every
-       code, printed as ``drift_worst_ps``.
+     - Every replica cell holds its node low. Each group's wordline is gated by its enable through
+       a row gate and wordline driver, and the load cells' access gates are tied to VSS.
+     - replica bench ``drift_worst_ps``, read 1 against read 10 after the ramp and after each code
+       change, at every corner.
    * - R11
      - The macro run held 2.7 GB from its first step and took 16 to 19 CPU-minutes a corner, and
        eight such runs at once exhausted the machine.
@@ -146,20 +144,18 @@ and the item stands in ``signoff/pending``.
      - offset bench in both configurations, with and without mismatch; project row
        ``sa_offset_nominal`` at every corner.
    * - R13
-     - A t_lead that cancels t_det leaves a margin of 7 to 40 ps, which corners and codes move by
-       more, and SAE can fire before the wordline rises.
+     - A lead that cancels t_det leaves the split to a difference that the corners and codes move
+       by more than it is worth.
      - high
-     - t_lead about 0.8 t_det from stages of the detector chain's own gate types, and only the
-       wordline's rising edge slowed.
-     - project row ``det_lead_margin`` (t_det - t_lead at codes 0 and 7) and ``split_code0`` at
-       every corner.
+     - t_lead is 0.90 to 0.95 of t_det at code 0, built from one finger of each SAE driver stage,
+       and only the wordline's rising edge waits for it.
+     - project row ``replica_lead_margin`` (t_det - t_lead at codes 0 and 7) at every corner.
    * - R14
-     - m counted cell drains and route only (about 12 fF), while a read bitline also carries its
-       periphery drains and the sense node (about 19 fF), so m = 1 gave 57 to 70 mV at code 0.
+     - m counted only cell drains and route, not the periphery and the sense node behind the
+       isolation devices.
      - high
-     - m is a ratio of whole capacitances, each measured by charge at each corner, on the
-       extracted column once drawn.
-     - replica bench prints ``c_bl_ff``, ``c_rbl_ff`` and ``m`` at every corner.
+     - m is the ratio of whole capacitances, both measured by charge in the read state.
+     - replica bench ``c_bl_ff``, ``c_rbl_ff`` and ``m`` at every corner.
    * - R15
      - The energy estimate was about 1 pJ a cycle low, and a slowed wordline fall would keep the
        bitlines swinging after SAE.
