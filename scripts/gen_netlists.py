@@ -12,17 +12,19 @@ COLUMNS = 16
 # estimated wire loads of the schematic blocks, 0.15 fF/um on a 2.5 um cell pitch
 WIRE_FF_PER_UM = 0.15
 CELL_HEIGHT_UM = 2.5
-CELL_WIDTH_UM = 4.0
 BITLINE_UM = ROWS * CELL_HEIGHT_UM + 10.0
 
 WORDLINE_NFET = 2.52
 WORDLINE_PFET = 5.04
 
 # Replica bitline load on top of the 16 replica cells, precharge and detector: access drains and
-# route of the bitline's kind. Set from C_BL = 21.8 fF measured at tt by the replica bench
-# (c_bl_ff, read state, sense node behind the open isolation devices), which gives C_RBL = 14.7 fF
-# and m = 0.67. ocarina.sizing asks for one drain from the table's C_BL of 16.7 fF. Once the
-# column is simulated from its layout, reset these so that m stays near 0.67 of the new c_bl_ff.
+# route of the bitline's kind. With the column simulated from its extraction the replica bench
+# measures C_BL = 39.5 fF at tt by charge (c_bl_ff, read state, sense node behind the open
+# isolation devices) and C_RBL = 14.7 fF, so m = 0.37. The schematic column's estimated wiring gave
+# 21.8 fF and m = 0.67. The load was left as it was because the split targets hold at every corner
+# with it. Codes 0 and 4 at tt (201 and 334 mV) put the replica's share at 266 mV of the default
+# code's split. Keeping m at 0.67 would need about 12 fF more on rbl and scale that share to about
+# 480 mV, so the default code would reach about 550 mV, over its 500 mV target.
 REPLICA_EXTRA_DRAINS = 1
 REPLICA_ROUTE_UM = BITLINE_UM
 RBL_PRECHARGE = 0.84
@@ -31,17 +33,23 @@ RBL_PRECHARGE = 0.84
 # so it trips as high on rbl as the pfet threshold lets it.
 DETECTOR = (0.42, 1.68)
 SAE_FINGERS = 4
-SAE_STAGES = [(0.42, 0.84), (3.87, 7.74)]
+SAE_STAGES = [(0.42, 0.84), (4.56, 9.12)]
 
 # A wordline's rising edge waits for one finger of each driver stage, the second loaded with
 # COPY_FANOUT times a quarter of the sense-enable load, so the replica wordline leads it by most of
 # t_det. The copy uses the drivers' own finger widths because narrower devices sit in other model
-# bins and would not track the drivers across corners. ocarina.sizing asks for 1.65 from its table
-# t_det. The replica bench moved it to 1.35, where t_lead is 0.90 to 0.95 of t_det at code 0,
-# because the detector on the real rbl ramp and the pb1_a load slow both paths beyond the tables.
-COPY_FANOUT = 1.35
+# bins and would not track the drivers across corners. ocarina.sizing asks for 1.55 from its table
+# t_det. The replica bench, with the extracted column, moved it to 1.0, where t_lead is 0.87 to
+# 0.92 of t_det at code 0, because the detector on the real rbl ramp and the pb1_a load slow both
+# paths beyond the tables.
+COPY_FANOUT = 1.0
 SAE_GATES_PER_COLUMN = (3.68, 2.52)
 SAE_ROUTE_UM = 20.0
+
+# Wiring of one drawn column, the sum of its extracted capacitors on each net (signoff extract of
+# build/layout/ocarina_column.gds). The replica's group lines and the copy stages carry as much.
+COLUMN_SAE_FF = 5.06
+COLUMN_WORDLINE_FF = 1.21
 
 # Replica wordline groups: the always-on cell, then the groups of TRIM bits 0, 1 and 2. Each
 # group has a row gate, driver and line load equal to a wordline's, so every group switches with
@@ -79,6 +87,10 @@ def nand(name, out, inputs, wn, wp):
         lines.append(mos(f"{name}_n{index}", above, node, below, "vss", NFET, wn))
         above = below
     return lines
+
+
+def capacitor(name, node, femtofarads):
+    return f"{name} {node} vss {femtofarads:.3g}f"
 
 
 def wire(name, node, length_um):
@@ -148,7 +160,7 @@ def replica():
         width = round((COLUMNS - cells) * 0.42, 2)
         lines += [mos(f"x{line}_low", "vss", line, "vss", "vss", NFET, width, 0.18),
                   mos(f"x{line}_high", "vdda", line, "vdda", "vss", NFET, width, 0.18),
-                  wire(f"c{line}", line, COLUMNS * CELL_WIDTH_UM)]
+                  capacitor(f"c{line}", line, COLUMNS * COLUMN_WORDLINE_FF)]
 
     lines += ["", "* rbl load, access drains and route of the bitline's kind"]
     lines += [mos(f"xload{index}", "rbl", "vss", "vss", "vss", NFET, 0.42, 0.18) for index in range(REPLICA_EXTRA_DRAINS)]
@@ -200,6 +212,7 @@ def rowdec():
             if width_n > 0:
                 lines += [gate_load(f"{name}_n", node, NFET, round(width_n, 2)), gate_load(f"{name}_p", node, PFET, round(width_p, 2))]
         lines.append(wire(f"cpb{code}_a", f"pb{code}_a", ROWS * CELL_HEIGHT_UM))
+        lines.append(capacitor(f"cpb{code}_copy", f"pb{code}", COPY_FANOUT * COLUMNS * COLUMN_SAE_FF / SAE_FINGERS))
     lines += ["", "* row gates and wordline drivers, row 4j + i from pb<j> and pa<i>",
               "* A wordline rises with the late pb line, at the top of the stack, and falls with pa, so only",
               "* its rising edge waits for the copy stages.",
