@@ -200,6 +200,6 @@ against 21.8 fF on the schematic, and each drawn column carries 5.06 fF of sae w
 the other 15 columns, the replica's group lines and the wordline lead stages still held the
 estimates, so they saw about 80 fF less on sae and 10 fF less on a wordline than the macro does.
 Once those loads were set from the extraction and the last driver stage was resized for 250 fF
-(``ocarina.sizing``), t_lead came to 0.97 to 0.98 of t_det at code 0 and the code-0 split fell to
+(``ocarina.sizing``), t_lead came to 0.96 to 0.98 of t_det at code 0 and the code-0 split fell to
 88 mV at fs_hot. The copy's fanout went from 1.3 to 1.0, which puts t_lead at 0.87 to 0.92 of
 t_det and the code-0 split at 134 mV or more.
