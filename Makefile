@@ -6,11 +6,11 @@ export PDK_ROOT
 
 GENERATED := spice/ocarina_column.sp spice/ocarina_replica.sp spice/ocarina_rowdec.sp spice/ocarina_sram16x16.sp
 
-.PHONY: all build netlists stimulus macro test pytest signoff clean
+.PHONY: all build netlists stimulus bench macro test pytest signoff clean
 
 all: build macro
 
-build: ctrl netlists stimulus sizing
+build: ctrl netlists stimulus sizing bench
 
 include scripts/ctrl.mk
 include scripts/tables.mk
@@ -25,6 +25,12 @@ stimulus: benches/macro_stimulus.inc
 
 benches/macro_stimulus.inc: scripts/make_stimulus.py ocarina/pattern.py
 	$(PYTHON) scripts/make_stimulus.py $@
+
+# The macro bench places the macro's blocks at its top level, so that each supply terminal can be probed.
+bench: build/bench/macro_top.inc
+
+build/bench/macro_top.inc: scripts/macro_top.py spice/ocarina_sram16x16.sp
+	$(PYTHON) scripts/macro_top.py spice/ocarina_sram16x16.sp $@
 
 # The main job: the whole macro with its logic at the typical corner
 macro: build

@@ -2,6 +2,10 @@
 .include ../spice/ocarina_sram16x16.sp
 .include ../build/ctrl/ocarina_ctrl.spice
 .include macro_stimulus.inc
+
+* The macro's blocks are placed at the top level, wired exactly as in ocarina_sram16x16, because
+* .probe reaches only top-level instances and we want each block's supply current.
+.include ../build/bench/macro_top.inc
 .param vdd=1.8 vdda=1.8 trim_code=4
 
 * supplies; the macro ramps up while RST_N is low, the bench supply is steady
@@ -43,7 +47,6 @@ xin_trim0 trim0_src 0 0 vbench vbench trim0 sky130_fd_sc_hd__buf_2
 xin_trim1 trim1_src 0 0 vbench vbench trim1 sky130_fd_sc_hd__buf_2
 xin_trim2 trim2_src 0 0 vbench vbench trim2 sky130_fd_sc_hd__buf_2
 
-xm vdd 0 vdda clk rst_n cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 trim0 trim1 trim2 ocarina_sram16x16
 
 * Q loads, a flip-flop D pin and 10 fF of route each
 xload0 0 q0 0 0 vbench vbench qff0 sky130_fd_sc_hd__dfxtp_1
@@ -79,7 +82,7 @@ cq14 q14 0 10f
 xload15 0 q15 0 0 vbench vbench qff15 sky130_fd_sc_hd__dfxtp_1
 cq15 q15 0 10f
 
-.save v(clk) v(xm.sae) v(xm.wl_en) v(xm.rwl) v(xm.xrep.rbl) v(xm.pre_n) v(xm.wr_en) v(xm.wl0) v(xm.wl1) v(xm.wl2) v(xm.wl3) v(xm.wl4) v(xm.wl5) v(xm.wl6) v(xm.wl7) v(xm.wl8) v(xm.wl9) v(xm.wl10) v(xm.wl11) v(xm.wl12) v(xm.wl13) v(xm.wl14) v(xm.wl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xm.xcol0.bl) v(xm.xcol0.blb) v(xm.xcol1.bl) v(xm.xcol1.blb) v(xm.xcol2.bl) v(xm.xcol2.blb) v(xm.xcol3.bl) v(xm.xcol3.blb) v(xm.xcol4.bl) v(xm.xcol4.blb) v(xm.xcol5.bl) v(xm.xcol5.blb) v(xm.xcol6.bl) v(xm.xcol6.blb) v(xm.xcol7.bl) v(xm.xcol7.blb) v(xm.xcol8.bl) v(xm.xcol8.blb) v(xm.xcol9.bl) v(xm.xcol9.blb) v(xm.xcol10.bl) v(xm.xcol10.blb) v(xm.xcol11.bl) v(xm.xcol11.blb) v(xm.xcol12.bl) v(xm.xcol12.blb) v(xm.xcol13.bl) v(xm.xcol13.blb) v(xm.xcol14.bl) v(xm.xcol14.blb) v(xm.xcol15.bl) v(xm.xcol15.blb) i(vvdd) i(vvdda)
+.save v(clk) v(sae) v(wl_en) v(rwl) v(xrep.rbl) v(pre_n) v(wr_en) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xcol0.bl) v(xcol0.blb) v(xcol1.bl) v(xcol1.blb) v(xcol2.bl) v(xcol2.blb) v(xcol3.bl) v(xcol3.blb) v(xcol4.bl) v(xcol4.blb) v(xcol5.bl) v(xcol5.blb) v(xcol6.bl) v(xcol6.blb) v(xcol7.bl) v(xcol7.blb) v(xcol8.bl) v(xcol8.blb) v(xcol9.bl) v(xcol9.blb) v(xcol10.bl) v(xcol10.blb) v(xcol11.bl) v(xcol11.blb) v(xcol12.bl) v(xcol12.blb) v(xcol13.bl) v(xcol13.blb) v(xcol14.bl) v(xcol14.blb) v(xcol15.bl) v(xcol15.blb) v(vdd) v(vdda) i(vvdd) i(vvdda)
 * The step limit stays at 1 ns. A 50 ps limit costs over 40 minutes a corner, and the edges are
 * resolved anyway because every PWL corner is a breakpoint.
 .tran 1n {t_stop}
@@ -92,28 +95,28 @@ cq15 q15 0 10f
 .control
 run
 let clk = v(clk)
-let sae = v(xm.sae)
-let wl_en = v(xm.wl_en)
-let rwl = v(xm.rwl)
-let rbl = v(xm.xrep.rbl)
-let pre_n = v(xm.pre_n)
-let wr_en = v(xm.wr_en)
-let wl0 = v(xm.wl0)
-let wl1 = v(xm.wl1)
-let wl2 = v(xm.wl2)
-let wl3 = v(xm.wl3)
-let wl4 = v(xm.wl4)
-let wl5 = v(xm.wl5)
-let wl6 = v(xm.wl6)
-let wl7 = v(xm.wl7)
-let wl8 = v(xm.wl8)
-let wl9 = v(xm.wl9)
-let wl10 = v(xm.wl10)
-let wl11 = v(xm.wl11)
-let wl12 = v(xm.wl12)
-let wl13 = v(xm.wl13)
-let wl14 = v(xm.wl14)
-let wl15 = v(xm.wl15)
+let sae = v(sae)
+let wl_en = v(wl_en)
+let rwl = v(rwl)
+let rbl = v(xrep.rbl)
+let pre_n = v(pre_n)
+let wr_en = v(wr_en)
+let wl0 = v(wl0)
+let wl1 = v(wl1)
+let wl2 = v(wl2)
+let wl3 = v(wl3)
+let wl4 = v(wl4)
+let wl5 = v(wl5)
+let wl6 = v(wl6)
+let wl7 = v(wl7)
+let wl8 = v(wl8)
+let wl9 = v(wl9)
+let wl10 = v(wl10)
+let wl11 = v(wl11)
+let wl12 = v(wl12)
+let wl13 = v(wl13)
+let wl14 = v(wl14)
+let wl15 = v(wl15)
 let q0 = v(q0)
 let q1 = v(q1)
 let q2 = v(q2)
@@ -130,39 +133,45 @@ let q12 = v(q12)
 let q13 = v(q13)
 let q14 = v(q14)
 let q15 = v(q15)
-let bl0 = v(xm.xcol0.bl)
-let blb0 = v(xm.xcol0.blb)
-let bl1 = v(xm.xcol1.bl)
-let blb1 = v(xm.xcol1.blb)
-let bl2 = v(xm.xcol2.bl)
-let blb2 = v(xm.xcol2.blb)
-let bl3 = v(xm.xcol3.bl)
-let blb3 = v(xm.xcol3.blb)
-let bl4 = v(xm.xcol4.bl)
-let blb4 = v(xm.xcol4.blb)
-let bl5 = v(xm.xcol5.bl)
-let blb5 = v(xm.xcol5.blb)
-let bl6 = v(xm.xcol6.bl)
-let blb6 = v(xm.xcol6.blb)
-let bl7 = v(xm.xcol7.bl)
-let blb7 = v(xm.xcol7.blb)
-let bl8 = v(xm.xcol8.bl)
-let blb8 = v(xm.xcol8.blb)
-let bl9 = v(xm.xcol9.bl)
-let blb9 = v(xm.xcol9.blb)
-let bl10 = v(xm.xcol10.bl)
-let blb10 = v(xm.xcol10.blb)
-let bl11 = v(xm.xcol11.bl)
-let blb11 = v(xm.xcol11.blb)
-let bl12 = v(xm.xcol12.bl)
-let blb12 = v(xm.xcol12.blb)
-let bl13 = v(xm.xcol13.bl)
-let blb13 = v(xm.xcol13.blb)
-let bl14 = v(xm.xcol14.bl)
-let blb14 = v(xm.xcol14.blb)
-let bl15 = v(xm.xcol15.bl)
-let blb15 = v(xm.xcol15.blb)
-write macro.raw clk sae wl_en rwl rbl pre_n wr_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
+let bl0 = v(xcol0.bl)
+let blb0 = v(xcol0.blb)
+let bl1 = v(xcol1.bl)
+let blb1 = v(xcol1.blb)
+let bl2 = v(xcol2.bl)
+let blb2 = v(xcol2.blb)
+let bl3 = v(xcol3.bl)
+let blb3 = v(xcol3.blb)
+let bl4 = v(xcol4.bl)
+let blb4 = v(xcol4.blb)
+let bl5 = v(xcol5.bl)
+let blb5 = v(xcol5.blb)
+let bl6 = v(xcol6.bl)
+let blb6 = v(xcol6.blb)
+let bl7 = v(xcol7.bl)
+let blb7 = v(xcol7.blb)
+let bl8 = v(xcol8.bl)
+let blb8 = v(xcol8.blb)
+let bl9 = v(xcol9.bl)
+let blb9 = v(xcol9.blb)
+let bl10 = v(xcol10.bl)
+let blb10 = v(xcol10.blb)
+let bl11 = v(xcol11.bl)
+let blb11 = v(xcol11.blb)
+let bl12 = v(xcol12.bl)
+let blb12 = v(xcol12.blb)
+let bl13 = v(xcol13.bl)
+let blb13 = v(xcol13.blb)
+let bl14 = v(xcol14.bl)
+let blb14 = v(xcol14.blb)
+let bl15 = v(xcol15.bl)
+let blb15 = v(xcol15.blb)
+
+* supplies and the current into each block's supply terminal
+let supply_vdd = v(vdd)
+let supply_vdda = v(vdda)
+let drawn_vdd = -i(vvdd)
+let drawn_vdda = -i(vvdda)
+write macro.raw clk sae wl_en rwl rbl pre_n wr_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 supply_vdd supply_vdda drawn_vdd drawn_vdda xctrl:vdd#branch xrowdec:vdd#branch xrep:vdd#branch xrep:vdda#branch xcol0:vdd#branch xcol0:vdda#branch xcol1:vdd#branch xcol1:vdda#branch xcol2:vdd#branch xcol2:vdda#branch xcol3:vdd#branch xcol3:vdda#branch xcol4:vdd#branch xcol4:vdda#branch xcol5:vdd#branch xcol5:vdda#branch xcol6:vdd#branch xcol6:vdda#branch xcol7:vdd#branch xcol7:vdda#branch xcol8:vdd#branch xcol8:vdda#branch xcol9:vdd#branch xcol9:vdda#branch xcol10:vdd#branch xcol10:vdda#branch xcol11:vdd#branch xcol11:vdda#branch xcol12:vdd#branch xcol12:vdda#branch xcol13:vdd#branch xcol13:vdda#branch xcol14:vdd#branch xcol14:vdda#branch xcol15:vdd#branch xcol15:vdda#branch
 
 * batch mode would run the analysis again after this block
 quit

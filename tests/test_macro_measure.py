@@ -10,13 +10,18 @@ import pytest
 from ocarina import pattern
 from ocarina.measure import MeasureError
 from ocarina.measure.edges import crossings, first_crossing, last_crossing
-from ocarina.measure.macro import VECTORS, measure
+from ocarina.measure.macro import VECTORS, load, measure, measure_energy
 from ocarina.waveform import RawFileError, write_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 RESTORE_NS = 0.5
 READS = [cycle.index for cycle in pattern.cycles() if cycle.kind == "read"]
 WRITES = [cycle.index for cycle in pattern.cycles() if cycle.kind == "write"]
+
+# steady branch currents in A, each column's own and each block's
+BRANCH_CURRENTS = {f"i(xcol{column}:vdd)": 2e-6 for column in range(pattern.BITS)}
+BRANCH_CURRENTS |= {f"i(xcol{column}:vdda)": 0.5e-6 for column in range(pattern.BITS)}
+BRANCH_CURRENTS |= {"i(xrep:vdd)": 3e-6, "i(xrep:vdda)": 1e-6, "i(xrowdec:vdd)": 4e-6, "i(xctrl:vdd)": 10e-6}
 
 
 @dataclass(frozen=True)
@@ -63,7 +68,7 @@ class Wave:
 
 
 def macro_waves(vdd=1.8, timing=Timing(), changes=None, slopes=None, stuck=(), strays=(),
-                sae_inverted=False):
+                sae_inverted=False, currents=None):
     """Every bench vector over the whole pattern, in volts and seconds.
 
     changes maps a cycle index to Timing fields that differ in that cycle, slopes maps
@@ -144,7 +149,35 @@ def macro_waves(vdd=1.8, timing=Timing(), changes=None, slopes=None, stuck=(), s
         vectors[name] = np.interp(grid, times, levels)
     if sae_inverted:
         vectors["sae"] = vdd - vectors["sae"]
+    add_supplies(vectors, vdd, BRANCH_CURRENTS if currents is None else currents)
     return vectors
+
+
+def add_supplies(vectors, vdd, currents):
+    """Supply nodes, branch currents and the source currents that feed them."""
+    time = vectors["time"]
+    for supply in ("vdd", "vdda"):
+        vectors[f"v(supply_{supply})"] = np.full_like(time, vdd)
+        vectors[f"i(drawn_{supply})"] = np.zeros_like(time)
+    for name, current in currents.items():
+        level = current(time) if callable(current) else np.full_like(time, current)
+        vectors[name] = level
+        supply = "vdda" if ":vdda" in name else "vdd"
+        vectors[f"i(drawn_{supply})"] = vectors[f"i(drawn_{supply})"] + level
+
+
+def pulse(start_ns, stop_ns, amperes):
+    def current(time):
+        return np.where((time >= start_ns * 1e-9) & (time <= stop_ns * 1e-9), amperes, 0.0)
+    return current
+
+
+def grid_with(vectors, *times_ns):
+    """The same waves resampled on a grid that holds the given times exactly."""
+    extra = np.array(times_ns) * 1e-9
+    time = np.unique(np.concatenate([vectors["time"], extra, extra - 1e-15, extra + 1e-15]))
+    return {"time": time} | {name: np.interp(time, vectors["time"], values)
+                             for name, values in vectors.items() if name != "time"}
 
 
 def run_measure(folder, vectors, monkeypatch, vdd=1.8, binary=True):
@@ -213,7 +246,7 @@ def test_nominal_pattern_by_hand(tmp_path, monkeypatch, vdd):
 
 def test_ngspice_names_in_ascii(tmp_path, monkeypatch):
     vectors = macro_waves()
-    named = {("time" if name == "time" else f"v({name})"): values for name, values in vectors.items()}
+    named = {(f"v({name})" if name in VECTORS else name): values for name, values in vectors.items()}
     figures = run_measure(tmp_path, named, monkeypatch, binary=False)
     assert figures["bits_correct"] == 512
     assert figures["bitline_split_mv"] == pytest.approx(150.0, abs=0.01)
@@ -364,6 +397,86 @@ def test_mid_level_q_is_wrong(tmp_path, monkeypatch):
     assert figures["bits_correct"] == 511
 
 
+# energy per supply branch
+
+@pytest.mark.parametrize("vdd", [1.8, 1.62])
+def test_energy_by_hand(tmp_path, monkeypatch, vdd):
+    figures = run_measure(tmp_path, macro_waves(vdd), monkeypatch, vdd)
+
+    # microamperes times volts times 50 ns, in pJ
+    for branch, microamperes in [("columns", 32), ("array", 8), ("replica", 4), ("rowdec", 4), ("logic", 10)]:
+        assert figures[f"energy_{branch}_pj"] == pytest.approx(microamperes * vdd * 0.05, rel=1e-9)
+    assert figures["energy_total_pj"] == pytest.approx(58 * vdd * 0.05, rel=1e-9)
+
+
+def test_energy_doubles_with_current(tmp_path, monkeypatch):
+    doubled = dict(BRANCH_CURRENTS, **{"i(xctrl:vdd)": 20e-6})
+    single = run_measure(tmp_path, macro_waves(), monkeypatch)
+    double = run_measure(tmp_path, macro_waves(currents=doubled), monkeypatch)
+    assert double["energy_logic_pj"] / single["energy_logic_pj"] == pytest.approx(2.0, rel=1e-9)
+    assert double["energy_columns_pj"] == pytest.approx(single["energy_columns_pj"], rel=1e-9)
+    assert double["energy_total_pj"] - single["energy_total_pj"] == pytest.approx(0.9, rel=1e-9)
+
+
+@pytest.mark.parametrize("start, stop, added", [
+    (500.0, 510.0, 0.0),
+    (1500.0, 1510.0, 1.8 * 1e-3 * 10e-9 / 32 / 1e-12),
+    (995.0, 1005.0, 1.8 * 1e-3 * 5e-9 / 32 / 1e-12),
+    (2600.0, 2610.0, 0.0),
+], ids=["before", "inside", "straddling", "after"])
+def test_energy_counts_the_window_only(tmp_path, start, stop, added):
+    vectors = grid_with(macro_waves(), start, stop, 1000.0, 2600.0)
+    add_supplies(vectors, 1.8, dict(BRANCH_CURRENTS, **{"i(xrowdec:vdd)": pulse(start, stop, 1e-3)}))
+    figures = measure_energy(load_vectors(vectors, tmp_path))
+    assert figures["energy_rowdec_pj"] == pytest.approx(added, rel=1e-3, abs=1e-6)
+    assert figures["energy_logic_pj"] == pytest.approx(0.9, rel=1e-9)
+
+
+def load_vectors(vectors, tmp_path):
+    write_raw(tmp_path / "macro.raw", vectors)
+    return load(tmp_path / "macro.raw")
+
+
+def test_branches_short_of_the_supply_fail(tmp_path, monkeypatch):
+    vectors = macro_waves()
+    vectors["i(drawn_vdd)"] = vectors["i(drawn_vdd)"] * 1.01
+    with pytest.raises(MeasureError, match="branches draw"):
+        run_measure(tmp_path, vectors, monkeypatch)
+
+
+def test_reversed_supply_current_fails(tmp_path, monkeypatch):
+    vectors = macro_waves()
+    vectors["i(drawn_vdda)"] = -vectors["i(drawn_vdda)"]
+    with pytest.raises(MeasureError, match="branches draw"):
+        run_measure(tmp_path, vectors, monkeypatch)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("i(xcol7:vdda)", "vdda probes of columns \\[7\\] are missing"),
+    ("i(xctrl:vdd)", "probe xctrl:vdd of the logic branch is missing"),
+    ("v(supply_vdd)", "vector supply_vdd is missing"),
+    ("i(drawn_vdda)", "vector drawn_vdda is missing"),
+])
+def test_missing_energy_vector_fails(tmp_path, monkeypatch, name, message):
+    vectors = macro_waves()
+    del vectors[name]
+    with pytest.raises(MeasureError, match=message):
+        run_measure(tmp_path, vectors, monkeypatch)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("i(xcol3:vss)", "on no supply"),
+    ("i(xbuffer:vdd)", "no known branch"),
+    ("i(xcol16:vdd)", "of \\[16\\] unexpected"),
+    ("xcol4:vdd#branch", "probe xcol4:vdd appears twice"),
+])
+def test_unexpected_probe_fails(tmp_path, monkeypatch, name, message):
+    vectors = macro_waves()
+    vectors[name] = np.zeros_like(vectors["time"])
+    with pytest.raises(MeasureError, match=message):
+        run_measure(tmp_path, vectors, monkeypatch)
+
+
 # inputs that must fail
 
 def test_missing_file_fails(tmp_path, monkeypatch):
@@ -461,6 +574,7 @@ def test_command_prints_figures(tmp_path):
     assert figures["bits_correct"] == "512"
     assert float(figures["bitline_split_mv"]) == pytest.approx(150.0, abs=0.01)
     assert float(figures["precharge_margin_ps"]) == pytest.approx(100.0, abs=0.01)
+    assert float(figures["energy_total_pj"]) == pytest.approx(5.22, abs=1e-4)
 
 
 def test_command_fails_cleanly_on_a_garbled_file(tmp_path):

@@ -1,4 +1,6 @@
-"""Function, read timing, bitline split and precharge margins from the macro bench."""
+"""Function, read timing, bitline split, precharge margins and energy per supply branch from the macro bench."""
+
+import re
 
 import numpy as np
 
@@ -20,18 +22,44 @@ VECTORS = (
 )
 STROBES = [f"wl{word}" for word in range(pattern.WORDS)] + ["wr_en"]
 
+# supply nodes and the current each source delivers, then one probe per supply terminal,
+# which ngspice names xcol0:vdd#branch and writes as i(xcol0:vdd)
+SUPPLIES = {"vdd": ("supply_vdd", "drawn_vdd"), "vdda": ("supply_vdda", "drawn_vdda")}
+SUPPLY_VECTORS = [name for pair in SUPPLIES.values() for name in pair]
+PROBE = re.compile(r"i\((?P<instance>x\w+):(?P<terminal>\w+)\)|(?P<instance_>x\w+):(?P<terminal_>\w+)#branch")
+BRANCHES = ["array", "columns", "replica", "rowdec", "logic"]
+BLOCK_BRANCHES = {
+    ("xrep", "vdd"): "replica",
+    ("xrep", "vdda"): "replica",
+    ("xrowdec", "vdd"): "rowdec",
+    ("xctrl", "vdd"): "logic",
+}
+# The branches and the supply sources meet at one node each, so they agree to solver precision.
+BRANCH_SUM_TOLERANCE = 1e-3
+
 
 def load(path):
-    """Time and every bench vector, accepting ngspice's v(name) for name."""
+    """Time and every bench vector, accepting ngspice's v(name) and i(name) for name."""
     raw = read_raw(path)
     waves = {"time": raw["time"]}
-    for name in VECTORS:
-        found = [key for key in (name, f"v({name})") if key in raw]
+    for name in VECTORS + SUPPLY_VECTORS:
+        found = [key for key in (name, f"v({name})", f"i({name})") if key in raw]
         if not found:
             raise MeasureError(f"{path}: vector {name} is missing")
         if len(found) > 1:
-            raise MeasureError(f"{path}: vector {name} appears both as {name} and v({name})")
+            raise MeasureError(f"{path}: vector {name} appears both as {found[0]} and {found[1]}")
         waves[name] = raw[found[0]]
+
+    # probes by instance and terminal
+    waves["probes"] = {}
+    for key in raw:
+        match = PROBE.fullmatch(key)
+        if match:
+            instance = match.group("instance") or match.group("instance_")
+            terminal = match.group("terminal") or match.group("terminal_")
+            if (instance, terminal) in waves["probes"]:
+                raise MeasureError(f"{path}: probe {instance}:{terminal} appears twice")
+            waves["probes"][instance, terminal] = raw[key]
     return waves
 
 
@@ -172,10 +200,65 @@ def measure_waves(waves, vdd):
     }
 
 
+def window_integral(time, values, start, stop):
+    """Trapezoidal integral of values over [start, stop], interpolated at both ends."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start / NS:.1f} to {stop / NS:.1f} ns is not inside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    levels = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]])
+    return float(np.sum((levels[1:] + levels[:-1]) * np.diff(points)) / 2)
+
+
+def branch_of(instance, terminal):
+    if terminal not in SUPPLIES:
+        raise MeasureError(f"probe {instance}:{terminal} is on no supply")
+    if re.fullmatch(r"xcol\d+", instance):
+        return "array" if terminal == "vdda" else "columns"
+    if (instance, terminal) not in BLOCK_BRANCHES:
+        raise MeasureError(f"probe {instance}:{terminal} belongs to no known branch")
+    return BLOCK_BRANCHES[instance, terminal]
+
+
+def measure_energy(waves):
+    """Energy a cycle of each supply branch in pJ, over the supply-current window."""
+    time = waves["time"]
+    start, stop = (edge * NS for edge in pattern.current_window_ns())
+    cycles = round((stop - start) / (pattern.PERIOD_NS * NS))
+
+    def energy(supply, current):
+        return window_integral(time, waves[SUPPLIES[supply][0]] * current, start, stop) / cycles / 1e-12
+
+    totals = dict.fromkeys(BRANCHES, 0.0)
+    columns = {"vdd": set(), "vdda": set()}
+    for (instance, terminal), current in waves["probes"].items():
+        totals[branch_of(instance, terminal)] += energy(terminal, current)
+        if instance.startswith("xcol"):
+            columns[terminal].add(int(instance[4:]))
+
+    # every column and every block probed
+    for terminal, found in columns.items():
+        if found != set(range(pattern.BITS)):
+            missing = sorted(set(range(pattern.BITS)) - found)
+            extra = sorted(found - set(range(pattern.BITS)))
+            raise MeasureError(f"{terminal} probes of columns {missing} are missing and of {extra} unexpected")
+    for (instance, terminal), branch in BLOCK_BRANCHES.items():
+        if (instance, terminal) not in waves["probes"]:
+            raise MeasureError(f"probe {instance}:{terminal} of the {branch} branch is missing")
+
+    supplied = sum(energy(supply, waves[current]) for supply, (_, current) in SUPPLIES.items())
+    branches = sum(totals.values())
+    if abs(branches - supplied) > BRANCH_SUM_TOLERANCE * abs(supplied):
+        raise MeasureError(f"branches draw {branches:.4f} pJ a cycle but the supplies deliver {supplied:.4f} pJ")
+    figures = {f"energy_{branch}_pj": totals[branch] for branch in BRANCHES}
+    figures["energy_total_pj"] = supplied
+    return figures
+
+
 def measure():
     vdd = supply_voltage()
     waves = load(result_dir() / RAW_FILE)
-    return measure_waves(waves, vdd)
+    return measure_waves(waves, vdd) | measure_energy(waves)
 
 
 if __name__ == "__main__":
