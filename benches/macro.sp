@@ -83,9 +83,11 @@ xload15 0 q15 0 0 vbench vbench qff15 sky130_fd_sc_hd__dfxtp_1
 cq15 q15 0 10f
 
 .save v(clk) v(sae) v(wl_en) v(rwl) v(xrep.rbl) v(pre_n) v(wr_en) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xcol0.bl) v(xcol0.blb) v(xcol1.bl) v(xcol1.blb) v(xcol2.bl) v(xcol2.blb) v(xcol3.bl) v(xcol3.blb) v(xcol4.bl) v(xcol4.blb) v(xcol5.bl) v(xcol5.blb) v(xcol6.bl) v(xcol6.blb) v(xcol7.bl) v(xcol7.blb) v(xcol8.bl) v(xcol8.blb) v(xcol9.bl) v(xcol9.blb) v(xcol10.bl) v(xcol10.blb) v(xcol11.bl) v(xcol11.blb) v(xcol12.bl) v(xcol12.blb) v(xcol13.bl) v(xcol13.blb) v(xcol14.bl) v(xcol14.blb) v(xcol15.bl) v(xcol15.blb) v(vdd) v(vdda) i(vvdd) i(vvdda)
-* The step limit stays at 1 ns. A 50 ps limit costs over 40 minutes a corner, and the edges are
-* resolved anyway because every PWL corner is a breakpoint.
-.tran 1n {t_stop}
+* Every PWL corner is a breakpoint, so the 100 ps edges are resolved whatever the step limit. The
+* 10 ns limit lets the quiet part of each cycle go in a few steps, and bypass skips re-evaluating
+* devices whose terminals have not moved, which is most of the array in any access.
+.options bypass=1
+.tran 1n {t_stop} 0 10n
 
 * supply current over the back-to-back reads and writes, cycles 16 to 47
 .meas tran vdd_current avg i(vvdd) from={t_window_start} to={t_window_stop}
