@@ -6,7 +6,7 @@ export PDK_ROOT
 
 GENERATED := spice/ocarina_column.sp spice/ocarina_replica.sp spice/ocarina_rowdec.sp spice/ocarina_sram16x16.sp
 
-.PHONY: all build netlists stimulus bench macro test pytest signoff clean
+.PHONY: all build netlists stimulus bench macro test pytest signoff crossings clean
 
 all: build macro
 
@@ -39,10 +39,17 @@ macro: build
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
+# Memory bounds the runs at once, not cores: the standby bench peaks at 4.2 GB and every macro-sized
+# run at 2.7 GB, so six at once take at most 17.7 GB of the machine's 23 GB.
 signoff: build
 	@echo 'open items, signoff/pending:'
 	@cat signoff/pending
-	signoff run signoff/ocarina.toml
+	signoff run -j 6 signoff/ocarina.toml
+
+# Shortest benches and the macro bench at the crossings of the supply and temperature ranges,
+# outside CI, three runs at once; writes doc/crossings.md
+crossings: build
+	$(PYTHON) scripts/crossings.py --jobs 3
 
 test: build pytest signoff
 

@@ -1,0 +1,186 @@
+#!/usr/bin/env python3
+"""Run each block's shortest bench and the macro bench at the crossings of the specification's ranges,
+then write doc/crossings.md from signoff's own tables."""
+
+import argparse
+import shlex
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/ocarina.toml"
+OUT = Path("build/crossings")
+REPORT = Path("doc/crossings.md")
+
+# longest first, so that three runs at once finish together
+BENCHES = ["macro", "standby", "replica", "hold", "offset", "snm", "write"]
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    about: str
+    corner: str
+    temp: float
+    vdd: float
+    vdda: float
+    wire_cap: str | None = None
+
+    def at(self):
+        return [f"temp={self.temp:g}", f"vdd={self.vdd:g}", f"vdda={self.vdda:g}"]
+
+
+CASES = [
+    Case("ss_hot_low", "ss, 85 C, 1.62 V", "ss_cold", 85, 1.62, 1.62),
+    Case("ff_hot_low", "ff, 85 C, 1.62 V", "ff_hot", 85, 1.62, 1.62),
+    Case("ff_cold_high", "ff, -20 C, 1.98 V", "ff_hot", -20, 1.98, 1.98),
+    Case("sf_hot", "sf, 85 C, 1.62 V", "sf_cold", 85, 1.62, 1.62),
+    Case("fs_cold", "fs, -20 C, 1.62 V", "fs_hot", -20, 1.62, 1.62),
+]
+
+# Extracted wire capacitance against the transistors. These need the drawn column: every capacitor
+# of its C-only extraction is then scaled by the kit's field-oxide capacitance factor of the corner
+# (sw_fox_cap, 1.19 high and 0.81 low), through a [vars] entry that picks the scaled netlist.
+WIRE_CASES = [
+    Case("ff_wire_high", "ff, 85 C, 1.98 V, extracted wire capacitance high", "ff_hot", 85, 1.98, 1.98, "high"),
+    Case("ss_wire_low", "ss, -20 C, 1.62 V, extracted wire capacitance low", "ss_cold", -20, 1.62, 1.62, "low"),
+]
+WIRE_REASON = "not run: the column is not drawn yet, so there is no extracted wire capacitance to scale"
+
+
+class CrossingError(Exception):
+    pass
+
+
+def command(case, bench):
+    words = ["signoff", "sim", CONFIG, bench, "--corner", case.corner, "-j", "1"]
+    for setting in case.at():
+        words += ["--at", setting]
+    return words + ["--out", str(OUT / case.name / bench)]
+
+
+def run(case, bench):
+    folder = ROOT / OUT / case.name
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / f"{bench}.log", "w") as log:
+        result = subprocess.run(command(case, bench), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    return case.name, bench, result.returncode
+
+
+# signoff's tables
+
+def table_rows(path):
+    """Rows of a spec/table.md that signoff wrote, as {column: cell}."""
+    try:
+        lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise CrossingError(f"{path}: cannot read ({error.strerror})") from None
+    if len(lines) < 2:
+        raise CrossingError(f"{path}: no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    expected = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+    if header != expected:
+        raise CrossingError(f"{path}: header {header} is not {expected}")
+    if set(lines[1].replace("|", "").strip()) - set("-: "):
+        raise CrossingError(f"{path}: second line is not a table rule")
+    rows = []
+    for number, line in enumerate(lines[2:], start=3):
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if not line.startswith("|") or len(cells) != len(header):
+            raise CrossingError(f"{path}: line {number} has {len(cells)} cells, not {len(header)}")
+        rows.append(dict(zip(header, cells)))
+    if not rows:
+        raise CrossingError(f"{path}: table has no rows")
+    return rows
+
+
+def passed(status):
+    return status.startswith("met")
+
+
+def row_names(config=ROOT / CONFIG):
+    """Row name of each row's about text, over the configuration and what it includes."""
+    names = {}
+    pending = [Path(config)]
+    while pending:
+        path = pending.pop()
+        data = tomllib.loads(path.read_text())
+        include = data.get("include", [])
+        for name in [include] if isinstance(include, str) else include:
+            pending.append(ROOT / name)
+        for spec in data.get("spec", []):
+            names[spec["about"]] = spec["name"]
+    return names
+
+
+def gather(case, bench, names, base):
+    """Report lines of one run, one for each of its rows, and how many of them fail."""
+    shown = shlex.join(command(case, bench))
+    try:
+        rows = table_rows(base / case.name / bench / "spec" / "table.md")
+    except CrossingError as error:
+        return [[case.about, bench, "every row", "", "", f"**FAILS**: {error}", f"`{shown}`"]], 1
+    lines = []
+    failures = 0
+    for row in rows:
+        name = names.get(row["Row"], row["Row"])
+        value = f"{row['Worst']} {row['Unit']}".strip() if row["Worst"] else "none"
+        status = row["Status"]
+        if not passed(status):
+            status = f"**FAILS**: {status}"
+            failures += 1
+        lines.append([case.about, bench, name, value, row["Limit"], status, f"`{shown}`"])
+    return lines, failures
+
+
+def report(names, base=ROOT / OUT, path=ROOT / REPORT):
+    lines = []
+    failures = 0
+    for case in CASES:
+        for bench in BENCHES:
+            rows, failed = gather(case, bench, names, base)
+            lines += rows
+            failures += failed
+    for case in WIRE_CASES:
+        lines.append([case.about, "all", "every row", "", "", WIRE_REASON, ""])
+
+    table = ["| Crossing | Bench | Row | Value | Limit | Status | Command |", "|---|---|---|---|---|---|---|"]
+    table += ["| " + " | ".join(line) + " |" for line in lines]
+    text = [
+        "# Crossings",
+        "",
+        "Each block's shortest bench and the macro bench were run outside CI at the crossings of the",
+        "specification's supply and temperature ranges that no corner covers, on the schematic with",
+        "estimated wire loads, by `make crossings` (scripts/crossings.py). Values and statuses are",
+        "signoff's own, from spec/table.md of each run. A run that gave no table fails every row it holds.",
+        "",
+        f"{failures} row results fail." if failures else "Every row is met at every crossing.",
+        "",
+    ] + table
+    path.write_text("\n".join(text) + "\n")
+    return failures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=3, help="signoff runs at once")
+    parser.add_argument("--report-only", action="store_true", help="gather the runs already in build/crossings")
+    arguments = parser.parse_args()
+
+    if not arguments.report_only:
+        work = [(case, bench) for bench in BENCHES for case in CASES]
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            for name, bench, code in pool.map(lambda item: run(*item), work):
+                print(f"{name} {bench}: signoff exit {code}", flush=True)
+
+    failures = report(row_names())
+    print(f"wrote {REPORT}, {failures} failing row results")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

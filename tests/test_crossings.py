@@ -1,0 +1,107 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("crossings", ROOT / "scripts" / "crossings.py")
+crossings = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(crossings)
+
+HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+ACCESS = "Read access, clock to data out, default trim code"
+SPLIT = "Bitline split at sense enable, default trim code"
+
+
+def write_table(base, case, bench, rows):
+    folder = base / case.name / bench / "spec"
+    folder.mkdir(parents=True)
+    (folder / "table.md").write_text(HEADER + "".join(rows))
+
+
+def test_command_sets_every_condition():
+    case = crossings.CASES[1]
+    words = crossings.command(case, "macro")
+    assert words[:4] == ["signoff", "sim", "signoff/ocarina.toml", "macro"]
+    assert words[words.index("--corner") + 1] == "ff_hot"
+    settings = [words[index + 1] for index, word in enumerate(words) if word == "--at"]
+    assert settings == ["temp=85", "vdd=1.62", "vdda=1.62"]
+    assert words[-2:] == ["--out", "build/crossings/ff_hot_low/macro"]
+
+
+def test_every_crossing_has_its_nearest_corner():
+    nearest = {case.name: (case.corner, case.temp, case.vdd) for case in crossings.CASES}
+    assert nearest == {
+        "ss_hot_low": ("ss_cold", 85, 1.62),
+        "ff_hot_low": ("ff_hot", 85, 1.62),
+        "ff_cold_high": ("ff_hot", -20, 1.98),
+        "sf_hot": ("sf_cold", 85, 1.62),
+        "fs_cold": ("fs_hot", -20, 1.62),
+    }
+    assert all(case.vdda == case.vdd for case in crossings.CASES)
+
+
+def test_met_and_missed_rows(tmp_path):
+    case = crossings.CASES[0]
+    write_table(tmp_path, case, "macro", [
+        f"| {ACCESS} | at most 4.0 | 2.6 | ns | ss_cold | 1.9 | 2.6 | met on the schematic |\n",
+        f"| {SPLIT} | at least 100 | 80.5 | mV | ss_cold | 80.5 | 95 | missed on the schematic |\n",
+    ])
+    names = {ACCESS: "read_access", SPLIT: "bitline_split"}
+    lines, failures = crossings.gather(case, "macro", names, tmp_path)
+    assert failures == 1
+    assert [line[2] for line in lines] == ["read_access", "bitline_split"]
+    assert lines[0][3:6] == ["2.6 ns", "at most 4.0", "met on the schematic"]
+    assert lines[1][5] == "**FAILS**: missed on the schematic"
+    assert "--at temp=85 --at vdd=1.62 --at vdda=1.62" in lines[1][6]
+
+
+def test_unmeasured_row_fails(tmp_path):
+    case = crossings.CASES[2]
+    write_table(tmp_path, case, "hold", [f"| {ACCESS} | at most 4.0 |  | ns |  |  |  | not measured |\n"])
+    lines, failures = crossings.gather(case, "hold", {}, tmp_path)
+    assert failures == 1
+    assert lines[0][3] == "none"
+    assert lines[0][5] == "**FAILS**: not measured"
+
+
+def test_missing_run_fails(tmp_path):
+    lines, failures = crossings.gather(crossings.CASES[3], "snm", {}, tmp_path)
+    assert failures == 1
+    assert "cannot read" in lines[0][5]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no table"),
+    ("| Row | Limit |\n|---|---|\n| a | b |\n", "header"),
+    (HEADER.replace("|---|", "| x |", 1) + "| a | b | c | d | e | f | g | h |\n", "rule"),
+    (HEADER + "| a | b | c |\n", "line 3 has 3 cells"),
+    (HEADER, "no rows"),
+])
+def test_garbled_table_fails(tmp_path, text, message):
+    path = tmp_path / "table.md"
+    path.write_text(text)
+    with pytest.raises(crossings.CrossingError, match=message):
+        crossings.table_rows(path)
+
+
+def test_report_counts_failures_and_lists_the_wire_cases(tmp_path):
+    case = crossings.CASES[0]
+    write_table(tmp_path, case, "write", [f"| {ACCESS} | at most 4.0 | 2.1 | ns | ss_cold | 2.1 | 2.1 | met |\n"])
+    report = tmp_path / "crossings.md"
+    failures = crossings.report({ACCESS: "read_access"}, tmp_path, report)
+
+    # every other run of every crossing is missing here
+    assert failures == len(crossings.CASES) * len(crossings.BENCHES) - 1
+    text = report.read_text()
+    assert "| ss, 85 C, 1.62 V | write | read_access | 2.1 ns | at most 4.0 | met |" in text
+    for wire in crossings.WIRE_CASES:
+        assert f"| {wire.about} | all | every row |" in text
+    assert text.count(crossings.WIRE_REASON) == 2
+
+
+def test_row_names_come_from_the_configuration():
+    names = crossings.row_names()
+    assert names[ACCESS] == "read_access"
+    assert names["Precharge off ahead of the first wordline or write-driver rise, least over all accesses"] == \
+        "precharge_lead"
