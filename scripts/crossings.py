@@ -6,6 +6,7 @@ import argparse
 import shlex
 import subprocess
 import sys
+import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -18,6 +19,9 @@ REPORT = Path("doc/crossings.md")
 
 # longest first, so that three runs at once finish together
 BENCHES = ["macro", "standby", "replica", "hold", "offset", "snm", "write"]
+
+# Memory of each bench in macro-sized runs (2.7 GB); standby holds the array and the whole macro.
+WEIGHTS = {"macro": 1, "standby": 2}
 
 
 @dataclass(frozen=True)
@@ -63,11 +67,34 @@ def command(case, bench):
     return words + ["--out", str(OUT / case.name / bench)]
 
 
-def run(case, bench):
+class Memory:
+    """At most a given number of macro-sized runs at once, a large bench counting for more."""
+
+    def __init__(self, units):
+        self.free = units
+        self.condition = threading.Condition()
+
+    def take(self, units):
+        with self.condition:
+            self.condition.wait_for(lambda: self.free >= units)
+            self.free -= units
+
+    def give(self, units):
+        with self.condition:
+            self.free += units
+            self.condition.notify_all()
+
+
+def run(case, bench, memory):
     folder = ROOT / OUT / case.name
     folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / f"{bench}.log", "w") as log:
-        result = subprocess.run(command(case, bench), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    units = WEIGHTS.get(bench, 0)
+    memory.take(units)
+    try:
+        with open(folder / f"{bench}.log", "w") as log:
+            result = subprocess.run(command(case, bench), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    finally:
+        memory.give(units)
     return case.name, bench, result.returncode
 
 
@@ -168,13 +195,17 @@ def report(names, base=ROOT / OUT, path=ROOT / REPORT):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=3, help="signoff runs at once")
+    parser.add_argument("--macro-runs", type=int, default=3, help="macro-sized runs at once")
     parser.add_argument("--report-only", action="store_true", help="gather the runs already in build/crossings")
     arguments = parser.parse_args()
 
     if not arguments.report_only:
+        if arguments.macro_runs < max(WEIGHTS.values()):
+            parser.error(f"--macro-runs must be at least {max(WEIGHTS.values())}")
+        memory = Memory(arguments.macro_runs)
         work = [(case, bench) for bench in BENCHES for case in CASES]
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            for name, bench, code in pool.map(lambda item: run(*item), work):
+            for name, bench, code in pool.map(lambda item: run(*item, memory), work):
                 print(f"{name} {bench}: signoff exit {code}", flush=True)
 
     failures = report(row_names())

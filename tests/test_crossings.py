@@ -105,3 +105,18 @@ def test_row_names_come_from_the_configuration():
     assert names[ACCESS] == "read_access"
     assert names["Precharge off ahead of the first wordline or write-driver rise, least over all accesses"] == \
         "precharge_lead"
+
+
+def test_large_runs_wait_for_memory():
+    memory = crossings.Memory(3)
+    memory.take(crossings.WEIGHTS["macro"])
+    memory.take(crossings.WEIGHTS["macro"])
+    started = []
+    waiting = crossings.threading.Thread(target=lambda: (memory.take(crossings.WEIGHTS["standby"]), started.append(1)))
+    waiting.start()
+    waiting.join(timeout=0.2)
+    assert not started
+    memory.give(crossings.WEIGHTS["macro"])
+    waiting.join(timeout=5)
+    assert started == [1]
+    assert memory.free == 0
