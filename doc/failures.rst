@@ -55,3 +55,33 @@ code (against 198 ps and 497 ps with m = 6), because the slower RBL ramp also sl
 The replica now sets most of the timing, but t_rep is still short of t_det. A detector with its
 trip point nearer the supply, so that it answers early on the RBL ramp, is the next step, and the
 case stays open.
+
+Macro bench over its CPU budget
+-------------------------------
+
+Measured again with ``/usr/bin/time -v`` around ``signoff sim``, the macro bench took 603 to
+730 s of CPU time a corner (sf_cold the slowest) against the budget of 600 s, and 2.58 GiB. The
+rusage of a 1.2 us piece showed where the time goes: 77 % in device evaluation, about five
+Newton iterations a time point, and 40 % of the time points in the quiet part of each cycle,
+where the 1 ns step limit held the step. The deck now limits the step to 10 ns and turns on
+device bypass, which skips re-evaluating a device whose terminals have not moved beyond the
+Newton tolerances. That brought tt from 634 s to 421 s with every figure within 0.4 %. A looser
+``reltol`` (2e-3) or ``trtol`` (10) would have saved another 20 % and 11 %, but each moved the
+read access, the precharge margins and the supply current by 1 to 4 %, so neither was kept, and
+Gear integration was slower (921 s).
+
+Block supply currents out of reach inside the macro
+---------------------------------------------------
+
+``.probe i(xm.xcol0,23)`` on an instance inside the macro is dropped with only a warning, because
+ngspice places probes on top-level instances alone. The macro bench now places the macro's
+blocks at its own top level from ``build/bench/macro_top.inc``, which ``scripts/macro_top.py``
+types out from the macro netlist with ``vss`` on node 0, so the wiring stays the macro's own. The
+opened bench gave the same figures as the closed one to four digits.
+
+Mismatch check measured nothing
+-------------------------------
+
+The first ``mismatch_draw`` deck swept its gate over a single point, and ``.meas dc ... find at=``
+fails on a one-point sweep ("out of interval"), so no sample gave a value. The sweep now has
+three points around the bias.

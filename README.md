@@ -87,7 +87,9 @@ replica at m = 16 and the default code. Nothing is from an extracted layout or a
 
 The worst read at ss_cold breaks down into CLK to `wl_en` 0.37 ns, `wl_en` to the wordline
 0.44 ns, RWL to RBL at 50% 0.49 ns, RBL to SAE 0.67 ns and SAE to Q 0.41 ns, with RWL 0.07 ns
-ahead of the wordline. The macro bench takes 16 to 19 minutes of CPU time a corner on one thread.
+ahead of the wordline. The macro bench takes 6 to 7.5 minutes of CPU time a corner on one thread
+and 2.6 GiB, and prints the energy a cycle of each supply branch, 6.16 pJ in all at tt. The
+measurements, and the solver's own error in them, are in `doc/macro_cost.md`.
 
 The split is close to the full supply at every corner. At the default code the detector and SAE
 driver (t_det) are still slower than the replica bitline itself (t_rep) at tt, ss_cold and
@@ -122,8 +124,9 @@ of the disabled replica cells start from their power-up level rather than from t
 The project needs ngspice, Yosys (with read_slang), the SKY130 PDK under `PDK_ROOT` (default
 `/opt/pdk`), Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool.
 
-    make          # synthesise the logic, make the tables and first-cut sizes, run the macro bench at tt
-    make test     # pytest, then signoff run signoff/ocarina.toml, whole
+    make            # synthesise the logic, make the tables and first-cut sizes, run the macro bench at tt
+    make test       # pytest, then signoff run -j 6 signoff/ocarina.toml, whole
+    make crossings  # shortest benches and the macro bench at the range crossings, into doc/crossings.md
 
 `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. While parts are
 missing it ends SIGNOFF OPEN, with every failing item listed in `signoff/pending` together with
@@ -135,8 +138,8 @@ its reason. `.ci/run` installs what the build uses and calls `make test`.
 |---|---|
 | `spice/` | one block a file; the column, replica, row decoder and top are typed out by `scripts/gen_netlists.py` |
 | `rtl/ocarina_ctrl.sv` | sequencing logic, synthesised by `scripts/synth_ctrl.tcl` into `build/ctrl` |
-| `benches/` | ngspice testbenches; `macro_stimulus.inc` is written by `scripts/make_stimulus.py` |
+| `benches/` | ngspice testbenches; `macro_stimulus.inc` is written by `scripts/make_stimulus.py`, the macro bench's top level (`build/bench/macro_top.inc`) by `scripts/macro_top.py` |
 | `ocarina/` | tables, first-cut sizing, stimulus pattern and the Python measurements |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures, macro bench cost and energy, crossings |
 | `tests/` | pytest tests, their cases and the planted fault |
