@@ -129,9 +129,16 @@ def passed(status):
     return status.startswith("met")
 
 
-def row_names(config=ROOT / CONFIG):
-    """Row name of each row's about text, over the configuration and what it includes."""
-    names = {}
+@dataclass(frozen=True)
+class Row:
+    name: str
+    corners: tuple = ()
+    stretch: bool = False
+
+
+def configured_rows(config=ROOT / CONFIG):
+    """Each row by its about text, over the configuration and what it includes."""
+    rows = {}
     pending = [Path(config)]
     while pending:
         path = pending.pop()
@@ -140,37 +147,46 @@ def row_names(config=ROOT / CONFIG):
         for name in [include] if isinstance(include, str) else include:
             pending.append(ROOT / name)
         for spec in data.get("spec", []):
-            names[spec["about"]] = spec["name"]
-    return names
+            rows[spec["about"]] = Row(spec["name"], tuple(spec.get("corners", ())), spec.get("stretch", False))
+    return rows
 
 
-def gather(case, bench, names, base):
+def verdict(case, row, status):
+    """Status text for the report, and whether it counts as a failure."""
+    if row.corners and case.corner not in row.corners:
+        return f"printed only, the row holds at {', '.join(row.corners)} (signoff: {status})", False
+    if passed(status):
+        return status, False
+    if row.stretch:
+        return f"**misses the stretch row**: {status}", False
+    return f"**FAILS**: {status}", True
+
+
+def gather(case, bench, rows, base):
     """Report lines of one run, one for each of its rows, and how many of them fail."""
     shown = shlex.join(command(case, bench))
     try:
-        rows = table_rows(base / case.name / bench / "spec" / "table.md")
+        table = table_rows(base / case.name / bench / "spec" / "table.md")
     except CrossingError as error:
         return [[case.about, bench, "every row", "", "", f"**FAILS**: {error}", f"`{shown}`"]], 1
     lines = []
     failures = 0
-    for row in rows:
-        name = names.get(row["Row"], row["Row"])
-        value = f"{row['Worst']} {row['Unit']}".strip() if row["Worst"] else "none"
-        status = row["Status"]
-        if not passed(status):
-            status = f"**FAILS**: {status}"
-            failures += 1
-        lines.append([case.about, bench, name, value, row["Limit"], status, f"`{shown}`"])
+    for cells in table:
+        row = rows.get(cells["Row"], Row(cells["Row"]))
+        value = f"{cells['Worst']} {cells['Unit']}".strip() if cells["Worst"] else "none"
+        status, failed = verdict(case, row, cells["Status"])
+        failures += failed
+        lines.append([case.about, bench, row.name, value, cells["Limit"], status, f"`{shown}`"])
     return lines, failures
 
 
-def report(names, base=ROOT / OUT, path=ROOT / REPORT):
+def report(rows, base=ROOT / OUT, path=ROOT / REPORT):
     lines = []
     failures = 0
     for case in CASES:
         for bench in BENCHES:
-            rows, failed = gather(case, bench, names, base)
-            lines += rows
+            found, failed = gather(case, bench, rows, base)
+            lines += found
             failures += failed
     for case in WIRE_CASES:
         lines.append([case.about, "all", "every row", "", "", WIRE_REASON, ""])
@@ -184,6 +200,8 @@ def report(names, base=ROOT / OUT, path=ROOT / REPORT):
         "specification's supply and temperature ranges that no corner covers, on the schematic with",
         "estimated wire loads, by `make crossings` (scripts/crossings.py). Values and statuses are",
         "signoff's own, from spec/table.md of each run. A run that gave no table fails every row it holds.",
+        "A row that the specification states at fewer corners is printed only where the nearest corner",
+        "is not one of them, and a missed stretch row gates nothing.",
         "",
         f"{failures} row results fail." if failures else "Every row is met at every crossing.",
         "",
@@ -208,7 +226,7 @@ def main():
             for name, bench, code in pool.map(lambda item: run(*item, memory), work):
                 print(f"{name} {bench}: signoff exit {code}", flush=True)
 
-    failures = report(row_names())
+    failures = report(configured_rows())
     print(f"wrote {REPORT}, {failures} failing row results")
     return 1 if failures else 0
 

@@ -47,8 +47,8 @@ def test_met_and_missed_rows(tmp_path):
         f"| {ACCESS} | at most 4.0 | 2.6 | ns | ss_cold | 1.9 | 2.6 | met on the schematic |\n",
         f"| {SPLIT} | at least 100 | 80.5 | mV | ss_cold | 80.5 | 95 | missed on the schematic |\n",
     ])
-    names = {ACCESS: "read_access", SPLIT: "bitline_split"}
-    lines, failures = crossings.gather(case, "macro", names, tmp_path)
+    rows = {ACCESS: crossings.Row("read_access"), SPLIT: crossings.Row("bitline_split")}
+    lines, failures = crossings.gather(case, "macro", rows, tmp_path)
     assert failures == 1
     assert [line[2] for line in lines] == ["read_access", "bitline_split"]
     assert lines[0][3:6] == ["2.6 ns", "at most 4.0", "met on the schematic"]
@@ -89,7 +89,7 @@ def test_report_counts_failures_and_lists_the_wire_cases(tmp_path):
     case = crossings.CASES[0]
     write_table(tmp_path, case, "write", [f"| {ACCESS} | at most 4.0 | 2.1 | ns | ss_cold | 2.1 | 2.1 | met |\n"])
     report = tmp_path / "crossings.md"
-    failures = crossings.report({ACCESS: "read_access"}, tmp_path, report)
+    failures = crossings.report({ACCESS: crossings.Row("read_access")}, tmp_path, report)
 
     # every other run of every crossing is missing here
     assert failures == len(crossings.CASES) * len(crossings.BENCHES) - 1
@@ -100,11 +100,29 @@ def test_report_counts_failures_and_lists_the_wire_cases(tmp_path):
     assert text.count(crossings.WIRE_REASON) == 2
 
 
-def test_row_names_come_from_the_configuration():
-    names = crossings.row_names()
-    assert names[ACCESS] == "read_access"
-    assert names["Precharge off ahead of the first wordline or write-driver rise, least over all accesses"] == \
+def test_rows_come_from_the_configuration():
+    rows = crossings.configured_rows()
+    assert rows[ACCESS] == crossings.Row("read_access")
+    assert rows["Precharge off ahead of the first wordline or write-driver rise, least over all accesses"].name == \
         "precharge_lead"
+    current = next(row for row in rows.values() if row.name == "supply_current")
+    assert current.corners == ("tt",)
+    assert next(row for row in rows.values() if row.name == "read_access_stretch").stretch
+
+
+@pytest.mark.parametrize("row, status, shown, failed", [
+    (crossings.Row("supply_current", ("tt",)), "missed on the schematic",
+     "printed only, the row holds at tt (signoff: missed on the schematic)", False),
+    (crossings.Row("standby_leakage", ("ff_hot",), True), "missed on the schematic",
+     "**misses the stretch row**: missed on the schematic", False),
+    (crossings.Row("read_access_stretch", (), True), "met on the schematic (stretch)",
+     "met on the schematic (stretch)", False),
+    (crossings.Row("bitline_split"), "missed on the schematic", "**FAILS**: missed on the schematic", True),
+    (crossings.Row("function", ("ss_cold", "ff_hot")), "not measured", "**FAILS**: not measured", True),
+])
+def test_verdict_of_each_kind_of_row(row, status, shown, failed):
+    case = crossings.CASES[1]
+    assert crossings.verdict(case, row, status) == (shown, failed)
 
 
 def test_large_runs_wait_for_memory():
