@@ -20,7 +20,7 @@ REPORT = Path("doc/crossings.md")
 # longest first, so that three runs at once finish together
 BENCHES = ["macro", "standby", "replica", "hold", "offset", "snm", "write"]
 
-# Memory of each bench in macro-sized runs (2.7 GB); standby holds the array and the whole macro.
+# Memory of each bench in macro-sized runs (2.6 GiB). Standby holds the array and the whole macro.
 WEIGHTS = {"macro": 1, "standby": 2}
 
 
@@ -67,35 +67,53 @@ def command(case, bench):
     return words + ["--out", str(OUT / case.name / bench)]
 
 
-class Memory:
-    """At most a given number of macro-sized runs at once, a large bench counting for more."""
+class Queue:
+    """Runs handed out so that at most a given number of macro-sized runs are in flight, a large bench
+    counting for more; a worker takes the first waiting run that fits."""
 
-    def __init__(self, units):
+    def __init__(self, work, units):
+        self.waiting = list(work)
         self.free = units
         self.condition = threading.Condition()
 
-    def take(self, units):
+    def take(self):
         with self.condition:
-            self.condition.wait_for(lambda: self.free >= units)
-            self.free -= units
+            while self.waiting:
+                fitting = [item for item in self.waiting if WEIGHTS.get(item[1], 0) <= self.free]
+                if fitting:
+                    self.waiting.remove(fitting[0])
+                    self.free -= WEIGHTS.get(fitting[0][1], 0)
+                    return fitting[0]
+                self.condition.wait()
+            return None
 
-    def give(self, units):
+    def give(self, item):
         with self.condition:
-            self.free += units
+            self.free += WEIGHTS.get(item[1], 0)
             self.condition.notify_all()
 
 
-def run(case, bench, memory):
+def run(case, bench):
     folder = ROOT / OUT / case.name
     folder.mkdir(parents=True, exist_ok=True)
-    units = WEIGHTS.get(bench, 0)
-    memory.take(units)
-    try:
-        with open(folder / f"{bench}.log", "w") as log:
-            result = subprocess.run(command(case, bench), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-    finally:
-        memory.give(units)
-    return case.name, bench, result.returncode
+    with open(folder / f"{bench}.log", "w") as log:
+        result = subprocess.run(command(case, bench), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    return result.returncode
+
+
+def worker(queue):
+    finished = []
+    for _ in range(len(BENCHES) * len(CASES)):
+        item = queue.take()
+        if item is None:
+            break
+        try:
+            code = run(*item)
+        finally:
+            queue.give(item)
+        print(f"{item[0].name} {item[1]}: signoff exit {code}", flush=True)
+        finished.append(item)
+    return finished
 
 
 # signoff's tables
@@ -220,11 +238,9 @@ def main():
     if not arguments.report_only:
         if arguments.macro_runs < max(WEIGHTS.values()):
             parser.error(f"--macro-runs must be at least {max(WEIGHTS.values())}")
-        memory = Memory(arguments.macro_runs)
-        work = [(case, bench) for bench in BENCHES for case in CASES]
+        queue = Queue([(case, bench) for bench in BENCHES for case in CASES], arguments.macro_runs)
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            for name, bench, code in pool.map(lambda item: run(*item, memory), work):
-                print(f"{name} {bench}: signoff exit {code}", flush=True)
+            list(pool.map(worker, [queue] * arguments.jobs))
 
     failures = report(configured_rows())
     print(f"wrote {REPORT}, {failures} failing row results")

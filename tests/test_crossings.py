@@ -125,16 +125,21 @@ def test_verdict_of_each_kind_of_row(row, status, shown, failed):
     assert crossings.verdict(case, row, status) == (shown, failed)
 
 
-def test_large_runs_wait_for_memory():
-    memory = crossings.Memory(3)
-    memory.take(crossings.WEIGHTS["macro"])
-    memory.take(crossings.WEIGHTS["macro"])
+def test_small_runs_go_ahead_of_a_large_one_that_does_not_fit():
+    case = crossings.CASES[0]
+    queue = crossings.Queue([(case, "macro"), (case, "macro"), (case, "standby"), (case, "snm")], 3)
+    assert queue.take() == (case, "macro")
+    assert queue.take() == (case, "macro")
+
+    # one unit left: standby needs two, so snm goes first
+    assert queue.take() == (case, "snm")
     started = []
-    waiting = crossings.threading.Thread(target=lambda: (memory.take(crossings.WEIGHTS["standby"]), started.append(1)))
+    waiting = crossings.threading.Thread(target=lambda: started.append(queue.take()))
     waiting.start()
     waiting.join(timeout=0.2)
     assert not started
-    memory.give(crossings.WEIGHTS["macro"])
+    queue.give((case, "macro"))
     waiting.join(timeout=5)
-    assert started == [1]
-    assert memory.free == 0
+    assert started == [(case, "standby")]
+    assert queue.free == 0
+    assert queue.take() is None
