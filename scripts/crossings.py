@@ -118,7 +118,7 @@ def worker(queue):
 
 # signoff's tables
 
-def table_rows(path):
+def table_rows(path, allow_empty=False):
     """Rows of a spec/table.md that signoff wrote, as {column: cell}."""
     try:
         lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip()]
@@ -138,7 +138,7 @@ def table_rows(path):
         if not line.startswith("|") or len(cells) != len(header):
             raise CrossingError(f"{path}: line {number} has {len(cells)} cells, not {len(header)}")
         rows.append(dict(zip(header, cells)))
-    if not rows:
+    if not rows and not allow_empty:
         raise CrossingError(f"{path}: table has no rows")
     return rows
 
@@ -152,6 +152,7 @@ class Row:
     name: str
     corners: tuple = ()
     stretch: bool = False
+    figure: str = ""
 
 
 def configured_rows(config=ROOT / CONFIG):
@@ -165,8 +166,36 @@ def configured_rows(config=ROOT / CONFIG):
         for name in [include] if isinstance(include, str) else include:
             pending.append(ROOT / name)
         for spec in data.get("spec", []):
-            rows[spec["about"]] = Row(spec["name"], tuple(spec.get("corners", ())), spec.get("stretch", False))
+            rows[spec["about"]] = Row(spec["name"], tuple(spec.get("corners", ())), spec.get("stretch", False),
+                                      spec["figure"])
     return rows
+
+
+def printed_figures(path, bench):
+    """Figures of a signoff sim log as (name, value as printed), from its 'BENCH WHERE: a=1, b=2' lines."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CrossingError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        return printed_figures_text(text, bench)
+    except CrossingError as error:
+        raise CrossingError(f"{path}: {error}") from None
+
+
+def printed_figures_text(text, bench):
+    figures = []
+    for line in text.splitlines():
+        if not line.startswith(bench + " ") or ": " not in line:
+            continue
+        for item in line.split(": ", 1)[1].split(", "):
+            name, equals, value = item.partition("=")
+            if not equals or not name.isidentifier() or not value:
+                raise CrossingError(f"garbled figure {item!r}")
+            figures.append((name, value))
+    if not figures:
+        raise CrossingError("no figures printed")
+    return figures
 
 
 def verdict(case, row, status):
@@ -181,20 +210,27 @@ def verdict(case, row, status):
 
 
 def gather(case, bench, rows, base):
-    """Report lines of one run, one for each of its rows, and how many of them fail."""
-    shown = shlex.join(command(case, bench))
+    """Report lines of one run, one for each row and one for each figure that no row judges,
+    and how many of them fail."""
+    shown = f"`{shlex.join(command(case, bench))}`"
     try:
-        table = table_rows(base / case.name / bench / "spec" / "table.md")
+        table = table_rows(base / case.name / bench / "spec" / "table.md", allow_empty=True)
+        printed = printed_figures(base / case.name / f"{bench}.log", bench)
     except CrossingError as error:
-        return [[case.about, bench, "every row", "", "", f"**FAILS**: {error}", f"`{shown}`"]], 1
+        return [[case.about, bench, "every figure", "", "", f"**FAILS**: {error}", shown]], 1
     lines = []
     failures = 0
+    judged = set()
     for cells in table:
         row = rows.get(cells["Row"], Row(cells["Row"]))
+        judged.add(row.figure)
         value = f"{cells['Worst']} {cells['Unit']}".strip() if cells["Worst"] else "none"
         status, failed = verdict(case, row, cells["Status"])
         failures += failed
-        lines.append([case.about, bench, row.name, value, cells["Limit"], status, f"`{shown}`"])
+        lines.append([case.about, bench, row.name, value, cells["Limit"], status, shown])
+    for name, value in printed:
+        if f"{bench}.{name}" not in judged:
+            lines.append([case.about, bench, name, value, "", "figure only", shown])
     return lines, failures
 
 
@@ -207,9 +243,9 @@ def report(rows, base=ROOT / OUT, path=ROOT / REPORT):
             lines += found
             failures += failed
     for case in WIRE_CASES:
-        lines.append([case.about, "all", "every row", "", "", WIRE_REASON, ""])
+        lines.append([case.about, "all", "every figure", "", "", WIRE_REASON, ""])
 
-    table = ["| Crossing | Bench | Row | Value | Limit | Status | Command |", "|---|---|---|---|---|---|---|"]
+    table = ["| Crossing | Bench | Row or figure | Value | Limit | Status | Command |", "|---|---|---|---|---|---|---|"]
     table += ["| " + " | ".join(line) + " |" for line in lines]
     text = [
         "# Crossings",
@@ -217,7 +253,8 @@ def report(rows, base=ROOT / OUT, path=ROOT / REPORT):
         "Each block's shortest bench and the macro bench were run outside CI at the crossings of the",
         "specification's supply and temperature ranges that no corner covers, on the schematic with",
         "estimated wire loads, by `make crossings` (scripts/crossings.py). Values and statuses are",
-        "signoff's own, from spec/table.md of each run. A run that gave no table fails every row it holds.",
+        "signoff's own, from spec/table.md of each run, and a figure that no row judges is shown as the",
+        "run printed it. A run that gave no table or no figures fails as a whole.",
         "A row that the specification states at fewer corners is printed only where the nearest corner",
         "is not one of them, and a missed stretch row gates nothing.",
         "",

@@ -13,10 +13,12 @@ ACCESS = "Read access, clock to data out, default trim code"
 SPLIT = "Bitline split at sense enable, default trim code"
 
 
-def write_table(base, case, bench, rows):
+def write_run(base, case, bench, rows, figures="x=1"):
     folder = base / case.name / bench / "spec"
     folder.mkdir(parents=True)
     (folder / "table.md").write_text(HEADER + "".join(rows))
+    where = " ".join([case.corner] + case.at())
+    (base / case.name / f"{bench}.log").write_text(f"{bench} {where}: {figures}\nrow a, met\nNot a sign-off.\n")
 
 
 def test_command_sets_every_condition():
@@ -43,14 +45,16 @@ def test_every_crossing_has_its_nearest_corner():
 
 def test_met_and_missed_rows(tmp_path):
     case = crossings.CASES[0]
-    write_table(tmp_path, case, "macro", [
+    write_run(tmp_path, case, "macro", [
         f"| {ACCESS} | at most 4.0 | 2.6 | ns | ss_cold | 1.9 | 2.6 | met on the schematic |\n",
         f"| {SPLIT} | at least 100 | 80.5 | mV | ss_cold | 80.5 | 95 | missed on the schematic |\n",
-    ])
-    rows = {ACCESS: crossings.Row("read_access"), SPLIT: crossings.Row("bitline_split")}
+    ], "read_access_ns=2.6, bitline_split_mv=80.5, t_sae_q_ns=0.41")
+    rows = {ACCESS: crossings.Row("read_access", figure="macro.read_access_ns"),
+            SPLIT: crossings.Row("bitline_split", figure="macro.bitline_split_mv")}
     lines, failures = crossings.gather(case, "macro", rows, tmp_path)
     assert failures == 1
-    assert [line[2] for line in lines] == ["read_access", "bitline_split"]
+    assert [line[2] for line in lines] == ["read_access", "bitline_split", "t_sae_q_ns"]
+    assert lines[2][3:6] == ["0.41", "", "figure only"]
     assert lines[0][3:6] == ["2.6 ns", "at most 4.0", "met on the schematic"]
     assert lines[1][5] == "**FAILS**: missed on the schematic"
     assert "--at temp=85 --at vdd=1.62 --at vdda=1.62" in lines[1][6]
@@ -58,9 +62,10 @@ def test_met_and_missed_rows(tmp_path):
 
 def test_unmeasured_row_fails(tmp_path):
     case = crossings.CASES[2]
-    write_table(tmp_path, case, "hold", [f"| {ACCESS} | at most 4.0 |  | ns |  |  |  | not measured |\n"])
+    write_run(tmp_path, case, "hold", [f"| {ACCESS} | at most 4.0 |  | ns |  |  |  | not measured |\n"])
     lines, failures = crossings.gather(case, "hold", {}, tmp_path)
     assert failures == 1
+    assert len(lines) == 2
     assert lines[0][3] == "none"
     assert lines[0][5] == "**FAILS**: not measured"
 
@@ -69,6 +74,32 @@ def test_missing_run_fails(tmp_path):
     lines, failures = crossings.gather(crossings.CASES[3], "snm", {}, tmp_path)
     assert failures == 1
     assert "cannot read" in lines[0][5]
+
+
+def test_bench_without_rows_gives_its_figures(tmp_path):
+    case = crossings.CASES[4]
+    write_run(tmp_path, case, "replica", [], "t_rep_code4_ps=239.84, split_code4_mv=1957.5")
+    lines, failures = crossings.gather(case, "replica", {}, tmp_path)
+    assert failures == 0
+    assert [line[2:4] for line in lines] == [["t_rep_code4_ps", "239.84"], ["split_code4_mv", "1957.5"]]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Not a sign-off.\n", "no figures printed"),
+    ("offset tt: sa_offset_mv\n", "garbled figure"),
+    ("offset tt: =3\n", "garbled figure"),
+])
+def test_garbled_log_fails(tmp_path, text, message):
+    path = tmp_path / "offset.log"
+    path.write_text(text)
+    with pytest.raises(crossings.CrossingError, match=message):
+        crossings.printed_figures(path, "offset")
+
+
+def test_sampled_figures_keep_their_spread():
+    text = "offset tt temp=85: sa_offset_mv=-20.1..19.3(sigma 8.4), other=1\n"
+    figures = crossings.printed_figures_text(text, "offset")
+    assert figures == [("sa_offset_mv", "-20.1..19.3(sigma 8.4)"), ("other", "1")]
 
 
 @pytest.mark.parametrize("text, message", [
@@ -87,22 +118,23 @@ def test_garbled_table_fails(tmp_path, text, message):
 
 def test_report_counts_failures_and_lists_the_wire_cases(tmp_path):
     case = crossings.CASES[0]
-    write_table(tmp_path, case, "write", [f"| {ACCESS} | at most 4.0 | 2.1 | ns | ss_cold | 2.1 | 2.1 | met |\n"])
+    write_run(tmp_path, case, "write", [f"| {ACCESS} | at most 4.0 | 2.1 | ns | ss_cold | 2.1 | 2.1 | met |\n"],
+              "write_trip_mv=2.1")
     report = tmp_path / "crossings.md"
-    failures = crossings.report({ACCESS: crossings.Row("read_access")}, tmp_path, report)
+    failures = crossings.report({ACCESS: crossings.Row("read_access", figure="write.write_trip_mv")}, tmp_path, report)
 
     # every other run of every crossing is missing here
     assert failures == len(crossings.CASES) * len(crossings.BENCHES) - 1
     text = report.read_text()
     assert "| ss, 85 C, 1.62 V | write | read_access | 2.1 ns | at most 4.0 | met |" in text
     for wire in crossings.WIRE_CASES:
-        assert f"| {wire.about} | all | every row |" in text
+        assert f"| {wire.about} | all | every figure |" in text
     assert text.count(crossings.WIRE_REASON) == 2
 
 
 def test_rows_come_from_the_configuration():
     rows = crossings.configured_rows()
-    assert rows[ACCESS] == crossings.Row("read_access")
+    assert rows[ACCESS] == crossings.Row("read_access", figure="macro.read_access_ns")
     assert rows["Precharge off ahead of the first wordline or write-driver rise, least over all accesses"].name == \
         "precharge_lead"
     current = next(row for row in rows.values() if row.name == "supply_current")
