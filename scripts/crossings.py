@@ -217,7 +217,8 @@ def gather(case, bench, rows, base):
         table = table_rows(base / case.name / bench / "spec" / "table.md", allow_empty=True)
         printed = printed_figures(base / case.name / f"{bench}.log", bench)
     except CrossingError as error:
-        return [[case.about, bench, "every figure", "", "", f"**FAILS**: {error}", shown]], 1
+        message = str(error).replace(f"{ROOT}/", "")
+        return [[case.about, bench, "every figure", "", "", f"**FAILS**: {message}", shown]], 1
     lines = []
     failures = 0
     judged = set()
