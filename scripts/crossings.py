@@ -60,9 +60,20 @@ class CrossingError(Exception):
     pass
 
 
-def command(case, bench):
+def decks(config=ROOT / CONFIG):
+    return {bench["name"]: ROOT / bench["deck"] for bench in tomllib.loads(Path(config).read_text()).get("bench", [])
+            if "deck" in bench}
+
+
+def command(case, bench, deck_texts=None):
+    """signoff sim at the crossing. signoff refuses a setting that the deck never uses, so the array
+    supply is set only for benches that have one."""
+    if deck_texts is None:
+        deck_texts = {name: path.read_text() for name, path in decks().items()}
     words = ["signoff", "sim", CONFIG, bench, "--corner", case.corner, "-j", "1"]
     for setting in case.at():
+        if setting.startswith("vdda=") and "{vdda" not in deck_texts[bench]:
+            continue
         words += ["--at", setting]
     return words + ["--out", str(OUT / case.name / bench)]
 
@@ -271,12 +282,17 @@ def main():
     parser.add_argument("--jobs", type=int, default=3, help="signoff runs at once")
     parser.add_argument("--macro-runs", type=int, default=3, help="macro-sized runs at once")
     parser.add_argument("--report-only", action="store_true", help="gather the runs already in build/crossings")
+    parser.add_argument("--benches", default=",".join(BENCHES), help="benches to run, with commas between them")
     arguments = parser.parse_args()
 
     if not arguments.report_only:
         if arguments.macro_runs < max(WEIGHTS.values()):
             parser.error(f"--macro-runs must be at least {max(WEIGHTS.values())}")
-        queue = Queue([(case, bench) for bench in BENCHES for case in CASES], arguments.macro_runs)
+        chosen = arguments.benches.split(",")
+        unknown = sorted(set(chosen) - set(BENCHES))
+        if unknown:
+            parser.error(f"no crossing bench {', '.join(unknown)}")
+        queue = Queue([(case, bench) for bench in BENCHES for case in CASES if bench in chosen], arguments.macro_runs)
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
             list(pool.map(worker, [queue] * arguments.jobs))
 

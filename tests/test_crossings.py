@@ -31,6 +31,15 @@ def test_command_sets_every_condition():
     assert words[-2:] == ["--out", "build/crossings/ff_hot_low/macro"]
 
 
+def test_array_supply_only_where_the_deck_has_one():
+    case = crossings.CASES[0]
+    texts = {"offset": "vsup vdd 0 {vdd}\n", "write": "vsup vdda 0 {vdda}\n"}
+    offset = crossings.command(case, "offset", texts)
+    write = crossings.command(case, "write", texts)
+    assert [word for word in offset if word.startswith("vdd")] == ["vdd=1.62"]
+    assert [word for word in write if word.startswith("vdd")] == ["vdd=1.62", "vdda=1.62"]
+
+
 def test_every_crossing_has_its_nearest_corner():
     nearest = {case.name: (case.corner, case.temp, case.vdd) for case in crossings.CASES}
     assert nearest == {
