@@ -85,3 +85,10 @@ Mismatch check measured nothing
 The first ``mismatch_draw`` deck swept its gate over a single point, and ``.meas dc ... find at=``
 fails on a one-point sweep ("out of interval"), so no sample gave a value. The sweep now has
 three points around the bias.
+
+Offset bench refused at the crossings
+-------------------------------------
+
+The first ``make crossings`` gave no offset figures at any crossing: ``signoff sim`` stops with
+"the deck of bench offset never uses {vdda}" when ``--at vdda=`` is given to a deck without an
+array supply. ``scripts/crossings.py`` now sets ``vdda`` only for decks that use it.
