@@ -7,11 +7,11 @@ export PDK_ROOT
 
 GENERATED := spice/ocarina_column.sp spice/ocarina_replica.sp spice/ocarina_rowdec.sp spice/ocarina_sram16x16.sp
 
-.PHONY: all build netlists stimulus layout layout-picture macro test pytest signoff clean
+.PHONY: all build netlists stimulus layout layout-picture bench macro test pytest signoff crossings clean
 
 all: build macro
 
-build: ctrl netlists stimulus sizing layout
+build: ctrl netlists stimulus sizing layout bench
 
 include scripts/ctrl.mk
 include scripts/tables.mk
@@ -39,6 +39,12 @@ layout-picture: doc/ocarina_column_layout.png
 doc/ocarina_column_layout.png: build/layout/ocarina_column.gds scripts/plot_column.py
 	$(PYTHON_EXE) scripts/plot_column.py $< $@
 
+# The macro bench places the macro's blocks at its top level, so that each supply terminal can be probed.
+bench: build/bench/macro_top.inc
+
+build/bench/macro_top.inc: scripts/macro_top.py spice/ocarina_sram16x16.sp
+	$(PYTHON) scripts/macro_top.py spice/ocarina_sram16x16.sp $@
+
 # The main job: the whole macro with its logic at the typical corner
 macro: build
 	signoff sim signoff/ocarina.toml macro --corner tt
@@ -46,10 +52,17 @@ macro: build
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
+# Memory bounds the runs at once, not cores: the standby bench peaks at 4.2 GB and every macro-sized
+# run at 2.7 GB, so six at once take at most 17.7 GB of the machine's 23 GB.
 signoff: build
 	@echo 'open items, signoff/pending:'
 	@cat signoff/pending
-	signoff run signoff/ocarina.toml
+	signoff run -j 6 signoff/ocarina.toml
+
+# Shortest benches and the macro bench at the crossings of the supply and temperature ranges,
+# outside CI, three runs at once; writes doc/crossings.md
+crossings: build
+	$(PYTHON) scripts/crossings.py --jobs 3
 
 test: build pytest signoff
 

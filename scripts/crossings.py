@@ -1,0 +1,305 @@
+#!/usr/bin/env python3
+"""Run each block's shortest bench and the macro bench at the crossings of the specification's ranges,
+then write doc/crossings.md from signoff's own tables."""
+
+import argparse
+import shlex
+import subprocess
+import sys
+import threading
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/ocarina.toml"
+OUT = Path("build/crossings")
+REPORT = Path("doc/crossings.md")
+
+# longest first, so that three runs at once finish together
+BENCHES = ["macro", "standby", "replica", "hold", "offset", "snm", "write"]
+
+# Memory of each bench in macro-sized runs (2.6 GiB). Standby holds the array and the whole macro.
+WEIGHTS = {"macro": 1, "standby": 2}
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    about: str
+    corner: str
+    temp: float
+    vdd: float
+    vdda: float
+    wire_cap: str | None = None
+
+    def at(self):
+        return [f"temp={self.temp:g}", f"vdd={self.vdd:g}", f"vdda={self.vdda:g}"]
+
+
+CASES = [
+    Case("ss_hot_low", "ss, 85 C, 1.62 V", "ss_cold", 85, 1.62, 1.62),
+    Case("ff_hot_low", "ff, 85 C, 1.62 V", "ff_hot", 85, 1.62, 1.62),
+    Case("ff_cold_high", "ff, -20 C, 1.98 V", "ff_hot", -20, 1.98, 1.98),
+    Case("sf_hot", "sf, 85 C, 1.62 V", "sf_cold", 85, 1.62, 1.62),
+    Case("fs_cold", "fs, -20 C, 1.62 V", "fs_hot", -20, 1.62, 1.62),
+]
+
+# Extracted wire capacitance against the transistors. These need the drawn column: every capacitor
+# of its C-only extraction is then scaled by the kit's field-oxide capacitance factor of the corner
+# (sw_fox_cap, 1.19 high and 0.81 low), through a [vars] entry that picks the scaled netlist.
+WIRE_CASES = [
+    Case("ff_wire_high", "ff, 85 C, 1.98 V, extracted wire capacitance high", "ff_hot", 85, 1.98, 1.98, "high"),
+    Case("ss_wire_low", "ss, -20 C, 1.62 V, extracted wire capacitance low", "ss_cold", -20, 1.62, 1.62, "low"),
+]
+WIRE_REASON = "not run: the column is not drawn yet, so there is no extracted wire capacitance to scale"
+
+
+class CrossingError(Exception):
+    pass
+
+
+def decks(config=ROOT / CONFIG):
+    return {bench["name"]: ROOT / bench["deck"] for bench in tomllib.loads(Path(config).read_text()).get("bench", [])
+            if "deck" in bench}
+
+
+def command(case, bench, deck_texts=None):
+    """signoff sim at the crossing. signoff refuses a setting that the deck never uses, so the array
+    supply is set only for benches that have one."""
+    if deck_texts is None:
+        deck_texts = {name: path.read_text() for name, path in decks().items()}
+    words = ["signoff", "sim", CONFIG, bench, "--corner", case.corner, "-j", "1"]
+    for setting in case.at():
+        if setting.startswith("vdda=") and "{vdda" not in deck_texts[bench]:
+            continue
+        words += ["--at", setting]
+    return words + ["--out", str(OUT / case.name / bench)]
+
+
+class Queue:
+    """Runs handed out so that at most a given number of macro-sized runs are in flight, a large bench
+    counting for more; a worker takes the first waiting run that fits."""
+
+    def __init__(self, work, units):
+        self.waiting = list(work)
+        self.free = units
+        self.condition = threading.Condition()
+
+    def take(self):
+        with self.condition:
+            while self.waiting:
+                fitting = [item for item in self.waiting if WEIGHTS.get(item[1], 0) <= self.free]
+                if fitting:
+                    self.waiting.remove(fitting[0])
+                    self.free -= WEIGHTS.get(fitting[0][1], 0)
+                    return fitting[0]
+                self.condition.wait()
+            return None
+
+    def give(self, item):
+        with self.condition:
+            self.free += WEIGHTS.get(item[1], 0)
+            self.condition.notify_all()
+
+
+def run(case, bench):
+    folder = ROOT / OUT / case.name
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / f"{bench}.log", "w") as log:
+        result = subprocess.run(command(case, bench), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    return result.returncode
+
+
+def worker(queue):
+    finished = []
+    for _ in range(len(BENCHES) * len(CASES)):
+        item = queue.take()
+        if item is None:
+            break
+        try:
+            code = run(*item)
+        finally:
+            queue.give(item)
+        print(f"{item[0].name} {item[1]}: signoff exit {code}", flush=True)
+        finished.append(item)
+    return finished
+
+
+# signoff's tables
+
+def table_rows(path, allow_empty=False):
+    """Rows of a spec/table.md that signoff wrote, as {column: cell}."""
+    try:
+        lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise CrossingError(f"{path}: cannot read ({error.strerror})") from None
+    if len(lines) < 2:
+        raise CrossingError(f"{path}: no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    expected = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+    if header != expected:
+        raise CrossingError(f"{path}: header {header} is not {expected}")
+    if set(lines[1].replace("|", "").strip()) - set("-: "):
+        raise CrossingError(f"{path}: second line is not a table rule")
+    rows = []
+    for number, line in enumerate(lines[2:], start=3):
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if not line.startswith("|") or len(cells) != len(header):
+            raise CrossingError(f"{path}: line {number} has {len(cells)} cells, not {len(header)}")
+        rows.append(dict(zip(header, cells)))
+    if not rows and not allow_empty:
+        raise CrossingError(f"{path}: table has no rows")
+    return rows
+
+
+def passed(status):
+    return status.startswith("met")
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    corners: tuple = ()
+    stretch: bool = False
+    figure: str = ""
+
+
+def configured_rows(config=ROOT / CONFIG):
+    """Each row by its about text, over the configuration and what it includes."""
+    rows = {}
+    pending = [Path(config)]
+    while pending:
+        path = pending.pop()
+        data = tomllib.loads(path.read_text())
+        include = data.get("include", [])
+        for name in [include] if isinstance(include, str) else include:
+            pending.append(ROOT / name)
+        for spec in data.get("spec", []):
+            rows[spec["about"]] = Row(spec["name"], tuple(spec.get("corners", ())), spec.get("stretch", False),
+                                      spec["figure"])
+    return rows
+
+
+def printed_figures(path, bench):
+    """Figures of a signoff sim log as (name, value as printed), from its 'BENCH WHERE: a=1, b=2' lines."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CrossingError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        return printed_figures_text(text, bench)
+    except CrossingError as error:
+        raise CrossingError(f"{path}: {error}") from None
+
+
+def printed_figures_text(text, bench):
+    figures = []
+    for line in text.splitlines():
+        if not line.startswith(bench + " ") or ": " not in line:
+            continue
+        for item in line.split(": ", 1)[1].split(", "):
+            name, equals, value = item.partition("=")
+            if not equals or not name.isidentifier() or not value:
+                raise CrossingError(f"garbled figure {item!r}")
+            figures.append((name, value))
+    if not figures:
+        raise CrossingError("no figures printed")
+    return figures
+
+
+def verdict(case, row, status):
+    """Status text for the report, and whether it counts as a failure."""
+    if row.corners and case.corner not in row.corners:
+        return f"printed only, the row holds at {', '.join(row.corners)} (signoff: {status})", False
+    if passed(status):
+        return status, False
+    if row.stretch:
+        return f"**misses the stretch row**: {status}", False
+    return f"**FAILS**: {status}", True
+
+
+def gather(case, bench, rows, base):
+    """Report lines of one run, one for each row and one for each figure that no row judges,
+    and how many of them fail."""
+    shown = f"`{shlex.join(command(case, bench))}`"
+    try:
+        table = table_rows(base / case.name / bench / "spec" / "table.md", allow_empty=True)
+        printed = printed_figures(base / case.name / f"{bench}.log", bench)
+    except CrossingError as error:
+        message = str(error).replace(f"{ROOT}/", "")
+        return [[case.about, bench, "every figure", "", "", f"**FAILS**: {message}", shown]], 1
+    lines = []
+    failures = 0
+    judged = set()
+    for cells in table:
+        row = rows.get(cells["Row"], Row(cells["Row"]))
+        judged.add(row.figure)
+        value = f"{cells['Worst']} {cells['Unit']}".strip() if cells["Worst"] else "none"
+        status, failed = verdict(case, row, cells["Status"])
+        failures += failed
+        lines.append([case.about, bench, row.name, value, cells["Limit"], status, shown])
+    for name, value in printed:
+        if f"{bench}.{name}" not in judged:
+            lines.append([case.about, bench, name, value, "", "figure only", shown])
+    return lines, failures
+
+
+def report(rows, base=ROOT / OUT, path=ROOT / REPORT):
+    lines = []
+    failures = 0
+    for case in CASES:
+        for bench in BENCHES:
+            found, failed = gather(case, bench, rows, base)
+            lines += found
+            failures += failed
+    for case in WIRE_CASES:
+        lines.append([case.about, "all", "every figure", "", "", WIRE_REASON, ""])
+
+    table = ["| Crossing | Bench | Row or figure | Value | Limit | Status | Command |", "|---|---|---|---|---|---|---|"]
+    table += ["| " + " | ".join(line) + " |" for line in lines]
+    text = [
+        "# Crossings",
+        "",
+        "Each block's shortest bench and the macro bench were run outside CI at the crossings of the",
+        "specification's supply and temperature ranges that no corner covers, on the schematic with",
+        "estimated wire loads, by `make crossings` (scripts/crossings.py). Values and statuses are",
+        "signoff's own, from spec/table.md of each run, and a figure that no row judges is shown as the",
+        "run printed it. A run that gave no table or no figures fails as a whole.",
+        "A row that the specification states at fewer corners is printed only where the nearest corner",
+        "is not one of them, and a missed stretch row gates nothing.",
+        "",
+        f"{failures} row results fail." if failures else "Every row is met at every crossing.",
+        "",
+    ] + table
+    path.write_text("\n".join(text) + "\n")
+    return failures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=3, help="signoff runs at once")
+    parser.add_argument("--macro-runs", type=int, default=3, help="macro-sized runs at once")
+    parser.add_argument("--report-only", action="store_true", help="gather the runs already in build/crossings")
+    parser.add_argument("--benches", default=",".join(BENCHES), help="benches to run, with commas between them")
+    arguments = parser.parse_args()
+
+    if not arguments.report_only:
+        if arguments.macro_runs < max(WEIGHTS.values()):
+            parser.error(f"--macro-runs must be at least {max(WEIGHTS.values())}")
+        chosen = arguments.benches.split(",")
+        unknown = sorted(set(chosen) - set(BENCHES))
+        if unknown:
+            parser.error(f"no crossing bench {', '.join(unknown)}")
+        queue = Queue([(case, bench) for bench in BENCHES for case in CASES if bench in chosen], arguments.macro_runs)
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            list(pool.map(worker, [queue] * arguments.jobs))
+
+    failures = report(configured_rows())
+    print(f"wrote {REPORT}, {failures} failing row results")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
