@@ -215,7 +215,7 @@ def verdict(case, row, status):
         return f"printed only, the row holds at {', '.join(row.corners)} (signoff: {status})", False
     if passed(status):
         return status, False
-    if row.stretch:
+    if row.stretch and not status.startswith("not measured"):
         return f"**misses the stretch row**: {status}", False
     return f"**FAILS**: {status}", True
 

@@ -159,6 +159,8 @@ def test_rows_come_from_the_configuration():
     (crossings.Row("read_access_stretch", (), True), "met on the schematic (stretch)",
      "met on the schematic (stretch)", False),
     (crossings.Row("bitline_split"), "missed on the schematic", "**FAILS**: missed on the schematic", True),
+    (crossings.Row("standby_leakage", ("ff_hot",), True), "not measured: ngspice had not finished",
+     "**FAILS**: not measured: ngspice had not finished", True),
     (crossings.Row("function", ("ss_cold", "ff_hot")), "not measured", "**FAILS**: not measured", True),
 ])
 def test_verdict_of_each_kind_of_row(row, status, shown, failed):
