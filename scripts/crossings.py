@@ -194,12 +194,32 @@ def printed_figures(path, bench):
         raise CrossingError(f"{path}: {error}") from None
 
 
+def failure_messages(path, bench):
+    """What a failed run printed in place of its figures."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        return []
+    return [payload.split("; see ")[0] for payload in payloads(text, bench) if not is_figures(payload)]
+
+
+def payloads(text, bench):
+    """The part after 'BENCH WHERE: ' of each of a bench's summary lines."""
+    return [line.split(": ", 1)[1] for line in text.splitlines() if line.startswith(bench + " ") and ": " in line]
+
+
+def is_figures(payload):
+    """A payload of figures starts 'name=value'; a failed run prints a message instead."""
+    name, equals, _ = payload.split(", ")[0].partition("=")
+    return bool(equals) and name.isidentifier()
+
+
 def printed_figures_text(text, bench):
     figures = []
-    for line in text.splitlines():
-        if not line.startswith(bench + " ") or ": " not in line:
+    for payload in payloads(text, bench):
+        if not is_figures(payload):
             continue
-        for item in line.split(": ", 1)[1].split(", "):
+        for item in payload.split(", "):
             name, equals, value = item.partition("=")
             if not equals or not name.isidentifier() or not value:
                 raise CrossingError(f"garbled figure {item!r}")
@@ -226,7 +246,14 @@ def gather(case, bench, rows, base):
     shown = f"`{shlex.join(command(case, bench))}`"
     try:
         table = table_rows(base / case.name / bench / "spec" / "table.md", allow_empty=True)
-        printed = printed_figures(base / case.name / f"{bench}.log", bench)
+        log = base / case.name / f"{bench}.log"
+        try:
+            printed = printed_figures(log, bench)
+        except CrossingError:
+            if not table:
+                raise
+            printed = []
+        messages = failure_messages(log, bench)
     except CrossingError as error:
         message = str(error).replace(f"{ROOT}/", "")
         return [[case.about, bench, "every figure", "", "", f"**FAILS**: {message}", shown]], 1
@@ -237,7 +264,10 @@ def gather(case, bench, rows, base):
         row = rows.get(cells["Row"], Row(cells["Row"]))
         judged.add(row.figure)
         value = f"{cells['Worst']} {cells['Unit']}".strip() if cells["Worst"] else "none"
-        status, failed = verdict(case, row, cells["Status"])
+        status = cells["Status"]
+        if status.startswith("not measured") and messages:
+            status = f"not measured, {messages[0]}"
+        status, failed = verdict(case, row, status)
         failures += failed
         lines.append([case.about, bench, row.name, value, cells["Limit"], status, shown])
     for name, value in printed:
@@ -270,9 +300,13 @@ def report(rows, base=ROOT / OUT, path=ROOT / REPORT):
         "A row that the specification states at fewer corners is printed only where the nearest corner",
         "is not one of them, and a missed stretch row gates nothing.",
         "",
-        f"{failures} row results fail." if failures else "Every row is met at every crossing.",
+        f"{failures} row results fail:" if failures else "Every row is met at every crossing.",
         "",
-    ] + table
+    ]
+    failing = [line for line in lines if line[5].startswith("**FAILS**")]
+    if failing:
+        text += [f"- {line[0]}, {line[1]}, {line[2]}: {line[5].removeprefix('**FAILS**: ')}" for line in failing] + [""]
+    text += table
     path.write_text("\n".join(text) + "\n")
     return failures
 

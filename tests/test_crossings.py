@@ -95,14 +95,26 @@ def test_bench_without_rows_gives_its_figures(tmp_path):
 
 @pytest.mark.parametrize("text, message", [
     ("Not a sign-off.\n", "no figures printed"),
-    ("offset tt: sa_offset_mv\n", "garbled figure"),
-    ("offset tt: =3\n", "garbled figure"),
+    ("offset tt: ngspice had not finished after 30 minutes\n", "no figures printed"),
+    ("offset tt: sa_offset_mv=1.2, sigma\n", "garbled figure"),
+    ("offset tt: a=1, =3\n", "garbled figure"),
+    ("offset tt: a=1, b=\n", "garbled figure"),
 ])
 def test_garbled_log_fails(tmp_path, text, message):
     path = tmp_path / "offset.log"
     path.write_text(text)
     with pytest.raises(crossings.CrossingError, match=message):
         crossings.printed_figures(path, "offset")
+
+
+def test_failed_run_keeps_its_rows(tmp_path):
+    case = crossings.CASES[2]
+    write_run(tmp_path, case, "standby", [f"| {ACCESS} | at most 400 |  | nA |  |  |  | not measured |\n"],
+              "ngspice had not finished after 30 minutes")
+    lines, failures = crossings.gather(case, "standby", {}, tmp_path)
+    assert failures == 1
+    assert len(lines) == 1
+    assert lines[0][5] == "**FAILS**: not measured, ngspice had not finished after 30 minutes"
 
 
 def test_sampled_figures_keep_their_spread():
