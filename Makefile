@@ -39,8 +39,8 @@ macro: build
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
-# Memory bounds the runs at once, not cores: the standby bench peaks at 4.2 GB and every macro-sized
-# run at 2.7 GB, so six at once take at most 17.7 GB of the machine's 23 GB.
+# Memory bounds the runs at once, not cores: the standby bench peaks at 4.0 GiB and every macro-sized
+# run at 2.6 GiB, so six at once take at most 16.9 GiB of the machine's 23.5 GiB.
 signoff: build
 	@echo 'open items, signoff/pending:'
 	@cat signoff/pending
