@@ -28,25 +28,26 @@ were tried and not kept, because each moved figures by more than 1 % or cost tim
 | Setting | CPU time | Effect on the figures |
 |---|---|---|
 | `reltol=2e-3` | 20 % less | read access -1.2 %, precharge margins -6 to -11 %, supply current +3 % (tt) |
-| `trtol=10` | 11 % less | read access +2.2 %, supply current +3.9 %, array energy +43 % (tt) |
+| `trtol=10` | 13 % less | read access +2.2 %, supply current +3.9 %, array energy +43 % (tt) |
 | Gear integration | 45 % more (921 s at tt) | not compared |
 | `vntol=1e-5`, `abstol=1e-10`, `itl4=30` | iterations within 3 % | not compared |
 
 HSPICE compatibility was compared on the full run at tt. On the old deck every figure agrees to
 four digits. On the new deck every figure agrees to 0.11 % except the largest split (0.36 %), and
-the branch energies agree to 0.06 %. A mismatch run
-still draws each device apart under it: the `mismatch_draw` bench holds two identical nfet_01v8
-(W = 1 um, L = 0.15 um) at the same bias, and in ten samples with
+the branch energies agree to 0.06 %. A mismatch run still draws each device apart under it: the
+`mismatch_draw` bench holds two identical nfet_01v8 (W = 1 um, L = 0.15 um) at the same bias, and
+in ten samples with
 `signoff sim signoff/ocarina.toml mismatch_draw --corner tt --samples 10` their drain currents
 differ by 3.6 % to 103 % (8.6 % to 101 % with `unset ngbehavior`), and by exactly 0 with
 `--samples 0`. The project row `mismatch_draw` keeps that check in CI.
 
 ## Before and after
 
-Before is the first cut's deck (commit b22e28f) and after the present one, each run on its own on
-this machine as `/usr/bin/time -v signoff sim signoff/ocarina.toml macro --corner C --out DIR`. CPU time
-is the user time of that command and peak memory its maximum resident size, which covers the
-ngspice child. The first cut's own records gave 946 to 1148 s.
+Before is the first cut's deck (commit b22e28f) and after the present one, each run on this
+machine as `/usr/bin/time -v signoff sim signoff/ocarina.toml macro --corner C --out DIR` with up to
+two more runs beside it. CPU time is the user time of that command and peak memory its maximum
+resident size, which covers the ngspice child. Repeated runs of one deck differ by about 5 % in
+CPU time. The first cut's own records gave 946 to 1148 s.
 
 | Corner | CPU before (s) | CPU after (s) | Peak before (GiB) | Peak after (GiB) |
 |---|---|---|---|---|
