@@ -95,14 +95,26 @@ def test_bench_without_rows_gives_its_figures(tmp_path):
 
 @pytest.mark.parametrize("text, message", [
     ("Not a sign-off.\n", "no figures printed"),
-    ("offset tt: sa_offset_mv\n", "garbled figure"),
-    ("offset tt: =3\n", "garbled figure"),
+    ("offset tt: ngspice had not finished after 30 minutes\n", "no figures printed"),
+    ("offset tt: sa_offset_mv=1.2, sigma\n", "garbled figure"),
+    ("offset tt: a=1, =3\n", "garbled figure"),
+    ("offset tt: a=1, b=\n", "garbled figure"),
 ])
 def test_garbled_log_fails(tmp_path, text, message):
     path = tmp_path / "offset.log"
     path.write_text(text)
     with pytest.raises(crossings.CrossingError, match=message):
         crossings.printed_figures(path, "offset")
+
+
+def test_failed_run_keeps_its_rows(tmp_path):
+    case = crossings.CASES[2]
+    write_run(tmp_path, case, "standby", [f"| {ACCESS} | at most 400 |  | nA |  |  |  | not measured |\n"],
+              "ngspice had not finished after 30 minutes")
+    lines, failures = crossings.gather(case, "standby", {}, tmp_path)
+    assert failures == 1
+    assert len(lines) == 1
+    assert lines[0][5] == "**FAILS**: not measured, ngspice had not finished after 30 minutes"
 
 
 def test_sampled_figures_keep_their_spread():
@@ -159,6 +171,8 @@ def test_rows_come_from_the_configuration():
     (crossings.Row("read_access_stretch", (), True), "met on the schematic (stretch)",
      "met on the schematic (stretch)", False),
     (crossings.Row("bitline_split"), "missed on the schematic", "**FAILS**: missed on the schematic", True),
+    (crossings.Row("standby_leakage", ("ff_hot",), True), "not measured: ngspice had not finished",
+     "**FAILS**: not measured: ngspice had not finished", True),
     (crossings.Row("function", ("ss_cold", "ff_hot")), "not measured", "**FAILS**: not measured", True),
 ])
 def test_verdict_of_each_kind_of_row(row, status, shown, failed):
