@@ -23,17 +23,19 @@ vq_clr_n q_clr_n_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
 xin_pre_n pre_n_src 0 0 vbench vbench pre_n sky130_fd_sc_hd__buf_2
 xin_q_clr_n q_clr_n_src 0 0 vbench vbench q_clr_n sky130_fd_sc_hd__buf_2
 
-* SAE from a strong driver into the other 15 columns' share of the line, lumped as in the
-* replica bench, so that its edge is the macro's
+* SAE and isolation from strong drivers into the other 15 columns' share of their lines, lumped as
+* in the replica bench, so that their edges are the macro's
 xin_sae sae_src 0 0 vbench vbench sae sky130_fd_sc_hd__buf_16
-xsae_iso vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.31 as=7.31 pd=50.98 ps=50.98
+xin_iso sae_src 0 0 vbench vbench iso sky130_fd_sc_hd__buf_8
+xiso_lump vdd iso vdd vdd sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.31 as=7.31 pd=50.98 ps=50.98
 xsae_dout_p vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78
 xsae_tail 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xsae_dout_n 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 ad=7.31 as=7.31 pd=50.98 ps=50.98
-csae sae 0 75.9f
+csae sae 0 37.9f
+ciso iso 0 15.9f
 
 * the column, every wordline and the write driver off
-xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n 0 0 sae q_clr_n q vdd vdda 0 ocarina_column
+xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n 0 0 iso sae q_clr_n q vdd vdda 0 ocarina_column
 
 * cells hold a checkerboard, as written; a cell left at its metastable point resolves on the
 * first edge that reaches it and kicks the bitlines through its coupling to them

@@ -13,6 +13,7 @@
 .param t_code={t_first + 10*t_cycle + 8n}
 .param t_charge={t_first + 12*t_cycle}
 .csparam vhalf={vdd/2}
+.csparam vtail={0.3*vdd}
 .csparam t_first={t_first}
 .csparam t_cycle={t_cycle}
 .csparam t_charge={t_charge}
@@ -72,18 +73,19 @@ xstop rd_en done 0 0 vbench vbench read_stop_n sky130_fd_sc_hd__nand2_1
 xwl_en clk vbench read_stop_n 0 0 vbench vbench wl_en sky130_fd_sc_hd__and3_2
 
 * blocks
-xdec a0 a1 a2 a3 wl_en rd_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rsel vdd 0 ocarina_rowdec
-xrep rsel pre_n rd_en trim0 trim1 trim2 sae vdd vdda 0 ocarina_replica
-xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wr_en d sae q_clr_n q vdd vdda 0 ocarina_column
+xdec a0 a1 a2 a3 wl_en rd_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rsel sae vdd 0 ocarina_rowdec
+xrep rsel pre_n rd_en wr_en trim0 trim1 trim2 sae iso vdd vdda 0 ocarina_replica
+xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wr_en d iso sae q_clr_n q vdd vdda 0 ocarina_column
 
 * The other 15 columns load sae and wl5 in the macro. Their gates are lumped into wide devices
-* and their wiring, 5.06 fF of sae and 1.21 fF of wl5 a column in the extracted column, into a
-* capacitor, so t_det and the split see the macro's load.
-xsae_iso vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.31 as=7.31 pd=50.98 ps=50.98
+* and their wiring, 2.53 fF of sae, 1.06 fF of iso and 1.21 fF of wl5 a column in the extracted
+* column, into capacitors, so t_det and the split see the macro's load.
+xiso_lump vdd iso vdd vdd sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.31 as=7.31 pd=50.98 ps=50.98
 xsae_dout_p vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78
 xsae_tail 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xsae_dout_n 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 ad=7.31 as=7.31 pd=50.98 ps=50.98
-csae sae 0 75.9f
+csae sae 0 37.9f
+ciso iso 0 15.9f
 xwl5_low 0 wl5 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.83 as=1.83 pd=13.18 ps=13.18
 xwl5_high vdda wl5 vdda 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.83 as=1.83 pd=13.18 ps=13.18
 cwl5 wl5 0 18.2f
@@ -105,7 +107,7 @@ irbl xrep.rbl 0 pwl(0 0 {t_pulse} 0 {t_pulse + t_ramp} {i_step} {t_pulse + t_ste
 vprobe_in probe_in 0 pwl(0 {vdd} 10n {vdd} 70n 0)
 xprobe probe_in probe_out probe_vdd 0 ocarina_rbl_detector
 
-.save v(probe_in) v(probe_out) v(clk) v(xrep.rwl) v(wl5) v(xrep.rbl) v(sae) v(xcol.bl) v(xcol.blb)
+.save v(probe_in) v(probe_out) v(clk) v(xrep.rwl) v(wl5) v(xrep.rbl) v(sae) v(xcol.bl) v(xcol.blb) v(xcol.sa) v(xcol.sab)
 
 * Gear with trtol=1 and steps of up to 1 ns keeps every delay within 2 ps of a run with steps of at
 * most 20 ps, at under a third of its CPU time. At trtol=2 the step pattern alone moved sae by up to
@@ -147,12 +149,18 @@ foreach code 0 1 2 3 4 5 6 7
   meas tran det_c{$code} trig v(xrep.rbl) val=$trip fall=1 td=$&start targ v(sae) val=$&vhalf rise=1 td=$&start
   meas tran split_c{$code} find split when v(sae)=$&vhalf rise=1 td=$&start
 
+  * The latch sees its own nodes, which lag the bitlines through the isolation devices. Its split
+  * is taken where SAE reaches 30% of the supply, as the tail starts to conduct.
+  let latch = abs(v(xcol.sa) - v(xcol.sab))
+  meas tran latch_c{$code} find latch when v(sae)=$&vtail rise=1 td=$&start
+
   let dv_det_code{$code}_mv = (2*vhalf - trip_c{$code})*1e3
   let t_lead_code{$code}_ps = lead_c{$code}*1e12
   let t_rep_code{$code}_ps = rep_c{$code}*1e12
   let t_det_code{$code}_ps = det_c{$code}*1e12
   let split_code{$code}_mv = split_c{$code}*1e3
-  print dv_det_code{$code}_mv t_lead_code{$code}_ps t_rep_code{$code}_ps t_det_code{$code}_ps split_code{$code}_mv
+  let latch_split_code{$code}_mv = latch_c{$code}*1e3
+  print dv_det_code{$code}_mv t_lead_code{$code}_ps t_rep_code{$code}_ps t_det_code{$code}_ps split_code{$code}_mv latch_split_code{$code}_mv
 
   let shift = abs(sae_c{$code}_r1 - sae_c{$code}_r10)*1e12
   if shift > $worst

@@ -7,23 +7,23 @@
 vcol vcol 0 {vdd}
 varr vdda_arr 0 {vdda}
 vcontrol vdd 0 {vdd}
-xcol0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae_idle vdd q0 vcol vdda_arr 0 ocarina_column
-xcol1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae_idle vdd q1 vcol vdda_arr 0 ocarina_column
-xcol2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae_idle vdd q2 vcol vdda_arr 0 ocarina_column
-xcol3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae_idle vdd q3 vcol vdda_arr 0 ocarina_column
-xcol4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae_idle vdd q4 vcol vdda_arr 0 ocarina_column
-xcol5 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae_idle vdd q5 vcol vdda_arr 0 ocarina_column
-xcol6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae_idle vdd q6 vcol vdda_arr 0 ocarina_column
-xcol7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae_idle vdd q7 vcol vdda_arr 0 ocarina_column
-xcol8 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae_idle vdd q8 vcol vdda_arr 0 ocarina_column
-xcol9 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae_idle vdd q9 vcol vdda_arr 0 ocarina_column
-xcol10 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae_idle vdd q10 vcol vdda_arr 0 ocarina_column
-xcol11 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae_idle vdd q11 vcol vdda_arr 0 ocarina_column
-xcol12 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae_idle vdd q12 vcol vdda_arr 0 ocarina_column
-xcol13 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae_idle vdd q13 vcol vdda_arr 0 ocarina_column
-xcol14 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae_idle vdd q14 vcol vdda_arr 0 ocarina_column
-xcol15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae_idle vdd q15 vcol vdda_arr 0 ocarina_column
-xrep 0 0 0 0 0 0 sae_idle vcol vdda_arr 0 ocarina_replica
+xcol0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle vdd q0 vcol vdda_arr 0 ocarina_column
+xcol1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle vdd q1 vcol vdda_arr 0 ocarina_column
+xcol2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle vdd q2 vcol vdda_arr 0 ocarina_column
+xcol3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle vdd q3 vcol vdda_arr 0 ocarina_column
+xcol4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle vdd q4 vcol vdda_arr 0 ocarina_column
+xcol5 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle vdd q5 vcol vdda_arr 0 ocarina_column
+xcol6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle vdd q6 vcol vdda_arr 0 ocarina_column
+xcol7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle vdd q7 vcol vdda_arr 0 ocarina_column
+xcol8 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle vdd q8 vcol vdda_arr 0 ocarina_column
+xcol9 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle vdd q9 vcol vdda_arr 0 ocarina_column
+xcol10 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle vdd q10 vcol vdda_arr 0 ocarina_column
+xcol11 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle vdd q11 vcol vdda_arr 0 ocarina_column
+xcol12 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle vdd q12 vcol vdda_arr 0 ocarina_column
+xcol13 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle vdd q13 vcol vdda_arr 0 ocarina_column
+xcol14 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle vdd q14 vcol vdda_arr 0 ocarina_column
+xcol15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle vdd q15 vcol vdda_arr 0 ocarina_column
+xrep 0 0 0 0 0 0 0 sae_idle iso_idle vcol vdda_arr 0 ocarina_replica
 
 * the whole macro, deselected with the clock low and reset released
 vmac vmac 0 {vdd}

@@ -20,9 +20,11 @@ The column is drawn as a mirror image about its vertical axis, wherever the circ
 Bitlines run on met2 at x = -1.11 um (bl) and +1.11 um (blb) from the top cell down to the
 isolation devices, and the same tracks carry sa and sab from there down to the output latch's
 buffers. Down to the write driver vss runs on met2 along the axis, with vdda (over the array) or
-vdd (over the precharge and write driver) on both sides at 0.55 um. Below that the axis carries
-sae, with vss on the left and vdd on the right.
-Wordlines and the control lines run across the column on met1 and reach both edges.
+vdd (over the precharge and write driver) on both sides at 0.55 um. Below that vss runs on the
+left and vdd on the right, and the axis carries sae from the tail down to the output latch only,
+so that no switching line runs over the latch's crossings.
+Wordlines and the control lines run across the column on met1 and reach both edges, and iso runs
+across on met3 over the isolation gates.
 
 Every cell row is bounded by a p-tap on one side and an n-tap on the other, shared with its
 mirrored neighbour, so wells and substrate are tied within 3.1 um everywhere in the array. Each
@@ -74,7 +76,8 @@ wl0 to wl15   met1   one line across each cell
 pre_n         met1   line across the precharge devices
 wr_en         met1   line below the write driver
 d             met1   pad on the data inverter's gate
-sae           met2   axis, from the isolation gate down
+iso           met3   line across the isolation gates
+sae           met2   axis, from the tail down to the output latch
 q_clr_n       met1   pad on the output nand's third gate
 q             met1   pad on the Q driver's drain
 vdd           met2   right supply track of the periphery
@@ -86,17 +89,17 @@ Checks
 ------
 
 ``signoff run signoff/ocarina_column.toml --only drc,lvs,pex`` finds no violation in Magic's full
-rules or KLayout's deck, matches 161 devices in 76 nets, and extracts C only. The balance bench
+rules or KLayout's deck, matches 162 devices in 77 nets, and extracts C only. The balance bench
 (``ocarina.measure.balance``) adds up every extracted capacitor on each net:
 
 ====  ========
 Net   C (fF)
 ====  ========
-bl    10.92
-blb   10.94
-sa    6.97
-sab   6.95
+bl    10.95
+blb   10.98
+sa    7.14
+sab   7.12
 ====  ========
 
-The bitlines are 0.22% apart and the sense nodes 0.30%, against the project's limit of 1% on
+The bitlines are 0.22% apart and the sense nodes 0.36%, against the project's limit of 1% on
 each pair.

@@ -177,3 +177,22 @@ it. Where nothing covers it yet, the column says so, and the item stands in ``si
        floating bitlines apart by charge.
      - project rows ``bitline_balance`` and ``latch_balance`` (within 1%) and
        ``sa_offset_nominal``; the planted layout fault ``layout_long_sa_route``.
+   * - R18
+     - Found in the replica bench on the extracted column, after the replica was re-ratioed: the
+       latch's own nodes lag the bitlines by about 60 ps through the isolation devices, so at a
+       lead of 0.9 t_det the latch saw 20 to 26 mV at the default code while the bitlines were
+       230 to 330 mV apart.
+     - high
+     - The lead stages carry no extra load (t_lead about 0.68 t_det), and isolation is driven
+       apart from SAE, rising with it from the driver's middle stage.
+     - replica bench ``latch_split_code{c}_mv`` at every code and corner; project row
+       ``latch_split_default``.
+   * - R19
+     - Found in the macro bench on the extracted column: 84.4 uA at tt against 80 uA. In a write
+       the sense node swung with the written bitline and the latch's nfets pulled the other
+       bitline down through their common source.
+     - high
+     - Isolation is held off through every write (iso high with SAE or wr_en); every wordline
+       and replica group line also ends at SAE.
+     - macro ``supply_current_ua`` and its energy per supply branch.
+

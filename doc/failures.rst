@@ -240,3 +240,30 @@ Offset bench refused at the crossings
 The first ``make crossings`` gave no offset figures at any crossing: ``signoff sim`` stops with
 "the deck of bench offset never uses {vdda}" when ``--at vdda=`` is given to a deck without an
 array supply. ``scripts/crossings.py`` now sets ``vdda`` only for decks that use it.
+
+Latch saw a tenth of the bitline split
+--------------------------------------
+
+With the replica re-ratioed, the replica bench gave a bitline split of 300 to 330 mV at the
+default code, but the latch's own nodes were only 20 to 26 mV apart where SAE reached 30% of the
+supply and the tail began to conduct (3 to 7 mV at code 0). The bitline develops its split in
+about 100 ps, and the sense node behind the isolation devices (about 21 fF through 2.3 kOhm)
+lags it by about 60 ps, which is 200 mV of bitline at 3 V/ns. The lead stages now carry no extra
+load, so that the wordline rises earlier against SAE (t_lead 0.67 to 0.69 of t_det instead of 0.9),
+and the bench prints the latch split per code, held by the project row ``latch_split_default``.
+The default code now gives 101 to 129 mV at the latch, with the bitlines 369 to 671 mV apart.
+
+Supply current over its row on the extracted column
+---------------------------------------------------
+
+Simulated on the extracted column, the macro drew 84.4 uA at tt against the specification's
+80 uA. The bitline is 39.5 fF rather than the schematic's 21.8 fF, and half of it is the sense
+node behind the open isolation devices. In a write the sense node swung with the written bitline,
+and the latch's nfets, with the tail off, pulled the other bitline 0.35 to 0.46 V down through
+their common source. Ending the wordline at SAE through a third input on every row gate (83.7 uA)
+did not help, because a bitline falls at about 3 V/ns and is at 0 V before the wordline is down
+whatever gates it. A column probe with the isolation devices held off through a write halved the
+column's write energy (0.225 to 0.111 pJ), so isolation now has its own line, iso, driven high
+with SAE and through every write by a nand on the SAE driver's middle stage. The macro draws
+68.1 uA at tt. The wordline end at SAE is kept, because it also ends the cell's read disturb and
+the replica's discharge at SAE rather than after the logic's done path.

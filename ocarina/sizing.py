@@ -23,8 +23,9 @@ DRIVER_LENGTH_UM = 0.15
 DEFAULT_TRIM = 4
 TRIM_CODES = range(8)
 
-# sixteen columns' sense-enable gates and their extracted sae wiring (5.06 fF a column)
-SAE_LOAD = 250e-15
+# sixteen columns' sense-enable gates and their extracted sae wiring (2.53 fF a column), and the
+# wordline kill inverter
+SAE_LOAD = 175e-15
 WORDLINE_GATES = 32
 ACCESS_WIDTH_UM = 0.42
 ACCESS_LENGTH_UM = 0.18

@@ -10,9 +10,10 @@ import klayout.db as db
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
 }
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5)}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
 ROWS = 16
 HALF_WIDTH = 1900
@@ -377,7 +378,7 @@ GATE_CONTACT_X = 340
 
 
 def isolation(canvas):
-    """PMOS isolation under each bitline: bl above its gate, sa or sab below, one sae poly across."""
+    """PMOS isolation under each bitline: bl above its gate, sa or sab below, one iso poly across."""
     hw = HALF_WIDTH
     canvas.box("nwell", -hw, -12965, hw, -7430)
     canvas.box("psdm", -hw, -11645, hw, -7430)
@@ -394,7 +395,12 @@ def isolation(canvas):
     canvas.box("npc", -185, -8155, 185, -7785)
     canvas.box("li", -85, -8135, 85, -7805)
     stack(canvas, 0, -7970)
-    canvas.label("met2", 0, -7970, "sae")
+
+    # iso runs across the column on met3, clear of the bitline and supply tracks on met2
+    canvas.box("met2", -185, -8125, 185, -7815)
+    canvas.box("via2", -100, -8070, 100, -7870)
+    canvas.box("met3", -hw, -8140, hw, -7800)
+    canvas.label("met3", 0, -7970, "iso")
 
 
 def latch_pair(frame, width, kind):
@@ -499,9 +505,8 @@ def sense_latch(canvas):
     ptap_strip(canvas, -19570)
     stack(canvas, -SUPPLY_X, -19570)
 
-    # met2: buses, sae on the axis, vss on the left and vdd on the right
+    # met2: buses, vss on the left and vdd on the right
     canvas.pair("met2", BITLINE_X - TRACK_HALF, -19000, BITLINE_X + TRACK_HALF, -8185)
-    canvas.box("met2", -TRACK_HALF, -17825, TRACK_HALF, -7970)
     canvas.box("met2", -SUPPLY_X - TRACK_HALF, -19570, -SUPPLY_X + TRACK_HALF, -7160)
     canvas.box("met2", SUPPLY_X - TRACK_HALF, -12650, SUPPLY_X + TRACK_HALF, -6700)
     canvas.label("met2", -BITLINE_X, -8400, "sa")
@@ -662,6 +667,7 @@ def output_latch(canvas):
     stack(canvas, -SUPPLY_X, -33185)
 
     canvas.box("met2", -TRACK_HALF, -22485, TRACK_HALF, -17825)
+    canvas.label("met2", 0, -20000, "sae")
     canvas.box("met2", -SUPPLY_X - TRACK_HALF, -33185, -SUPPLY_X + TRACK_HALF, -19570)
     canvas.box("met2", SUPPLY_X - TRACK_HALF, -29000, SUPPLY_X + TRACK_HALF, -12650)
     canvas.pair("met2", BITLINE_X - TRACK_HALF, -20025, BITLINE_X + TRACK_HALF, -19000)

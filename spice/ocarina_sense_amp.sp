@@ -1,9 +1,10 @@
 * ocarina_sense_amp: clocked latch behind PMOS isolation
 
-.subckt ocarina_sense_amp bl blb sae sa sab vdd vss
-* isolation, open while sae is low so sa and sab track the bitlines
-xiso_l bl  sae sa  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xiso_r blb sae sab vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.subckt ocarina_sense_amp bl blb iso sae sa sab vdd vss
+* isolation, open while iso is low so sa and sab track the bitlines; iso is high with sae and
+* through every write, so a written bitline never pulls a latch node down
+xiso_l bl  iso sa  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xiso_r blb iso sab vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * latch pull-ups, L=0.3 for matching
 xlp_l sa  sab vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
