@@ -12,6 +12,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ocarina.measure.balance import spice_value  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/ocarina.toml"
 OUT = Path("build/crossings")
@@ -46,14 +49,18 @@ CASES = [
     Case("fs_cold", "fs, -20 C, 1.62 V", "fs_hot", -20, 1.62, 1.62),
 ]
 
-# Extracted wire capacitance against the transistors. These need the drawn column: every capacitor
-# of its C-only extraction is then scaled by the kit's field-oxide capacitance factor of the corner
-# (sw_fox_cap, 1.19 high and 0.81 low), through a [vars] entry that picks the scaled netlist.
+# Extracted wire capacitance against the transistors. Every capacitor of the column's C-only
+# extraction is scaled by the kit's field-oxide capacitance factor of the passive corner (sw_fox_cap
+# in its cap_high and cap_low parameter sets, 1 +/- 0.19), and a copy of the configuration points
+# the column at the scaled netlist. Only the benches that hold the column are run.
 WIRE_CASES = [
     Case("ff_wire_high", "ff, 85 C, 1.98 V, extracted wire capacitance high", "ff_hot", 85, 1.98, 1.98, "high"),
     Case("ss_wire_low", "ss, -20 C, 1.62 V, extracted wire capacitance low", "ss_cold", -20, 1.62, 1.62, "low"),
 ]
-WIRE_REASON = "not run: the column is not drawn yet, so there is no extracted wire capacitance to scale"
+WIRE_FACTORS = {"high": 1.19, "low": 0.81}
+WIRE_BENCHES = ["macro", "replica", "offset"]
+EXTRACTED = Path("build/extracted/ocarina_column.spice")
+COLUMN_CELL = '[[cell]]\nname = "ocarina_column"\nlayout = "build/layout/{cell}.gds"\n'
 
 
 class CrossingError(Exception):
@@ -65,12 +72,49 @@ def decks(config=ROOT / CONFIG):
             if "deck" in bench}
 
 
+def case_config(case):
+    return str(OUT / case.name / "ocarina.toml") if case.wire_cap else CONFIG
+
+
+def scale_capacitors(text, factor):
+    """The netlist with the value of every capacitor multiplied by factor."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if fields and fields[0][0] in "Cc":
+            value = spice_value(fields[3]) if len(fields) >= 4 else None
+            if value is None:
+                raise CrossingError(f"line {number}: capacitor without a value: {line!r}")
+            fields[3] = f"{value * factor:.6g}"
+            line = " ".join(fields)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def wire_config(config_text, netlist):
+    """The configuration with the column taken from the given extracted netlist."""
+    if config_text.count(COLUMN_CELL) != 1:
+        raise CrossingError(f"{CONFIG} does not give the column its layout in one [[cell]] entry")
+    return config_text.replace(COLUMN_CELL, COLUMN_CELL + f'extracted = "{netlist}"\n')
+
+
+def prepare_wire(case):
+    """Extract the column, scale its capacitors for the case and write its configuration."""
+    subprocess.run(["signoff", "extract", "signoff/ocarina_column.toml"], cwd=ROOT, check=True,
+                   stdout=subprocess.DEVNULL)
+    folder = ROOT / OUT / case.name
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = OUT / case.name / "ocarina_column.spice"
+    (ROOT / netlist).write_text(scale_capacitors((ROOT / EXTRACTED).read_text(), WIRE_FACTORS[case.wire_cap]))
+    (ROOT / case_config(case)).write_text(wire_config((ROOT / CONFIG).read_text(), netlist))
+
+
 def command(case, bench, deck_texts=None):
     """signoff sim at the crossing. signoff refuses a setting that the deck never uses, so the array
     supply is set only for benches that have one."""
     if deck_texts is None:
         deck_texts = {name: path.read_text() for name, path in decks().items()}
-    words = ["signoff", "sim", CONFIG, bench, "--corner", case.corner, "-j", "1"]
+    words = ["signoff", "sim", case_config(case), bench, "--corner", case.corner, "-j", "1"]
     for setting in case.at():
         if setting.startswith("vdda=") and "{vdda" not in deck_texts[bench]:
             continue
@@ -114,7 +158,7 @@ def run(case, bench):
 
 def worker(queue):
     finished = []
-    for _ in range(len(BENCHES) * len(CASES)):
+    for _ in range(len(BENCHES) * (len(CASES) + len(WIRE_CASES))):
         item = queue.take()
         if item is None:
             break
@@ -285,7 +329,10 @@ def report(rows, base=ROOT / OUT, path=ROOT / REPORT):
             lines += found
             failures += failed
     for case in WIRE_CASES:
-        lines.append([case.about, "all", "every figure", "", "", WIRE_REASON, ""])
+        for bench in WIRE_BENCHES:
+            found, failed = gather(case, bench, rows, base)
+            lines += found
+            failures += failed
 
     table = ["| Crossing | Bench | Row or figure | Value | Limit | Status | Command |", "|---|---|---|---|---|---|---|"]
     table += ["| " + " | ".join(line) + " |" for line in lines]
@@ -293,8 +340,10 @@ def report(rows, base=ROOT / OUT, path=ROOT / REPORT):
         "# Crossings",
         "",
         "Each block's shortest bench and the macro bench were run outside CI at the crossings of the",
-        "specification's supply and temperature ranges that no corner covers, on the schematic with",
-        "estimated wire loads, by `make crossings` (scripts/crossings.py). Values and statuses are",
+        "specification's supply and temperature ranges that no corner covers, and with the column's",
+        "extracted wire capacitance at its high and low corners, by `make crossings`",
+        "(scripts/crossings.py). The column is simulated from its extraction and the other blocks from",
+        "their schematics. Values and statuses are",
         "signoff's own, from spec/table.md of each run, and a figure that no row judges is shown as the",
         "run printed it. A run that gave no table or no figures fails as a whole.",
         "A row that the specification states at fewer corners is printed only where the nearest corner",
@@ -326,7 +375,11 @@ def main():
         unknown = sorted(set(chosen) - set(BENCHES))
         if unknown:
             parser.error(f"no crossing bench {', '.join(unknown)}")
-        queue = Queue([(case, bench) for bench in BENCHES for case in CASES if bench in chosen], arguments.macro_runs)
+        work = [(case, bench) for bench in BENCHES for case in CASES if bench in chosen]
+        for case in WIRE_CASES:
+            prepare_wire(case)
+            work += [(case, bench) for bench in WIRE_BENCHES if bench in chosen]
+        queue = Queue(work, arguments.macro_runs)
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
             list(pool.map(worker, [queue] * arguments.jobs))
 

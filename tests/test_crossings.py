@@ -137,20 +137,44 @@ def test_garbled_table_fails(tmp_path, text, message):
         crossings.table_rows(path)
 
 
-def test_report_counts_failures_and_lists_the_wire_cases(tmp_path):
+def test_report_counts_failures_with_the_wire_cases(tmp_path):
     case = crossings.CASES[0]
     write_run(tmp_path, case, "write", [f"| {ACCESS} | at most 4.0 | 2.1 | ns | ss_cold | 2.1 | 2.1 | met |\n"],
               "write_trip_mv=2.1")
     report = tmp_path / "crossings.md"
     failures = crossings.report({ACCESS: crossings.Row("read_access", figure="write.write_trip_mv")}, tmp_path, report)
 
-    # every other run of every crossing is missing here
-    assert failures == len(crossings.CASES) * len(crossings.BENCHES) - 1
+    # every other run of every crossing, the wire cases too, is missing here
+    runs = len(crossings.CASES) * len(crossings.BENCHES) + len(crossings.WIRE_CASES) * len(crossings.WIRE_BENCHES)
+    assert failures == runs - 1
     text = report.read_text()
     assert "| ss, 85 C, 1.62 V | write | read_access | 2.1 ns | at most 4.0 | met |" in text
     for wire in crossings.WIRE_CASES:
-        assert f"| {wire.about} | all | every figure |" in text
-    assert text.count(crossings.WIRE_REASON) == 2
+        assert f"| {wire.about} | macro | every figure |" in text
+
+
+def test_capacitors_scale_and_nothing_else():
+    netlist = "* extracted\n.subckt col a b\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC0 a b 2e-16\nc1 a 0 0.5f\n.ends\n"
+    scaled = crossings.scale_capacitors(netlist, 1.19).splitlines()
+    assert scaled[2] == "X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15"
+    assert scaled[3] == "C0 a b 2.38e-16"
+    assert float(scaled[4].split()[3]) == pytest.approx(0.595e-15)
+    assert float(crossings.scale_capacitors("C0 a b 1e-15\n", 0.81).split()[3]) == pytest.approx(0.81e-15)
+
+
+@pytest.mark.parametrize("line", ["C0 a b", "C0 a b fish"])
+def test_garbled_capacitor_fails(line):
+    with pytest.raises(crossings.CrossingError):
+        crossings.scale_capacitors(line + "\n", 1.19)
+
+
+def test_wire_config_points_the_column_at_the_netlist():
+    text = (crossings.ROOT / crossings.CONFIG).read_text()
+    changed = crossings.wire_config(text, "build/crossings/x/ocarina_column.spice")
+    assert 'extracted = "build/crossings/x/ocarina_column.spice"' in changed
+    assert changed.replace('extracted = "build/crossings/x/ocarina_column.spice"\n', "") == text
+    with pytest.raises(crossings.CrossingError):
+        crossings.wire_config(text.replace('name = "ocarina_column"', 'name = "other"'), "x")
 
 
 def test_rows_come_from_the_configuration():
