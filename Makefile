@@ -53,11 +53,18 @@ pytest: build
 	$(PYTHON) -m pytest -q tests
 
 # Memory bounds the runs at once, not cores: the standby bench peaks at 4.0 GiB and every macro-sized
-# run at 2.6 GiB, so six at once take at most 16.9 GiB of the machine's 23.5 GiB.
+# run at 2.8 GiB, so six at once take at most 18.1 GiB of the machine's 23.5 GiB. The column's own
+# configuration runs beside it on the other two cores, because its runs hold under 0.5 GiB each;
+# its log is printed once the macro's configuration is done.
 signoff: build
 	@echo 'open items, signoff/pending:'
 	@cat signoff/pending
-	signoff run -j 6 signoff/ocarina.toml
+	@mkdir -p build
+	signoff run -j 2 signoff/ocarina_column.toml > build/signoff_column.log 2>&1 & column=$$!; \
+	signoff run -j 6 signoff/ocarina.toml; models=$$?; \
+	wait $$column; drawn=$$?; \
+	cat build/signoff_column.log; \
+	test $$models -eq 0 && test $$drawn -eq 0
 
 # Shortest benches and the macro bench at the crossings of the supply and temperature ranges,
 # outside CI, three runs at once; writes doc/crossings.md
