@@ -8,9 +8,9 @@ bitline rather than an inverter chain, so the sense timing follows the cell read
 corners. A 3-bit trim code on pins sets how many replica cells discharge the replica bitline
 (k = 8 - TRIM), so the timing can be moved after silicon.
 
-This is a first cut. Every block is a schematic with estimated wire loads, and the logic is the
-synthesised kit netlist. One column is drawn (see `doc/column_layout.rst`) and is signed off alone
-in `signoff/ocarina_column.toml`; the macro benches do not use its extraction yet.
+One column is drawn under logic rules (`doc/column_layout.rst`) and every bench that holds a
+column simulates its C-only extraction. The row decoder, replica, the other periphery and the
+logic stay schematics, the logic as the synthesised kit netlist.
 
 ## Block diagram
 
@@ -57,85 +57,62 @@ In a read, CLK rising with CEN low turns precharge off (`pre_n` high) and raises
 the CLK pin drives through its own gate. The row decoder raises the replica wordline of every
 enabled replica group, and one wordline a little later: a wordline's rising edge waits for a copy
 of the two SAE driver stages, its falling edge does not. When the replica bitline falls through
-the detector threshold, SAE rises. SAE isolates the bitlines from the sense latches and fires them, opens the output
-latches, and sets a done flop in the logic that drops `wl_en`. When CLK falls, the done flop
-clears, precharge comes back after a chain of three kit delay cells, and SAE falls.
+the detector threshold, SAE rises, and with it `iso`, which closes the isolation devices between
+the bitlines and the sense latches. SAE fires the latches, opens the output latches, ends the
+wordline and the replica wordlines through a third input of their row gates, and sets a done flop
+in the logic that drops `wl_en`. When CLK falls, the done flop clears, precharge comes back after
+a chain of three kit delay cells, and SAE falls.
 
 In a write, the write drivers pull one bitline of each column low while the wordline is high.
 The write drivers are gated by the buffered `pre_n`, so they never start while precharge is on.
-The replica bitline stays precharged in writes and idle cycles, because its precharge is released
-only in a read, so SAE can't fire however long CLK stays high.
+`iso` is high through every write, so the sense latches stay off the bitlines. The replica
+bitline stays precharged in writes and idle cycles, because its precharge is released only in a
+read, so SAE can't fire however long CLK stays high.
 
-## Results
+## Replica timing
 
-All figures are from the schematic (transistors, estimated wire loads, synthesised logic as kit
-cells) in `signoff sim signoff/ocarina.toml BENCH --corner CORNER` runs at the default code.
-The macro's tt column, the held write, standby and replica figures are from the re-ratioed
-replica. The macro's other corners and the offset, SNM and write-trip rows are from the first
-cut (m = 16) and have yet to be rerun. Nothing is from an extracted layout or a model yet.
+The split at SAE is split = dV_det m / k + S (t_det - t_lead), with k = 8 - TRIM enabled replica
+cells, m the replica bitline's whole capacitance against a read bitline's, dV_det how far RBL
+falls before the detector trips, S the bitline's slope and t_lead how far RWL leads the
+wordline. Both capacitances are measured by charge in the replica bench. On the extracted column
+a read bitline is 38 to 42 fF and RBL 14 to 16 fF, so m = 0.37 to 0.38, and the detector trips
+650 to 930 mV below the supply.
 
-| Row | Limit | tt | Worst corner |
-|---|---|---|---|
-| Function (bits correct of 512) | 512 | 512 | 512 at every corner |
-| Read access, CLK to Q | at most 4.0 ns (stretch 3.0) | 1.17 ns | 2.32 ns (ss_cold, first cut) |
-| Bitline split at SAE | at least 100 mV | 517 mV | 1589 mV (fs_hot, first cut) |
-| Sense offset sigma, 30 seeds | at most 12 mV | 8.6 mV | 8.8 mV (ff_hot) |
-| Read SNM, -20 and 85 C | at least 140 mV | 409 mV | 326 mV (sf_cold, 85 C) |
-| Write trip, -20 and 85 C | at least 300 mV | 579 mV | 357 mV (fs_hot, 85 C) |
-| Supply current, 20 MHz alternating | at most 80 uA at tt | 63.9 uA | 83.6 uA at ff_hot (first cut, not held to the row) |
-| Precharge off before WL or write driver (project row) | at least 50 ps | 300 ps | 201 ps (ff_hot, first cut) |
-| Precharge on after WL and write driver (project row) | at least 50 ps | 1003 ps | 826 ps (ff_hot, first cut) |
-| Held write, SAE peak and Q change over 100 us (project rows) | at most 180 mV | 0.19 mV, 0.10 mV | 0.40 mV, 0.11 mV (ff_hot) |
-| Array standby leakage at ff_hot (stretch) | at most 400 nA | | 3464 nA, missed (cells 1003 nA, column periphery the rest; whole macro 8.9 uA) |
-| Model against transistors | within 15% | not built | |
-| Replica split step, lead margin, code-0 split (project rows) | at least 1 mV, 1 ps, 92 mV | 14.2 mV, 15.7 ps, 218 mV | 11.7 mV (sf_cold), 13.0 ps (ff_hot), 141 mV (fs_hot) |
+The latch's own nodes lag the bitlines by about 60 ps through the isolation devices, so t_lead is
+held to about 0.68 of t_det, and the replica bench also reports the split between the latch
+nodes where SAE reaches 30% of the supply and the tail begins to conduct. For read 10 after a
+supply ramp (t_lead from RWL to the wordline, t_rep from RWL to RBL at the trip point, t_det from
+there to SAE, all at 50%):
 
-The worst read at tt breaks down into CLK to `wl_en` 0.23 ns, `wl_en` to the wordline 0.48 ns,
-RWL to RBL at 50% 0.06 ns, RBL to SAE 0.23 ns and SAE to Q 0.35 ns, with RWL 0.18 ns ahead of the
-wordline. The macro bench took 10.7 minutes of CPU time at tt on one thread.
-
-The macro's 517 mV split at tt is partly its integrator's. Run with gear and trtol=1, as the
-replica bench is, the same deck gives 383 mV (the replica bench gives 381 mV at the default code),
-t_lead 0.19 ns, RBL to SAE 0.21 ns and a read access of 1.10 ns, but takes 29 minutes of CPU time.
-The default trapezoidal steps put RWL 9 ps closer to the wordline and SAE 13 ps later.
-
-The replica sets the split as split = dV_det m / k + S (t_det - t_lead), with k = 8 - TRIM
-enabled replica cells. RBL carries m = 0.67 to 0.69 of a bitline's whole capacitance, the detector
-trips dV_det = 650 to 930 mV below the supply, and RWL leads the wordline by 0.90 to 0.95 of t_det
-at code 0. A bitline falls at S = 4 to 8 V/ns here, so a lead of 0.8 t_det would put the default
-code over 500 mV at sf_cold. The replica bench gives, for read 10 after a supply ramp (t_lead from
-RWL to the wordline, t_rep from RWL to RBL at the trip point, t_det from there to SAE, all at 50%):
-
-| Corner | Code | t_lead (ps) | t_rep (ps) | t_det (ps) | Split (mV) |
-|---|---|---|---|---|---|
-| tt | 0 | 192 | 38 | 208 | 218 |
-| tt | 4 | 194 | 57 | 216 | 381 |
-| tt | 7 | 197 | 147 | 257 | 1167 |
-| ss_cold | 0 | 283 | 61 | 305 | 214 |
-| ss_cold | 4 | 286 | 87 | 320 | 379 |
-| ss_cold | 7 | 292 | 211 | 397 | 1191 |
-| ff_hot | 0 | 150 | 26 | 163 | 228 |
-| ff_hot | 4 | 151 | 41 | 168 | 388 |
-| ff_hot | 7 | 154 | 113 | 191 | 1147 |
-| sf_cold | 0 | 213 | 43 | 235 | 277 |
-| sf_cold | 4 | 215 | 64 | 243 | 451 |
-| sf_cold | 7 | 221 | 158 | 288 | 1297 |
-| fs_hot | 0 | 257 | 54 | 272 | 141 |
-| fs_hot | 4 | 259 | 78 | 288 | 270 |
-| fs_hot | 7 | 262 | 197 | 358 | 878 |
+| Corner | Code | t_lead (ps) | t_rep (ps) | t_det (ps) | Bitline split (mV) | Latch split (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 154 | 41 | 231 | 422 | 73 |
+| tt | 4 | 156 | 62 | 240 | 535 | 120 |
+| tt | 7 | 160 | 154 | 280 | 1046 | 372 |
+| ss_cold | 0 | 231 | 69 | 340 | 422 | 68 |
+| ss_cold | 4 | 235 | 96 | 355 | 534 | 111 |
+| ss_cold | 7 | 241 | 224 | 432 | 1097 | 322 |
+| ff_hot | 0 | 118 | 27 | 181 | 446 | 79 |
+| ff_hot | 4 | 120 | 44 | 186 | 557 | 129 |
+| ff_hot | 7 | 123 | 118 | 210 | 1037 | 395 |
+| sf_cold | 0 | 166 | 48 | 260 | 535 | 71 |
+| sf_cold | 4 | 169 | 71 | 269 | 671 | 109 |
+| sf_cold | 7 | 176 | 168 | 313 | 1265 | 283 |
+| fs_hot | 0 | 209 | 59 | 304 | 289 | 58 |
+| fs_hot | 4 | 212 | 85 | 320 | 369 | 101 |
+| fs_hot | 7 | 215 | 206 | 389 | 734 | 339 |
 
 | Corner | C_BL (fF) | C_RBL (fF) | m | Smallest split step (mV) | t_det - t_lead, codes 0 and 7 (ps) | Drift (ps) |
 |---|---|---|---|---|---|---|
-| tt | 21.8 | 14.7 | 0.67 | 14.2 | 15.7 | 2.8 |
-| ss_cold | 22.6 | 15.1 | 0.67 | 15.7 | 21.9 | 4.6 |
-| ff_hot | 21.1 | 14.5 | 0.69 | 14.9 | 13.0 | 1.3 |
-| sf_cold | 21.1 | 14.0 | 0.67 | 11.7 | 22.8 | 2.6 |
-| fs_hot | 23.0 | 15.7 | 0.68 | 14.9 | 15.3 | 2.4 |
+| tt | 39.5 | 14.7 | 0.37 | 10.5 | 76.7 | 3.5 |
+| ss_cold | 41.1 | 15.1 | 0.37 | 11.2 | 109.3 | 4.9 |
+| ff_hot | 38.2 | 14.5 | 0.38 | 10.9 | 62.3 | 1.5 |
+| sf_cold | 38.4 | 14.0 | 0.37 | 7.2 | 94.3 | 4.1 |
+| fs_hot | 41.5 | 15.7 | 0.38 | 8.9 | 94.7 | 2.3 |
 
 Drift is the largest shift of SAE between read 1 and read 10 after the supply ramp, and between
-the read after a code change and the settled read at that code. A code change moves nothing by
-more than 0.5 ps. The first read after power-up is 3 to 5 ps slower than the tenth at every code,
-the same at every code, so it comes from the column's first read rather than the replica.
+the read after a code change and the settled read at that code. These figures come from
+`signoff sim signoff/ocarina.toml replica --corner CORNER` at this revision.
 
 ## Building and signing off
 
@@ -144,9 +121,13 @@ The project needs ngspice, Yosys (with read_slang), the SKY130 PDK under `PDK_RO
 
     make          # synthesise the logic, make the tables and first-cut sizes, draw the column, run the macro bench at tt
     make layout   # draw the column into build/layout/ocarina_column.gds (needs a Python with klayout in PYTHON_EXE)
-    make test     # pytest, then signoff run signoff/ocarina.toml, whole
+    make test     # pytest, then signoff run on signoff/ocarina.toml and signoff/ocarina_column.toml, whole
+    make crossings   # outside CI: shortest benches and the macro at the crossings, into doc/crossings.md
 
-`signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. While parts are
+`signoff/ocarina_column.toml` judges the drawn column alone: Magic and KLayout DRC, netgen LVS,
+the extraction, the offset and the capacitance balance. `make test` runs it beside
+`signoff/ocarina.toml` and prints its log last. `signoff run` ends with one verdict line, and only
+SIGNOFF PASS is signed off. While parts are
 missing it ends SIGNOFF OPEN, with every failing item listed in `signoff/pending` together with
 its reason. `.ci/run` installs what the build uses and calls `make test`.
 
@@ -159,6 +140,7 @@ its reason. `.ci/run` installs what the build uses and calls `make test`.
 | `benches/` | ngspice testbenches; `macro_stimulus.inc` is written by `scripts/make_stimulus.py` |
 | `ocarina/` | tables, first-cut sizing, stimulus pattern and the Python measurements |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | design review, design failures and the drawn column with its picture (`make layout-picture`) |
+| `doc/` | design review, design failures, the drawn column with its picture (`make layout-picture`), the macro bench's cost and the crossings |
 | `scripts/draw_column.py` | the column's layout, drawn rectangle by rectangle on the kit's layers |
+| `scripts/crossings.py` | runs the crossings and writes `doc/crossings.md` |
 | `tests/` | pytest tests, their cases and the planted faults |

@@ -83,6 +83,28 @@ ss_cold, 16 to 63 at sf_cold), because several reads lie within a few picosecond
 Bypass moves single reads by up to 25 ps at ss_cold and 70 ps at sf_cold (cycle 63), which is
 within the solver's own error described below.
 
+## On the extracted column
+
+The figures above were taken with the column as a schematic. With the column simulated from its
+C-only extraction (about 630 capacitors a column), the isolation held off through writes, every
+wordline ended at SAE and the lead stages unloaded, the same command at each corner gave:
+
+| Corner | CPU (s) | Peak (GiB) | bits_correct | read_access_ns | bitline_split_mv | supply_current_ua | precharge lead / trail (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 499 | 2.82 | 512 | 1.293 | 564.5 | 68.10 | 321 / 966 |
+| ss_cold | 524 | 2.82 | 512 | 1.990 | 581.3 | 58.85 | 514 / 831 |
+| ff_hot | 459 | 2.82 | 512 | 0.992 | 701.1 | 110.73 | 260 / 693 |
+| sf_cold | 548 | 2.82 | 512 | 1.695 | 777.3 | 58.28 | 482 / 1600 |
+| fs_hot | 446 | 2.82 | 512 | 1.663 | 378.1 | 74.92 | 398 / 1132 |
+
+Every corner stays under 10 CPU-minutes. The energy a cycle at tt is 6.13 pJ in all: 0.13 pJ in
+the array, 2.90 pJ in the column periphery, 1.01 pJ in the replica, 0.62 pJ in the row decoder
+and 1.47 pJ in the logic. At ff_hot it is 10.96 pJ (5.73 pJ in the columns). The supply-current
+row holds at tt alone, and ff_hot is printed only.
+
+The macro's split reads high against the replica bench at the default code (564 against 535 mV
+at tt, 378 against 369 mV at fs_hot) for the reason given below.
+
 ## Numerical accuracy
 
 Both runs use ngspice's default truncation tolerance (`trtol=7`), and that, rather than anything
