@@ -267,3 +267,12 @@ column's write energy (0.225 to 0.111 pJ), so isolation now has its own line, is
 with SAE and through every write by a nand on the SAE driver's middle stage. The macro draws
 68.1 uA at tt. The wordline end at SAE is kept, because it also ends the cell's read disturb and
 the replica's discharge at SAE rather than after the logic's done path.
+
+Standby bench's initial conditions lost on the extraction
+---------------------------------------------------------
+
+With the column taken from its layout, the standby bench stopped with an ``.ic`` syntax error.
+signoff maps a probe or initial condition onto the extracted netlist only one instance deep
+(``xcol0.xcell0.q`` becomes ``xcol0.xcell0_q``), and the whole macro's cells were two deep, inside
+``xm``. The bench now places the macro's blocks at its own top level from the macro bench's
+include, and names its own array columns ``xarr0`` to ``xarr15``.
