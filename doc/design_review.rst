@@ -115,10 +115,13 @@ it. Where nothing covers it yet, the column says so, and the item stands in ``si
      - With m = 16 and t_rep at least t_det, the split at SAE was 1589 to 1935 mV at codes 0, 4
        and 7 at every corner, so the code moved only the access time.
      - high
-     - Sized by split = dV_det m / k + S (t_det - t_lead): RBL carries about two thirds of a
-       bitline, and a wordline's rising edge waits for a copy of the SAE driver stages.
+     - Sized by split = dV_det m / k + S (t_det - t_lead): RBL carries 0.37 to 0.38 of the
+       extracted bitline, and a wordline's rising edge waits for a copy of the SAE driver stages,
+       so that RWL leads it by about 0.68 of t_det.
      - replica bench at every corner: split per code; project rows ``replica_split_step``,
-       ``replica_lead_margin`` and ``replica_split_code0``; macro bench ``bitline_split_mv``.
+       ``replica_lead_margin``, ``replica_split_code0``, ``latch_split_default`` and
+       ``replica_split_default``; macro bench ``bitline_split_mv``. ``replica_split_default`` is
+       missed at every corner but fs_hot (534 to 671 mV against 500 mV) and is on the pending list.
    * - R10
      - Disabled and load replica cells floated, so the first read after power-up or a code change
        moved SAE (69 ps in the first cut).

@@ -276,3 +276,19 @@ signoff maps a probe or initial condition onto the extracted netlist only one in
 (``xcol0.xcell0.q`` becomes ``xcol0.xcell0_q``), and the whole macro's cells were two deep, inside
 ``xm``. The bench now places the macro's blocks at its own top level from the macro bench's
 include, and names its own array columns ``xarr0`` to ``xarr15``.
+
+Default-code split over the plan's 500 mV
+-----------------------------------------
+
+With the wordline rising earlier against SAE so that the latch resolves at least 60 mV, the
+replica bench on the extracted column gives a bitline split at the default code of 534 to 671 mV
+at tt, ss_cold, ff_hot and sf_cold (369 mV at fs_hot), over the plan's design target of 500 mV,
+which the project row ``replica_split_default`` now holds and the pending list carries. The
+cause is the isolation devices' resistance: at 0.84 um each they leave the latch nodes about
+60 ps behind the bitlines, so the split that the latch resolves is a sixth of the bitline's at
+sf_cold (109 of 671 mV). A schematic probe with the isolation devices doubled to 1.68 um
+(``signoff sim signoff/ocarina.toml replica --corner sf_cold --schematic``, 0.84 um against 1.68
+um) raised the latch split at code 0 from 0.185 to 0.247 of the bitline's (239 of 1290 mV against
+280 of 1134 mV; the schematic's bitline is lighter than the extraction's, so only the ratio
+carries over). The fix is that wider isolation, drawn as two fingers a side, which lengthens the
+column, and then a later wordline against SAE; it is not built yet.
