@@ -320,7 +320,21 @@ def gather(case, bench, rows, base):
     return lines, failures
 
 
-def report(rows, base=ROOT / OUT, path=ROOT / REPORT):
+def pending_rows(path):
+    """Names of the project's rows that signoff/pending lists."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CrossingError(f"{path}: cannot read ({error.strerror})") from None
+    names = set()
+    for line in text.splitlines():
+        key = line.split("#", 1)[0].split()
+        if key and key[0].startswith("ocarina:spec:"):
+            names.add(key[0].removeprefix("ocarina:spec:"))
+    return names
+
+
+def report(rows, base=ROOT / OUT, path=ROOT / REPORT, pending=ROOT / "signoff" / "pending"):
     lines = []
     failures = 0
     for case in CASES:
@@ -354,7 +368,10 @@ def report(rows, base=ROOT / OUT, path=ROOT / REPORT):
     ]
     failing = [line for line in lines if line[5].startswith("**FAILS**")]
     if failing:
-        text += [f"- {line[0]}, {line[1]}, {line[2]}: {line[5].removeprefix('**FAILS**: ')}" for line in failing] + [""]
+        listed = pending_rows(pending)
+        text += [f"- {line[0]}, {line[1]}, {line[2]}: {line[5].removeprefix('**FAILS**: ')}"
+                 + ("; the row is on the pending list with its reason" if line[2] in listed else "")
+                 for line in failing] + [""]
     text += table
     path.write_text("\n".join(text) + "\n")
     return failures

@@ -153,6 +153,16 @@ def test_report_counts_failures_with_the_wire_cases(tmp_path):
         assert f"| {wire.about} | macro | every figure |" in text
 
 
+def test_pending_rows_are_the_project_rows_listed():
+    names = crossings.pending_rows(Path(__file__).parent / "cases" / "crossings_pending.txt")
+    assert names == {"replica_split_default", "model_access"}
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(crossings.CrossingError, match="cannot read"):
+        crossings.pending_rows(tmp_path / "pending")
+
+
 def test_capacitors_scale_and_nothing_else():
     netlist = "* extracted\n.subckt col a b\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC0 a b 2e-16\nc1 a 0 0.5f\n.ends\n"
     scaled = crossings.scale_capacitors(netlist, 1.19).splitlines()

@@ -12,10 +12,10 @@ is not one of them, and a missed stretch row gates nothing.
 
 4 row results fail:
 
-- ff, -20 C, 1.98 V, replica, replica_split_default: missed on the schematic
-- sf, 85 C, 1.62 V, replica, replica_split_default: missed on the schematic
-- ff, 85 C, 1.98 V, extracted wire capacitance high, replica, replica_split_default: missed on the schematic
-- ss, -20 C, 1.62 V, extracted wire capacitance low, replica, replica_split_default: missed on the schematic
+- ff, -20 C, 1.98 V, replica, replica_split_default: missed on the schematic; the row is on the pending list with its reason
+- sf, 85 C, 1.62 V, replica, replica_split_default: missed on the schematic; the row is on the pending list with its reason
+- ff, 85 C, 1.98 V, extracted wire capacitance high, replica, replica_split_default: missed on the schematic; the row is on the pending list with its reason
+- ss, -20 C, 1.62 V, extracted wire capacitance low, replica, replica_split_default: missed on the schematic; the row is on the pending list with its reason
 
 | Crossing | Bench | Row or figure | Value | Limit | Status | Command |
 |---|---|---|---|---|---|---|
