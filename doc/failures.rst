@@ -292,3 +292,22 @@ um) raised the latch split at code 0 from 0.185 to 0.247 of the bitline's (239 o
 280 of 1134 mV; the schematic's bitline is lighter than the extraction's, so only the ratio
 carries over). The fix is that wider isolation, drawn as two fingers a side, which lengthens the
 column, and then a later wordline against SAE; it is not built yet.
+
+Isolation closing after the tail turns on
+-----------------------------------------
+
+``iso`` is meant to rise with SAE, but its nand in the replica has one 7.62 um pfet against the
+SAE driver's four, for about a third of SAE's load. Probes on copies of the CI run's decks at tt
+(default code, read 10 of the replica bench; the offset bench without mismatch and with no pull)
+measured where ``iso`` stands as SAE reaches 30% of the supply and the tail begins to conduct:
+
+- replica bench, the macro's drivers: ``iso`` at 0.30 V; it reaches 50% 26 ps after SAE does,
+  and 90% 108 ps after SAE's 30%;
+- offset bench, ``iso`` from a kit buf_8 beside SAE's buf_16: ``iso`` at 0.56 V; 50% 7 ps before
+  SAE, 90% 74 ps after SAE's 30%.
+
+So in both the latch starts with the bitlines still on its nodes through the isolation devices,
+and the offset bench's edge is earlier than the macro's, so its sigma is not the macro's edge.
+The fix is an ``iso`` driver as strong against its load as SAE's, or ``iso`` taken a stage
+ahead of SAE, with the offset bench's buffer set to give the macro's edge; either moves t_det and
+the lead, and neither is built yet.

@@ -69,6 +69,49 @@ The write drivers are gated by the buffered `pre_n`, so they never start while p
 bitline stays precharged in writes and idle cycles, because its precharge is released only in a
 read, so SAE can't fire however long CLK stays high.
 
+## Results
+
+Every figure below comes from one run: the `signoff run` that `make test` starts in `.ci/run`,
+on a clean clone of commit 91871a5 (`signoff run -j 6 signoff/ocarina.toml` beside `signoff run
+-j 2 signoff/ocarina_column.toml`, 28 minutes of wall time on 8 cores), at the default code. In
+every bench that holds a column the column is its C-only extraction from the drawn layout
+(**extracted**); the row decoder, replica, other periphery and the logic (as the synthesised kit
+netlist) are schematics. signoff's own status says "on the schematic" for these rows because not
+every block is drawn. The cell-only benches (SNM, write trip) are on the bit cell's **schematic**.
+Nothing here is from a model yet.
+
+| Row | Limit | tt | Worst corner | Netlist |
+|---|---|---|---|---|
+| Function (bits correct of 512) | 512 | 512 | 512 at every corner | extracted column |
+| Read access, CLK to Q | at most 4.0 ns (stretch 3.0) | 1.29 ns | 1.99 ns (ss_cold) | extracted column |
+| Bitline split at SAE, macro | at least 100 mV | 565 mV | 378 mV (fs_hot) | extracted column |
+| Sense offset sigma, 30 seeds | at most 12 mV | 10.7 mV | 10.9 mV (ff_hot) | extracted column |
+| Sense offset without mismatch (project row) | within 2 mV | -0.15 mV | -0.25 mV (ff_hot) | extracted column |
+| C(bl) against C(blb), C(sa) against C(sab) (project rows) | at most 1% | 0.22%, 0.37% | the same at every corner | extraction |
+| Read SNM, -20 and 85 C | at least 140 mV | 409 mV (85 C) | 326 mV (sf_cold, 85 C) | schematic cell |
+| Write trip, -20 and 85 C | at least 300 mV | 579 mV (85 C) | 357 mV (fs_hot, 85 C) | schematic cell |
+| Supply current, 20 MHz alternating | at most 80 uA at tt | 68.1 uA | 110.7 uA at ff_hot (not held to the row) | extracted column |
+| Precharge off before WL or write driver (project row) | at least 50 ps | 321 ps | 260 ps (ff_hot) | extracted column |
+| Precharge on after WL and write driver (project row) | at least 50 ps | 966 ps | 693 ps (ff_hot) | extracted column |
+| Held write, SAE peak and Q change over 100 us (project rows) | at most 180 mV | 0.43 mV, 0.001 mV | 0.67 mV, 0.04 mV (ff_hot) | extracted column |
+| Replica split step, lead margin, code-0 split (project rows) | at least 1 mV, 1 ps, 92 mV | 10.5 mV, 77 ps, 422 mV | 7.2 mV (sf_cold), 62 ps (ff_hot), 289 mV (fs_hot) | extracted column |
+| Latch split at the default code (project row) | at least 60 mV | 120 mV | 101 mV (fs_hot) | extracted column |
+| Bitline split at the default code (project row, plan's design target) | 150 to 500 mV | 535 mV, **missed** | 671 mV (sf_cold), **missed**; on the pending list | extracted column |
+| Array standby leakage at ff_hot (stretch) | at most 400 nA | | 4128 nA, **missed** (cells 1003 nA, the column periphery the rest; whole macro 10.1 uA) | extracted column |
+| Model against transistors | within 15% | not built | | |
+
+The worst read at tt breaks down into CLK to `wl_en` 0.23 ns, `wl_en` to the wordline 0.48 ns,
+RWL to RBL at the detector's trip 0.06 ns, RBL to SAE 0.25 ns and SAE to Q 0.44 ns, with RWL
+0.16 ns ahead of the wordline. A cycle at tt takes 6.13 pJ: array 0.13, column periphery 2.90,
+replica 1.01, row decoder 0.62 and logic 1.47 pJ. The macro bench's CPU time and memory, before and
+after the deck's solver settings, are in `doc/macro_cost.md`; the crossings in
+`doc/crossings.md`.
+
+The offset sigma was 8.8 to 9.0 mV on the extracted column before the isolation devices got their
+own line (`iso`), and is 10.5 to 10.9 mV since; the cause has not been found. `iso` rises after
+SAE in both benches that drive it, so the isolation devices still conduct as the tail turns on
+(see "Isolation closing after the tail turns on" in `doc/failures.rst`).
+
 ## Replica timing
 
 The split at SAE is split = dV_det m / k + S (t_det - t_lead), with k = 8 - TRIM enabled replica
