@@ -298,7 +298,7 @@ Isolation closing after the tail turns on
 
 ``iso`` is meant to rise with SAE, but its nand in the replica has one 7.62 um pfet against the
 SAE driver's four, for about a third of SAE's load. Probes on copies of the CI run's decks at tt
-(default code, read 10 of the replica bench; the offset bench without mismatch and with no pull)
+(default code, read 10 of the replica bench; the offset bench without mismatch, with equal pulls)
 measured where ``iso`` stands as SAE reaches 30% of the supply and the tail begins to conduct:
 
 - replica bench, the macro's drivers: ``iso`` at 0.30 V; it reaches 50% 26 ps after SAE does,
