@@ -23,10 +23,31 @@ vq_clr_n q_clr_n_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
 xin_pre_n pre_n_src 0 0 vbench vbench pre_n sky130_fd_sc_hd__buf_2
 xin_q_clr_n q_clr_n_src 0 0 vbench vbench q_clr_n sky130_fd_sc_hd__buf_2
 
-* SAE and isolation from strong drivers into the other 15 columns' share of their lines, lumped as
-* in the replica bench, so that their edges are the macro's
-xin_sae sae_src 0 0 vbench vbench sae sky130_fd_sc_hd__buf_16
-xin_iso sae_src 0 0 vbench vbench iso sky130_fd_sc_hd__buf_8
+* SAE and isolation from the replica's own driver stages (spice/ocarina_replica.sp: two stages of
+* four fingers to SAE, and the isolation nand off the middle one with its write input high), into
+* the other 15 columns' share of their lines, lumped as in the replica bench, so that their edges
+* are the macro's
+xin_det sae_src 0 0 vbench vbench det sky130_fd_sc_hd__buf_2
+xdrv1_f0_p det_b det vbench vbench sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdrv1_f0_n det_b det 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdrv1_f1_p det_b det vbench vbench sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdrv1_f1_n det_b det 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdrv1_f2_p det_b det vbench vbench sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdrv1_f2_n det_b det 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdrv1_f3_p det_b det vbench vbench sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdrv1_f3_n det_b det 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdrv2_f0_p sae det_b vbench vbench sky130_fd_pr__pfet_01v8 w=7.62 l=0.15 ad=2.21 as=2.21 pd=15.82 ps=15.82
+xdrv2_f0_n sae det_b 0 0 sky130_fd_pr__nfet_01v8 w=3.81 l=0.15 ad=1.105 as=1.105 pd=8.2 ps=8.2
+xdrv2_f1_p sae det_b vbench vbench sky130_fd_pr__pfet_01v8 w=7.62 l=0.15 ad=2.21 as=2.21 pd=15.82 ps=15.82
+xdrv2_f1_n sae det_b 0 0 sky130_fd_pr__nfet_01v8 w=3.81 l=0.15 ad=1.105 as=1.105 pd=8.2 ps=8.2
+xdrv2_f2_p sae det_b vbench vbench sky130_fd_pr__pfet_01v8 w=7.62 l=0.15 ad=2.21 as=2.21 pd=15.82 ps=15.82
+xdrv2_f2_n sae det_b 0 0 sky130_fd_pr__nfet_01v8 w=3.81 l=0.15 ad=1.105 as=1.105 pd=8.2 ps=8.2
+xdrv2_f3_p sae det_b vbench vbench sky130_fd_pr__pfet_01v8 w=7.62 l=0.15 ad=2.21 as=2.21 pd=15.82 ps=15.82
+xdrv2_f3_n sae det_b 0 0 sky130_fd_pr__nfet_01v8 w=3.81 l=0.15 ad=1.105 as=1.105 pd=8.2 ps=8.2
+xiso_p0 iso det_b vbench vbench sky130_fd_pr__pfet_01v8 w=7.62 l=0.15 ad=2.21 as=2.21 pd=15.82 ps=15.82
+xiso_p1 iso vbench vbench vbench sky130_fd_pr__pfet_01v8 w=7.62 l=0.15 ad=2.21 as=2.21 pd=15.82 ps=15.82
+xiso_n0 iso det_b iso_m 0 sky130_fd_pr__nfet_01v8 w=3.81 l=0.15 ad=1.105 as=1.105 pd=8.2 ps=8.2
+xiso_n1 iso_m vbench 0 0 sky130_fd_pr__nfet_01v8 w=3.81 l=0.15 ad=1.105 as=1.105 pd=8.2 ps=8.2
 xiso_lump vdd iso vdd vdd sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.31 as=7.31 pd=50.98 ps=50.98
 xsae_dout_p vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78
 xsae_tail 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
@@ -50,7 +71,7 @@ cq q 0 10f
 ibl xcol.bl 0 pwl(0 0 {t_pull} 0 {t_pull + 50p} {i_common - diff} {t_sense - 100p} {i_common - diff} {t_sense - 50p} 0)
 iblb xcol.blb 0 pwl(0 0 {t_pull} 0 {t_pull + 50p} {i_common + diff} {t_sense - 100p} {i_common + diff} {t_sense - 50p} 0)
 
-.save v(q) v(xcol.bl) v(xcol.blb) v(xcol.sa) v(xcol.sab) v(sae)
+.save v(q) v(xcol.bl) v(xcol.blb) v(xcol.sa) v(xcol.sab) v(sae) v(iso)
 
 .control
 * Bisection on diff, judged on which latch node is higher at the end. Near its offset the latch

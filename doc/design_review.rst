@@ -143,7 +143,8 @@ it. Where nothing covers it yet, the column says so, and the item stands in ``si
        nothing held the nominal offset, so unequal routes would pass.
      - medium
      - The offset bench instantiates the column (extracted where it is drawn), releases the
-       precharged bitlines and pulls them apart by charge.
+       precharged bitlines and pulls them apart by charge. SAE and ``iso`` come through the
+       replica's own driver stages, so that their edges are the macro's.
      - offset bench in both configurations, with and without mismatch; project row
        ``sa_offset_nominal`` at every corner.
    * - R13

@@ -307,7 +307,13 @@ measured where ``iso`` stands as SAE reaches 30% of the supply and the tail begi
   SAE, 90% 74 ps after SAE's 30%.
 
 So in both the latch starts with the bitlines still on its nodes through the isolation devices,
-and the offset bench's edge is earlier than the macro's, so its sigma is not the macro's edge.
-The fix is an ``iso`` driver as strong against its load as SAE's, or ``iso`` taken a stage
-ahead of SAE, with the offset bench's buffer set to give the macro's edge; either moves t_det and
+and the offset bench's edge was earlier than the macro's. The offset bench now drives SAE and
+``iso`` through the replica's own two driver stages and nand, written out finger by finger, and
+there ``iso`` stands at 0.29 V at SAE's 30% and reaches 50% 24 ps after SAE, the replica bench's
+edge. Its offset sigma on the extraction is 9.3 to 9.7 mV at the five corners
+(``signoff sim signoff/ocarina_column.toml offset --corner CORNER``), against 10.5 to 10.9 mV
+with the kit buffers. The same drivers with ``m=4`` in place of four fingers gave 10.4 mV at tt,
+so most of that difference is which mismatch draws reach the latch, not the edge: a sigma from
+30 samples has a standard error of about 13%. The fix in the circuit is an ``iso`` driver as
+strong against its load as SAE's, or ``iso`` taken a stage ahead of SAE; either moves t_det and
 the lead, and neither is built yet.

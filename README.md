@@ -71,9 +71,11 @@ read, so SAE can't fire however long CLK stays high.
 
 ## Results
 
-Every figure below comes from one run: the `signoff run` that `make test` starts in `.ci/run`,
-on a clean clone of commit 91871a5 (`signoff run -j 6 signoff/ocarina.toml` beside `signoff run
--j 2 signoff/ocarina_column.toml`, 28 minutes of wall time on 8 cores), at the default code. In
+The figures below come from the `signoff run` that `make test` starts in `.ci/run`, on a clean
+clone of commit 91871a5 (`signoff run -j 6 signoff/ocarina.toml` beside `signoff run -j 2
+signoff/ocarina_column.toml`, 28 minutes of wall time on 8 cores), at the default code, except
+the two offset rows, which come from `signoff sim signoff/ocarina_column.toml offset --corner
+CORNER` after the offset bench took the replica's own SAE and isolation drivers. In
 every bench that holds a column the column is its C-only extraction from the drawn layout
 (**extracted**); the row decoder, replica, other periphery and the logic (as the synthesised kit
 netlist) are schematics. signoff's own status says "on the schematic" for these rows because not
@@ -85,8 +87,8 @@ Nothing here is from a model yet.
 | Function (bits correct of 512) | 512 | 512 | 512 at every corner | extracted column |
 | Read access, CLK to Q | at most 4.0 ns (stretch 3.0) | 1.29 ns | 1.99 ns (ss_cold) | extracted column |
 | Bitline split at SAE, macro | at least 100 mV | 565 mV | 378 mV (fs_hot) | extracted column |
-| Sense offset sigma, 30 seeds | at most 12 mV | 10.7 mV | 10.9 mV (ff_hot) | extracted column |
-| Sense offset without mismatch (project row) | within 2 mV | -0.15 mV | -0.25 mV (ff_hot) | extracted column |
+| Sense offset sigma, 30 seeds | at most 12 mV | 9.5 mV | 9.7 mV (ff_hot) | extracted column |
+| Sense offset without mismatch (project row) | within 2 mV | 0.05 mV | 0.14 mV (ss_cold) | extracted column |
 | C(bl) against C(blb), C(sa) against C(sab) (project rows) | at most 1% | 0.22%, 0.37% | the same at every corner | extraction |
 | Read SNM, -20 and 85 C | at least 140 mV | 409 mV (85 C) | 326 mV (sf_cold, 85 C) | schematic cell |
 | Write trip, -20 and 85 C | at least 300 mV | 579 mV (85 C) | 357 mV (fs_hot, 85 C) | schematic cell |
@@ -107,10 +109,14 @@ replica 1.01, row decoder 0.62 and logic 1.47 pJ. The macro bench's CPU time and
 after the deck's solver settings, are in `doc/macro_cost.md`; the crossings in
 `doc/crossings.md`.
 
-The offset sigma was 8.8 to 9.0 mV on the extracted column before the isolation devices got their
-own line (`iso`), and is 10.5 to 10.9 mV since; the cause has not been found. `iso` rises after
-SAE in both benches that drive it, so the isolation devices still conduct as the tail turns on
-(see "Isolation closing after the tail turns on" in `doc/failures.rst`).
+The offset sigma is an estimate from 30 samples, so it carries about 13% of its own value as a
+standard error, and it moves by as much when the deck's devices change, because that changes the
+draws that reach the latch: the same circuit gave 10.5 to 10.9 mV with the SAE and `iso` edges
+from kit buffers and 9.3 to 9.7 mV with the replica's drivers written out finger by finger. At
+9.7 mV the one-sided 95% bound on the sigma is about 12.4 mV, so 30 samples do not show the 12 mV
+limit met with that confidence. `iso` rises after SAE in the macro, so the isolation devices
+still conduct as the tail turns on (see "Isolation closing after the tail turns on" in
+`doc/failures.rst`).
 
 ## Replica timing
 

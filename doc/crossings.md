@@ -94,18 +94,18 @@ is not one of them, and a missed stretch row gates nothing.
 | ss, 85 C, 1.62 V | hold | rbl_min | 1.6198 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/hold` |
 | ss, 85 C, 1.62 V | hold | hold_rbl_min_mv | 1619.8 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/hold` |
 | ss, 85 C, 1.62 V | hold | hold_rbl_droop_mv | 0.20001 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/hold` |
-| ss, 85 C, 1.62 V | offset | sa_offset_sigma | 10.673 mV | at most 12 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
-| ss, 85 C, 1.62 V | offset | sa_offset_nominal | -0.046772 mV | at least -2, at most 2 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
-| ss, 85 C, 1.62 V | offset | bl_start | 1.6429..1.6437(sigma 0.000181) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
-| ss, 85 C, 1.62 V | offset | blb_start | 1.6429..1.6435(sigma 0.00016) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
-| ss, 85 C, 1.62 V | offset | bl_end | 1.5366..1.5545(sigma 0.00446) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
-| ss, 85 C, 1.62 V | offset | blb_end | 1.5397..1.5586(sigma 0.00451) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
-| ss, 85 C, 1.62 V | offset | common_drop_mv | 95.731..95.882(sigma 0.0359) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
+| ss, 85 C, 1.62 V | offset | sa_offset_sigma | 9.4991 mV | at most 12 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
+| ss, 85 C, 1.62 V | offset | sa_offset_nominal | 0.046772 mV | at least -2, at most 2 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
+| ss, 85 C, 1.62 V | offset | bl_start | 1.6429..1.6437(sigma 0.000198) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
+| ss, 85 C, 1.62 V | offset | blb_start | 1.6428..1.6436(sigma 0.000205) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
+| ss, 85 C, 1.62 V | offset | bl_end | 1.5385..1.5534(sigma 0.00397) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
+| ss, 85 C, 1.62 V | offset | blb_end | 1.5412..1.5568(sigma 0.00404) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
+| ss, 85 C, 1.62 V | offset | common_drop_mv | 95.723..95.858(sigma 0.0298) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
 | ss, 85 C, 1.62 V | offset | bl_start | 1.6433 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
 | ss, 85 C, 1.62 V | offset | blb_start | 1.6433 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
-| ss, 85 C, 1.62 V | offset | bl_end | 1.5475 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
+| ss, 85 C, 1.62 V | offset | bl_end | 1.5476 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
 | ss, 85 C, 1.62 V | offset | blb_end | 1.5475 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
-| ss, 85 C, 1.62 V | offset | common_drop_mv | 95.788 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
+| ss, 85 C, 1.62 V | offset | common_drop_mv | 95.789 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
 | ss, 85 C, 1.62 V | snm | read_snm | 407.19 mV | at least 140 | met on the schematic | `signoff sim signoff/ocarina.toml snm --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/snm` |
 | ss, 85 C, 1.62 V | snm | snm_lobe_a_mv | 407.19 |  | figure only | `signoff sim signoff/ocarina.toml snm --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/snm` |
 | ss, 85 C, 1.62 V | snm | snm_lobe_b_mv | 407.19 |  | figure only | `signoff sim signoff/ocarina.toml snm --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/snm` |
@@ -185,16 +185,16 @@ is not one of them, and a missed stretch row gates nothing.
 | ff, 85 C, 1.62 V | hold | rbl_min | 1.6199 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/hold` |
 | ff, 85 C, 1.62 V | hold | hold_rbl_min_mv | 1619.8 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/hold` |
 | ff, 85 C, 1.62 V | hold | hold_rbl_droop_mv | 0.14578 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/hold` |
-| ff, 85 C, 1.62 V | offset | sa_offset_sigma | 10.726 mV | at most 12 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
-| ff, 85 C, 1.62 V | offset | sa_offset_nominal | -0.14855 mV | at least -2, at most 2 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
-| ff, 85 C, 1.62 V | offset | bl_start | 1.6465..1.6472(sigma 0.000179) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
-| ff, 85 C, 1.62 V | offset | blb_start | 1.6464..1.6471(sigma 0.00016) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
-| ff, 85 C, 1.62 V | offset | bl_end | 1.5347..1.5522(sigma 0.00436) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
-| ff, 85 C, 1.62 V | offset | blb_end | 1.5379..1.5563(sigma 0.0044) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
-| ff, 85 C, 1.62 V | offset | common_drop_mv | 101.36..101.44(sigma 0.0197) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
+| ff, 85 C, 1.62 V | offset | sa_offset_sigma | 9.5425 mV | at most 12 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
+| ff, 85 C, 1.62 V | offset | sa_offset_nominal | -0.049516 mV | at least -2, at most 2 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
+| ff, 85 C, 1.62 V | offset | bl_start | 1.6465..1.6473(sigma 0.000188) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
+| ff, 85 C, 1.62 V | offset | blb_start | 1.6464..1.6472(sigma 0.000197) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
+| ff, 85 C, 1.62 V | offset | bl_end | 1.5367..1.551(sigma 0.00387) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
+| ff, 85 C, 1.62 V | offset | blb_end | 1.5395..1.5545(sigma 0.00396) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
+| ff, 85 C, 1.62 V | offset | common_drop_mv | 101.36..101.44(sigma 0.0187) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
 | ff, 85 C, 1.62 V | offset | bl_start | 1.6469 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
 | ff, 85 C, 1.62 V | offset | blb_start | 1.6469 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
-| ff, 85 C, 1.62 V | offset | bl_end | 1.5454 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
+| ff, 85 C, 1.62 V | offset | bl_end | 1.5455 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
 | ff, 85 C, 1.62 V | offset | blb_end | 1.5455 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
 | ff, 85 C, 1.62 V | offset | common_drop_mv | 101.41 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
 | ff, 85 C, 1.62 V | snm | read_snm | 365.4 mV | at least 140 | met on the schematic | `signoff sim signoff/ocarina.toml snm --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/snm` |
@@ -276,17 +276,17 @@ is not one of them, and a missed stretch row gates nothing.
 | ff, -20 C, 1.98 V | hold | rbl_min | 1.9798 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/hold` |
 | ff, -20 C, 1.98 V | hold | hold_rbl_min_mv | 1979.8 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/hold` |
 | ff, -20 C, 1.98 V | hold | hold_rbl_droop_mv | 0.18185 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/hold` |
-| ff, -20 C, 1.98 V | offset | sa_offset_sigma | 10.715 mV | at most 12 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
-| ff, -20 C, 1.98 V | offset | sa_offset_nominal | -0.25222 mV | at least -2, at most 2 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
-| ff, -20 C, 1.98 V | offset | bl_start | 2.0117..2.0126(sigma 0.000211) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
-| ff, -20 C, 1.98 V | offset | blb_start | 2.0116..2.0124(sigma 0.000188) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
-| ff, -20 C, 1.98 V | offset | bl_end | 1.8981..1.9154(sigma 0.00434) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
-| ff, -20 C, 1.98 V | offset | blb_end | 1.9013..1.9196(sigma 0.00437) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
-| ff, -20 C, 1.98 V | offset | common_drop_mv | 103.27..103.34(sigma 0.0187) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
+| ff, -20 C, 1.98 V | offset | sa_offset_sigma | 9.5544 mV | at most 12 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
+| ff, -20 C, 1.98 V | offset | sa_offset_nominal | -0.050444 mV | at least -2, at most 2 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
+| ff, -20 C, 1.98 V | offset | bl_start | 2.0117..2.0126(sigma 0.000213) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
+| ff, -20 C, 1.98 V | offset | blb_start | 2.0116..2.0125(sigma 0.00022) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
+| ff, -20 C, 1.98 V | offset | bl_end | 1.9001..1.9144(sigma 0.00385) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
+| ff, -20 C, 1.98 V | offset | blb_end | 1.9029..1.9179(sigma 0.00394) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
+| ff, -20 C, 1.98 V | offset | common_drop_mv | 103.27..103.34(sigma 0.0179) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
 | ff, -20 C, 1.98 V | offset | bl_start | 2.0122 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
 | ff, -20 C, 1.98 V | offset | blb_start | 2.0121 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
-| ff, -20 C, 1.98 V | offset | bl_end | 1.9088 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
-| ff, -20 C, 1.98 V | offset | blb_end | 1.9089 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
+| ff, -20 C, 1.98 V | offset | bl_end | 1.9089 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
+| ff, -20 C, 1.98 V | offset | blb_end | 1.9088 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
 | ff, -20 C, 1.98 V | offset | common_drop_mv | 103.31 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
 | ff, -20 C, 1.98 V | snm | read_snm | 447.49 mV | at least 140 | met on the schematic | `signoff sim signoff/ocarina.toml snm --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/snm` |
 | ff, -20 C, 1.98 V | snm | snm_lobe_a_mv | 447.49 |  | figure only | `signoff sim signoff/ocarina.toml snm --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/snm` |
@@ -367,17 +367,17 @@ is not one of them, and a missed stretch row gates nothing.
 | sf, 85 C, 1.62 V | hold | rbl_min | 1.6199 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/hold` |
 | sf, 85 C, 1.62 V | hold | hold_rbl_min_mv | 1619.9 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/hold` |
 | sf, 85 C, 1.62 V | hold | hold_rbl_droop_mv | 0.13674 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/hold` |
-| sf, 85 C, 1.62 V | offset | sa_offset_sigma | 10.661 mV | at most 12 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
-| sf, 85 C, 1.62 V | offset | sa_offset_nominal | -0.1497 mV | at least -2, at most 2 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
-| sf, 85 C, 1.62 V | offset | bl_start | 1.6433..1.6441(sigma 0.0002) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
-| sf, 85 C, 1.62 V | offset | blb_start | 1.6433..1.644(sigma 0.000178) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
-| sf, 85 C, 1.62 V | offset | bl_end | 1.5307..1.5483(sigma 0.00438) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
-| sf, 85 C, 1.62 V | offset | blb_end | 1.5338..1.5524(sigma 0.00442) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
-| sf, 85 C, 1.62 V | offset | common_drop_mv | 102.14..102.29(sigma 0.036) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
+| sf, 85 C, 1.62 V | offset | sa_offset_sigma | 9.4819 mV | at most 12 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
+| sf, 85 C, 1.62 V | offset | sa_offset_nominal | 0.049901 mV | at least -2, at most 2 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
+| sf, 85 C, 1.62 V | offset | bl_start | 1.6433..1.6442(sigma 0.00021) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
+| sf, 85 C, 1.62 V | offset | blb_start | 1.6432..1.644(sigma 0.000217) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
+| sf, 85 C, 1.62 V | offset | bl_end | 1.5327..1.5473(sigma 0.00389) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
+| sf, 85 C, 1.62 V | offset | blb_end | 1.5354..1.5507(sigma 0.00397) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
+| sf, 85 C, 1.62 V | offset | common_drop_mv | 102.13..102.26(sigma 0.0308) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
 | sf, 85 C, 1.62 V | offset | bl_start | 1.6438 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
 | sf, 85 C, 1.62 V | offset | blb_start | 1.6437 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
-| sf, 85 C, 1.62 V | offset | bl_end | 1.5415 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
-| sf, 85 C, 1.62 V | offset | blb_end | 1.5416 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
+| sf, 85 C, 1.62 V | offset | bl_end | 1.5416 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
+| sf, 85 C, 1.62 V | offset | blb_end | 1.5415 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
 | sf, 85 C, 1.62 V | offset | common_drop_mv | 102.2 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
 | sf, 85 C, 1.62 V | snm | read_snm | 326.45 mV | at least 140 | met on the schematic | `signoff sim signoff/ocarina.toml snm --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/snm` |
 | sf, 85 C, 1.62 V | snm | snm_lobe_a_mv | 326.45 |  | figure only | `signoff sim signoff/ocarina.toml snm --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/snm` |
@@ -458,18 +458,18 @@ is not one of them, and a missed stretch row gates nothing.
 | fs, -20 C, 1.62 V | hold | rbl_min | 1.6198 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/hold` |
 | fs, -20 C, 1.62 V | hold | hold_rbl_min_mv | 1619.8 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/hold` |
 | fs, -20 C, 1.62 V | hold | hold_rbl_droop_mv | 0.16542 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/hold` |
-| fs, -20 C, 1.62 V | offset | sa_offset_sigma | 10.574 mV | at most 12 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
-| fs, -20 C, 1.62 V | offset | sa_offset_nominal | 0.046722 mV | at least -2, at most 2 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
-| fs, -20 C, 1.62 V | offset | bl_start | 1.6437..1.6445(sigma 0.000188) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
-| fs, -20 C, 1.62 V | offset | blb_start | 1.6437..1.6444(sigma 0.000165) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
-| fs, -20 C, 1.62 V | offset | bl_end | 1.5377..1.5553(sigma 0.00438) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
-| fs, -20 C, 1.62 V | offset | blb_end | 1.5408..1.5593(sigma 0.00444) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
-| fs, -20 C, 1.62 V | offset | common_drop_mv | 95.647..95.747(sigma 0.0242) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
+| fs, -20 C, 1.62 V | offset | sa_offset_sigma | 9.4416 mV | at most 12 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
+| fs, -20 C, 1.62 V | offset | sa_offset_nominal | 0.14017 mV | at least -2, at most 2 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
+| fs, -20 C, 1.62 V | offset | bl_start | 1.6437..1.6446(sigma 0.000211) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
+| fs, -20 C, 1.62 V | offset | blb_start | 1.6436..1.6444(sigma 0.000222) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
+| fs, -20 C, 1.62 V | offset | bl_end | 1.5396..1.5543(sigma 0.00391) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
+| fs, -20 C, 1.62 V | offset | blb_end | 1.5422..1.5575(sigma 0.00399) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
+| fs, -20 C, 1.62 V | offset | common_drop_mv | 95.642..95.721(sigma 0.0206) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
 | fs, -20 C, 1.62 V | offset | bl_start | 1.6442 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
 | fs, -20 C, 1.62 V | offset | blb_start | 1.6441 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
 | fs, -20 C, 1.62 V | offset | bl_end | 1.5485 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
 | fs, -20 C, 1.62 V | offset | blb_end | 1.5484 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
-| fs, -20 C, 1.62 V | offset | common_drop_mv | 95.687 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
+| fs, -20 C, 1.62 V | offset | common_drop_mv | 95.688 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
 | fs, -20 C, 1.62 V | snm | read_snm | 453.16 mV | at least 140 | met on the schematic | `signoff sim signoff/ocarina.toml snm --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/snm` |
 | fs, -20 C, 1.62 V | snm | snm_lobe_a_mv | 453.16 |  | figure only | `signoff sim signoff/ocarina.toml snm --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/snm` |
 | fs, -20 C, 1.62 V | snm | snm_lobe_b_mv | 453.16 |  | figure only | `signoff sim signoff/ocarina.toml snm --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/snm` |
@@ -533,17 +533,17 @@ is not one of them, and a missed stretch row gates nothing.
 | ff, 85 C, 1.98 V, extracted wire capacitance high | replica | t_det_code1_ps | 181.8 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
 | ff, 85 C, 1.98 V, extracted wire capacitance high | replica | split_code1_mv | 416.51 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
 | ff, 85 C, 1.98 V, extracted wire capacitance high | replica | latch_split_code1_mv | 72.692 and 102 more |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | sa_offset_sigma | 10.924 mV | at most 12 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | sa_offset_nominal | -0.23081 mV | at least -2, at most 2 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | bl_start | 2.013..2.0137(sigma 0.000162) |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | blb_start | 2.0129..2.0136(sigma 0.000151) |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | bl_end | 1.9079..1.9256(sigma 0.00441) |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | blb_end | 1.9113..1.9298(sigma 0.00443) |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | common_drop_mv | 94.504..94.565(sigma 0.0163) |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | sa_offset_sigma | 9.7197 mV | at most 12 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | sa_offset_nominal | -0.046163 mV | at least -2, at most 2 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | bl_start | 2.013..2.0138(sigma 0.000173) |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | blb_start | 2.0129..2.0136(sigma 0.000174) |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | bl_end | 1.9099..1.9244(sigma 0.0039) |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | blb_end | 1.913..1.9279(sigma 0.00398) |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | common_drop_mv | 94.51..94.567(sigma 0.0147) |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
 | ff, 85 C, 1.98 V, extracted wire capacitance high | offset | bl_start | 2.0134 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
 | ff, 85 C, 1.98 V, extracted wire capacitance high | offset | blb_start | 2.0133 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
 | ff, 85 C, 1.98 V, extracted wire capacitance high | offset | bl_end | 1.9188 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | blb_end | 1.9189 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | blb_end | 1.9188 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
 | ff, 85 C, 1.98 V, extracted wire capacitance high | offset | common_drop_mv | 94.541 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
 | ss, -20 C, 1.62 V, extracted wire capacitance low | macro | function_typical | 512 bits | at least 512 | printed only, the row holds at tt (signoff: met on the schematic) | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
 | ss, -20 C, 1.62 V, extracted wire capacitance low | macro | function | 512 bits | at least 512 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
@@ -604,15 +604,15 @@ is not one of them, and a missed stretch row gates nothing.
 | ss, -20 C, 1.62 V, extracted wire capacitance low | replica | t_det_code1_ps | 342.51 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
 | ss, -20 C, 1.62 V, extracted wire capacitance low | replica | split_code1_mv | 482.1 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
 | ss, -20 C, 1.62 V, extracted wire capacitance low | replica | latch_split_code1_mv | 82.824 and 102 more |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | sa_offset_sigma | 10.397 mV | at most 12 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | sa_offset_nominal | -0.05111 mV | at least -2, at most 2 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | bl_start | 1.6409..1.6418(sigma 0.00021) |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | blb_start | 1.6409..1.6416(sigma 0.000188) |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | bl_end | 1.526..1.5435(sigma 0.00437) |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | blb_end | 1.5289..1.5475(sigma 0.00442) |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | common_drop_mv | 104.59..104.83(sigma 0.057) |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | sa_offset_sigma | 9.2771 mV | at most 12 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | sa_offset_nominal | 0.15333 mV | at least -2, at most 2 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | bl_start | 1.6409..1.6418(sigma 0.000228) |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | blb_start | 1.6408..1.6417(sigma 0.000234) |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | bl_end | 1.5278..1.5426(sigma 0.0039) |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | blb_end | 1.5303..1.5458(sigma 0.00398) |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | common_drop_mv | 104.57..104.78(sigma 0.0481) |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
 | ss, -20 C, 1.62 V, extracted wire capacitance low | offset | bl_start | 1.6414 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
 | ss, -20 C, 1.62 V, extracted wire capacitance low | offset | blb_start | 1.6413 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | bl_end | 1.5367 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | blb_end | 1.5367 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | bl_end | 1.5368 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | blb_end | 1.5366 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
 | ss, -20 C, 1.62 V, extracted wire capacitance low | offset | common_drop_mv | 104.67 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
