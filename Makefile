@@ -40,10 +40,13 @@ doc/ocarina_column_layout.png: build/layout/ocarina_column.gds scripts/plot_colu
 	$(PYTHON_EXE) scripts/plot_column.py $< $@
 
 # The macro bench places the macro's blocks at its top level, so that each supply terminal can be probed.
-bench: build/bench/macro_top.inc
+bench: build/bench/macro_top.inc build/bench/standby_top.inc
 
 build/bench/macro_top.inc: scripts/macro_top.py spice/ocarina_sram16x16.sp
 	$(PYTHON) scripts/macro_top.py spice/ocarina_sram16x16.sp $@
+
+build/bench/standby_top.inc: scripts/macro_top.py spice/ocarina_sram16x16.sp
+	$(PYTHON) scripts/macro_top.py --array-apart spice/ocarina_sram16x16.sp $@
 
 # The main job: the whole macro with its logic at the typical corner
 macro: build
@@ -52,8 +55,8 @@ macro: build
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
-# Memory bounds the runs at once, not cores: the standby bench peaks at 4.0 GiB and every macro-sized
-# run at 2.8 GiB, so six at once take at most 18.1 GiB of the machine's 23.5 GiB. The column's own
+# Memory bounds the runs at once, not cores: the standby bench and every macro-sized run peak at
+# 2.6 to 2.8 GiB, so six at once take at most 16.8 GiB of the machine's 23.5 GiB. The column's own
 # configuration runs beside it on the other two cores, because its runs hold under 0.5 GiB each;
 # its log is printed once the macro's configuration is done.
 signoff: build

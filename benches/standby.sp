@@ -1,41 +1,25 @@
-* standby: array leakage with wordlines low and precharge on, and the whole macro beside it
+* standby: leakage of the macro deselected, with the array's share (the 16 columns and the replica)
+* taken from the sources that feed their supplies apart
 .include ../spice/ocarina_column.sp
 .include ../spice/ocarina_replica.sp
 .include ../spice/ocarina_rowdec.sp
 .include ../build/ctrl/ocarina_ctrl.spice
 .param vdd=1.8 vdda=1.8
 
-* array: 16 columns and the replica on their own supplies
-vcol vcol 0 {vdd}
-varr vdda_arr 0 {vdda}
-vhigh arr_high 0 {vdd}
-xarr0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle arr_high arr_q0 vcol vdda_arr 0 ocarina_column
-xarr1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle arr_high arr_q1 vcol vdda_arr 0 ocarina_column
-xarr2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle arr_high arr_q2 vcol vdda_arr 0 ocarina_column
-xarr3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle arr_high arr_q3 vcol vdda_arr 0 ocarina_column
-xarr4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle arr_high arr_q4 vcol vdda_arr 0 ocarina_column
-xarr5 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle arr_high arr_q5 vcol vdda_arr 0 ocarina_column
-xarr6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle arr_high arr_q6 vcol vdda_arr 0 ocarina_column
-xarr7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle arr_high arr_q7 vcol vdda_arr 0 ocarina_column
-xarr8 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle arr_high arr_q8 vcol vdda_arr 0 ocarina_column
-xarr9 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle arr_high arr_q9 vcol vdda_arr 0 ocarina_column
-xarr10 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle arr_high arr_q10 vcol vdda_arr 0 ocarina_column
-xarr11 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle arr_high arr_q11 vcol vdda_arr 0 ocarina_column
-xarr12 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle arr_high arr_q12 vcol vdda_arr 0 ocarina_column
-xarr13 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle arr_high arr_q13 vcol vdda_arr 0 ocarina_column
-xarr14 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle arr_high arr_q14 vcol vdda_arr 0 ocarina_column
-xarr15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso_idle sae_idle arr_high arr_q15 vcol vdda_arr 0 ocarina_column
-xarep 0 0 0 0 0 0 0 sae_idle iso_idle vcol vdda_arr 0 ocarina_replica
+* The macro's blocks at the top level, so that every cell's .ic names a node one instance deep, as
+* signoff maps it onto the extraction, with the columns and the replica on supply nodes of their
+* own (vdd_arr, vdda_arr) and otherwise wired as in the macro (scripts/macro_top.py --array-apart)
+.include ../build/bench/standby_top.inc
 
-* The whole macro is placed at the top level from the same include as the macro bench, so that
-* every cell's .ic names a node one instance deep, as signoff maps it onto the extraction.
-.include ../build/bench/macro_top.inc
-
-* the macro deselected with the clock low and reset released
+* deselected with the clock low, after a reset that clears every output latch to Q = 0, so that
+* no latch is left in whichever state the operating point found; precharge is on and every
+* wordline low
 vvdd vdd 0 {vdd}
 vvdda vdda 0 {vdda}
+varr_vdd vdd_arr 0 {vdd}
+varr_vdda vdda_arr 0 {vdda}
 vclk clk 0 0
-vrst_n rst_n 0 {vdd}
+vrst_n rst_n 0 pwl(0 0 50n 0 50.1n {vdd})
 vcen cen 0 {vdd}
 vwen wen 0 0
 va0 a0 0 0
@@ -63,22 +47,6 @@ vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 
 * cells hold the checkerboard; a symmetric cell would otherwise sit at its metastable point
-.ic v(xarr0.xcell0.q)=0 v(xarr0.xcell0.qb)={vdd} v(xarr0.xcell1.q)={vdd} v(xarr0.xcell1.qb)=0 v(xarr0.xcell2.q)=0 v(xarr0.xcell2.qb)={vdd} v(xarr0.xcell3.q)={vdd} v(xarr0.xcell3.qb)=0 v(xarr0.xcell4.q)=0 v(xarr0.xcell4.qb)={vdd} v(xarr0.xcell5.q)={vdd} v(xarr0.xcell5.qb)=0 v(xarr0.xcell6.q)=0 v(xarr0.xcell6.qb)={vdd} v(xarr0.xcell7.q)={vdd} v(xarr0.xcell7.qb)=0 v(xarr0.xcell8.q)=0 v(xarr0.xcell8.qb)={vdd} v(xarr0.xcell9.q)={vdd} v(xarr0.xcell9.qb)=0 v(xarr0.xcell10.q)=0 v(xarr0.xcell10.qb)={vdd} v(xarr0.xcell11.q)={vdd} v(xarr0.xcell11.qb)=0 v(xarr0.xcell12.q)=0 v(xarr0.xcell12.qb)={vdd} v(xarr0.xcell13.q)={vdd} v(xarr0.xcell13.qb)=0 v(xarr0.xcell14.q)=0 v(xarr0.xcell14.qb)={vdd} v(xarr0.xcell15.q)={vdd} v(xarr0.xcell15.qb)=0
-.ic v(xarr1.xcell0.q)={vdd} v(xarr1.xcell0.qb)=0 v(xarr1.xcell1.q)=0 v(xarr1.xcell1.qb)={vdd} v(xarr1.xcell2.q)={vdd} v(xarr1.xcell2.qb)=0 v(xarr1.xcell3.q)=0 v(xarr1.xcell3.qb)={vdd} v(xarr1.xcell4.q)={vdd} v(xarr1.xcell4.qb)=0 v(xarr1.xcell5.q)=0 v(xarr1.xcell5.qb)={vdd} v(xarr1.xcell6.q)={vdd} v(xarr1.xcell6.qb)=0 v(xarr1.xcell7.q)=0 v(xarr1.xcell7.qb)={vdd} v(xarr1.xcell8.q)={vdd} v(xarr1.xcell8.qb)=0 v(xarr1.xcell9.q)=0 v(xarr1.xcell9.qb)={vdd} v(xarr1.xcell10.q)={vdd} v(xarr1.xcell10.qb)=0 v(xarr1.xcell11.q)=0 v(xarr1.xcell11.qb)={vdd} v(xarr1.xcell12.q)={vdd} v(xarr1.xcell12.qb)=0 v(xarr1.xcell13.q)=0 v(xarr1.xcell13.qb)={vdd} v(xarr1.xcell14.q)={vdd} v(xarr1.xcell14.qb)=0 v(xarr1.xcell15.q)=0 v(xarr1.xcell15.qb)={vdd}
-.ic v(xarr2.xcell0.q)=0 v(xarr2.xcell0.qb)={vdd} v(xarr2.xcell1.q)={vdd} v(xarr2.xcell1.qb)=0 v(xarr2.xcell2.q)=0 v(xarr2.xcell2.qb)={vdd} v(xarr2.xcell3.q)={vdd} v(xarr2.xcell3.qb)=0 v(xarr2.xcell4.q)=0 v(xarr2.xcell4.qb)={vdd} v(xarr2.xcell5.q)={vdd} v(xarr2.xcell5.qb)=0 v(xarr2.xcell6.q)=0 v(xarr2.xcell6.qb)={vdd} v(xarr2.xcell7.q)={vdd} v(xarr2.xcell7.qb)=0 v(xarr2.xcell8.q)=0 v(xarr2.xcell8.qb)={vdd} v(xarr2.xcell9.q)={vdd} v(xarr2.xcell9.qb)=0 v(xarr2.xcell10.q)=0 v(xarr2.xcell10.qb)={vdd} v(xarr2.xcell11.q)={vdd} v(xarr2.xcell11.qb)=0 v(xarr2.xcell12.q)=0 v(xarr2.xcell12.qb)={vdd} v(xarr2.xcell13.q)={vdd} v(xarr2.xcell13.qb)=0 v(xarr2.xcell14.q)=0 v(xarr2.xcell14.qb)={vdd} v(xarr2.xcell15.q)={vdd} v(xarr2.xcell15.qb)=0
-.ic v(xarr3.xcell0.q)={vdd} v(xarr3.xcell0.qb)=0 v(xarr3.xcell1.q)=0 v(xarr3.xcell1.qb)={vdd} v(xarr3.xcell2.q)={vdd} v(xarr3.xcell2.qb)=0 v(xarr3.xcell3.q)=0 v(xarr3.xcell3.qb)={vdd} v(xarr3.xcell4.q)={vdd} v(xarr3.xcell4.qb)=0 v(xarr3.xcell5.q)=0 v(xarr3.xcell5.qb)={vdd} v(xarr3.xcell6.q)={vdd} v(xarr3.xcell6.qb)=0 v(xarr3.xcell7.q)=0 v(xarr3.xcell7.qb)={vdd} v(xarr3.xcell8.q)={vdd} v(xarr3.xcell8.qb)=0 v(xarr3.xcell9.q)=0 v(xarr3.xcell9.qb)={vdd} v(xarr3.xcell10.q)={vdd} v(xarr3.xcell10.qb)=0 v(xarr3.xcell11.q)=0 v(xarr3.xcell11.qb)={vdd} v(xarr3.xcell12.q)={vdd} v(xarr3.xcell12.qb)=0 v(xarr3.xcell13.q)=0 v(xarr3.xcell13.qb)={vdd} v(xarr3.xcell14.q)={vdd} v(xarr3.xcell14.qb)=0 v(xarr3.xcell15.q)=0 v(xarr3.xcell15.qb)={vdd}
-.ic v(xarr4.xcell0.q)=0 v(xarr4.xcell0.qb)={vdd} v(xarr4.xcell1.q)={vdd} v(xarr4.xcell1.qb)=0 v(xarr4.xcell2.q)=0 v(xarr4.xcell2.qb)={vdd} v(xarr4.xcell3.q)={vdd} v(xarr4.xcell3.qb)=0 v(xarr4.xcell4.q)=0 v(xarr4.xcell4.qb)={vdd} v(xarr4.xcell5.q)={vdd} v(xarr4.xcell5.qb)=0 v(xarr4.xcell6.q)=0 v(xarr4.xcell6.qb)={vdd} v(xarr4.xcell7.q)={vdd} v(xarr4.xcell7.qb)=0 v(xarr4.xcell8.q)=0 v(xarr4.xcell8.qb)={vdd} v(xarr4.xcell9.q)={vdd} v(xarr4.xcell9.qb)=0 v(xarr4.xcell10.q)=0 v(xarr4.xcell10.qb)={vdd} v(xarr4.xcell11.q)={vdd} v(xarr4.xcell11.qb)=0 v(xarr4.xcell12.q)=0 v(xarr4.xcell12.qb)={vdd} v(xarr4.xcell13.q)={vdd} v(xarr4.xcell13.qb)=0 v(xarr4.xcell14.q)=0 v(xarr4.xcell14.qb)={vdd} v(xarr4.xcell15.q)={vdd} v(xarr4.xcell15.qb)=0
-.ic v(xarr5.xcell0.q)={vdd} v(xarr5.xcell0.qb)=0 v(xarr5.xcell1.q)=0 v(xarr5.xcell1.qb)={vdd} v(xarr5.xcell2.q)={vdd} v(xarr5.xcell2.qb)=0 v(xarr5.xcell3.q)=0 v(xarr5.xcell3.qb)={vdd} v(xarr5.xcell4.q)={vdd} v(xarr5.xcell4.qb)=0 v(xarr5.xcell5.q)=0 v(xarr5.xcell5.qb)={vdd} v(xarr5.xcell6.q)={vdd} v(xarr5.xcell6.qb)=0 v(xarr5.xcell7.q)=0 v(xarr5.xcell7.qb)={vdd} v(xarr5.xcell8.q)={vdd} v(xarr5.xcell8.qb)=0 v(xarr5.xcell9.q)=0 v(xarr5.xcell9.qb)={vdd} v(xarr5.xcell10.q)={vdd} v(xarr5.xcell10.qb)=0 v(xarr5.xcell11.q)=0 v(xarr5.xcell11.qb)={vdd} v(xarr5.xcell12.q)={vdd} v(xarr5.xcell12.qb)=0 v(xarr5.xcell13.q)=0 v(xarr5.xcell13.qb)={vdd} v(xarr5.xcell14.q)={vdd} v(xarr5.xcell14.qb)=0 v(xarr5.xcell15.q)=0 v(xarr5.xcell15.qb)={vdd}
-.ic v(xarr6.xcell0.q)=0 v(xarr6.xcell0.qb)={vdd} v(xarr6.xcell1.q)={vdd} v(xarr6.xcell1.qb)=0 v(xarr6.xcell2.q)=0 v(xarr6.xcell2.qb)={vdd} v(xarr6.xcell3.q)={vdd} v(xarr6.xcell3.qb)=0 v(xarr6.xcell4.q)=0 v(xarr6.xcell4.qb)={vdd} v(xarr6.xcell5.q)={vdd} v(xarr6.xcell5.qb)=0 v(xarr6.xcell6.q)=0 v(xarr6.xcell6.qb)={vdd} v(xarr6.xcell7.q)={vdd} v(xarr6.xcell7.qb)=0 v(xarr6.xcell8.q)=0 v(xarr6.xcell8.qb)={vdd} v(xarr6.xcell9.q)={vdd} v(xarr6.xcell9.qb)=0 v(xarr6.xcell10.q)=0 v(xarr6.xcell10.qb)={vdd} v(xarr6.xcell11.q)={vdd} v(xarr6.xcell11.qb)=0 v(xarr6.xcell12.q)=0 v(xarr6.xcell12.qb)={vdd} v(xarr6.xcell13.q)={vdd} v(xarr6.xcell13.qb)=0 v(xarr6.xcell14.q)=0 v(xarr6.xcell14.qb)={vdd} v(xarr6.xcell15.q)={vdd} v(xarr6.xcell15.qb)=0
-.ic v(xarr7.xcell0.q)={vdd} v(xarr7.xcell0.qb)=0 v(xarr7.xcell1.q)=0 v(xarr7.xcell1.qb)={vdd} v(xarr7.xcell2.q)={vdd} v(xarr7.xcell2.qb)=0 v(xarr7.xcell3.q)=0 v(xarr7.xcell3.qb)={vdd} v(xarr7.xcell4.q)={vdd} v(xarr7.xcell4.qb)=0 v(xarr7.xcell5.q)=0 v(xarr7.xcell5.qb)={vdd} v(xarr7.xcell6.q)={vdd} v(xarr7.xcell6.qb)=0 v(xarr7.xcell7.q)=0 v(xarr7.xcell7.qb)={vdd} v(xarr7.xcell8.q)={vdd} v(xarr7.xcell8.qb)=0 v(xarr7.xcell9.q)=0 v(xarr7.xcell9.qb)={vdd} v(xarr7.xcell10.q)={vdd} v(xarr7.xcell10.qb)=0 v(xarr7.xcell11.q)=0 v(xarr7.xcell11.qb)={vdd} v(xarr7.xcell12.q)={vdd} v(xarr7.xcell12.qb)=0 v(xarr7.xcell13.q)=0 v(xarr7.xcell13.qb)={vdd} v(xarr7.xcell14.q)={vdd} v(xarr7.xcell14.qb)=0 v(xarr7.xcell15.q)=0 v(xarr7.xcell15.qb)={vdd}
-.ic v(xarr8.xcell0.q)=0 v(xarr8.xcell0.qb)={vdd} v(xarr8.xcell1.q)={vdd} v(xarr8.xcell1.qb)=0 v(xarr8.xcell2.q)=0 v(xarr8.xcell2.qb)={vdd} v(xarr8.xcell3.q)={vdd} v(xarr8.xcell3.qb)=0 v(xarr8.xcell4.q)=0 v(xarr8.xcell4.qb)={vdd} v(xarr8.xcell5.q)={vdd} v(xarr8.xcell5.qb)=0 v(xarr8.xcell6.q)=0 v(xarr8.xcell6.qb)={vdd} v(xarr8.xcell7.q)={vdd} v(xarr8.xcell7.qb)=0 v(xarr8.xcell8.q)=0 v(xarr8.xcell8.qb)={vdd} v(xarr8.xcell9.q)={vdd} v(xarr8.xcell9.qb)=0 v(xarr8.xcell10.q)=0 v(xarr8.xcell10.qb)={vdd} v(xarr8.xcell11.q)={vdd} v(xarr8.xcell11.qb)=0 v(xarr8.xcell12.q)=0 v(xarr8.xcell12.qb)={vdd} v(xarr8.xcell13.q)={vdd} v(xarr8.xcell13.qb)=0 v(xarr8.xcell14.q)=0 v(xarr8.xcell14.qb)={vdd} v(xarr8.xcell15.q)={vdd} v(xarr8.xcell15.qb)=0
-.ic v(xarr9.xcell0.q)={vdd} v(xarr9.xcell0.qb)=0 v(xarr9.xcell1.q)=0 v(xarr9.xcell1.qb)={vdd} v(xarr9.xcell2.q)={vdd} v(xarr9.xcell2.qb)=0 v(xarr9.xcell3.q)=0 v(xarr9.xcell3.qb)={vdd} v(xarr9.xcell4.q)={vdd} v(xarr9.xcell4.qb)=0 v(xarr9.xcell5.q)=0 v(xarr9.xcell5.qb)={vdd} v(xarr9.xcell6.q)={vdd} v(xarr9.xcell6.qb)=0 v(xarr9.xcell7.q)=0 v(xarr9.xcell7.qb)={vdd} v(xarr9.xcell8.q)={vdd} v(xarr9.xcell8.qb)=0 v(xarr9.xcell9.q)=0 v(xarr9.xcell9.qb)={vdd} v(xarr9.xcell10.q)={vdd} v(xarr9.xcell10.qb)=0 v(xarr9.xcell11.q)=0 v(xarr9.xcell11.qb)={vdd} v(xarr9.xcell12.q)={vdd} v(xarr9.xcell12.qb)=0 v(xarr9.xcell13.q)=0 v(xarr9.xcell13.qb)={vdd} v(xarr9.xcell14.q)={vdd} v(xarr9.xcell14.qb)=0 v(xarr9.xcell15.q)=0 v(xarr9.xcell15.qb)={vdd}
-.ic v(xarr10.xcell0.q)=0 v(xarr10.xcell0.qb)={vdd} v(xarr10.xcell1.q)={vdd} v(xarr10.xcell1.qb)=0 v(xarr10.xcell2.q)=0 v(xarr10.xcell2.qb)={vdd} v(xarr10.xcell3.q)={vdd} v(xarr10.xcell3.qb)=0 v(xarr10.xcell4.q)=0 v(xarr10.xcell4.qb)={vdd} v(xarr10.xcell5.q)={vdd} v(xarr10.xcell5.qb)=0 v(xarr10.xcell6.q)=0 v(xarr10.xcell6.qb)={vdd} v(xarr10.xcell7.q)={vdd} v(xarr10.xcell7.qb)=0 v(xarr10.xcell8.q)=0 v(xarr10.xcell8.qb)={vdd} v(xarr10.xcell9.q)={vdd} v(xarr10.xcell9.qb)=0 v(xarr10.xcell10.q)=0 v(xarr10.xcell10.qb)={vdd} v(xarr10.xcell11.q)={vdd} v(xarr10.xcell11.qb)=0 v(xarr10.xcell12.q)=0 v(xarr10.xcell12.qb)={vdd} v(xarr10.xcell13.q)={vdd} v(xarr10.xcell13.qb)=0 v(xarr10.xcell14.q)=0 v(xarr10.xcell14.qb)={vdd} v(xarr10.xcell15.q)={vdd} v(xarr10.xcell15.qb)=0
-.ic v(xarr11.xcell0.q)={vdd} v(xarr11.xcell0.qb)=0 v(xarr11.xcell1.q)=0 v(xarr11.xcell1.qb)={vdd} v(xarr11.xcell2.q)={vdd} v(xarr11.xcell2.qb)=0 v(xarr11.xcell3.q)=0 v(xarr11.xcell3.qb)={vdd} v(xarr11.xcell4.q)={vdd} v(xarr11.xcell4.qb)=0 v(xarr11.xcell5.q)=0 v(xarr11.xcell5.qb)={vdd} v(xarr11.xcell6.q)={vdd} v(xarr11.xcell6.qb)=0 v(xarr11.xcell7.q)=0 v(xarr11.xcell7.qb)={vdd} v(xarr11.xcell8.q)={vdd} v(xarr11.xcell8.qb)=0 v(xarr11.xcell9.q)=0 v(xarr11.xcell9.qb)={vdd} v(xarr11.xcell10.q)={vdd} v(xarr11.xcell10.qb)=0 v(xarr11.xcell11.q)=0 v(xarr11.xcell11.qb)={vdd} v(xarr11.xcell12.q)={vdd} v(xarr11.xcell12.qb)=0 v(xarr11.xcell13.q)=0 v(xarr11.xcell13.qb)={vdd} v(xarr11.xcell14.q)={vdd} v(xarr11.xcell14.qb)=0 v(xarr11.xcell15.q)=0 v(xarr11.xcell15.qb)={vdd}
-.ic v(xarr12.xcell0.q)=0 v(xarr12.xcell0.qb)={vdd} v(xarr12.xcell1.q)={vdd} v(xarr12.xcell1.qb)=0 v(xarr12.xcell2.q)=0 v(xarr12.xcell2.qb)={vdd} v(xarr12.xcell3.q)={vdd} v(xarr12.xcell3.qb)=0 v(xarr12.xcell4.q)=0 v(xarr12.xcell4.qb)={vdd} v(xarr12.xcell5.q)={vdd} v(xarr12.xcell5.qb)=0 v(xarr12.xcell6.q)=0 v(xarr12.xcell6.qb)={vdd} v(xarr12.xcell7.q)={vdd} v(xarr12.xcell7.qb)=0 v(xarr12.xcell8.q)=0 v(xarr12.xcell8.qb)={vdd} v(xarr12.xcell9.q)={vdd} v(xarr12.xcell9.qb)=0 v(xarr12.xcell10.q)=0 v(xarr12.xcell10.qb)={vdd} v(xarr12.xcell11.q)={vdd} v(xarr12.xcell11.qb)=0 v(xarr12.xcell12.q)=0 v(xarr12.xcell12.qb)={vdd} v(xarr12.xcell13.q)={vdd} v(xarr12.xcell13.qb)=0 v(xarr12.xcell14.q)=0 v(xarr12.xcell14.qb)={vdd} v(xarr12.xcell15.q)={vdd} v(xarr12.xcell15.qb)=0
-.ic v(xarr13.xcell0.q)={vdd} v(xarr13.xcell0.qb)=0 v(xarr13.xcell1.q)=0 v(xarr13.xcell1.qb)={vdd} v(xarr13.xcell2.q)={vdd} v(xarr13.xcell2.qb)=0 v(xarr13.xcell3.q)=0 v(xarr13.xcell3.qb)={vdd} v(xarr13.xcell4.q)={vdd} v(xarr13.xcell4.qb)=0 v(xarr13.xcell5.q)=0 v(xarr13.xcell5.qb)={vdd} v(xarr13.xcell6.q)={vdd} v(xarr13.xcell6.qb)=0 v(xarr13.xcell7.q)=0 v(xarr13.xcell7.qb)={vdd} v(xarr13.xcell8.q)={vdd} v(xarr13.xcell8.qb)=0 v(xarr13.xcell9.q)=0 v(xarr13.xcell9.qb)={vdd} v(xarr13.xcell10.q)={vdd} v(xarr13.xcell10.qb)=0 v(xarr13.xcell11.q)=0 v(xarr13.xcell11.qb)={vdd} v(xarr13.xcell12.q)={vdd} v(xarr13.xcell12.qb)=0 v(xarr13.xcell13.q)=0 v(xarr13.xcell13.qb)={vdd} v(xarr13.xcell14.q)={vdd} v(xarr13.xcell14.qb)=0 v(xarr13.xcell15.q)=0 v(xarr13.xcell15.qb)={vdd}
-.ic v(xarr14.xcell0.q)=0 v(xarr14.xcell0.qb)={vdd} v(xarr14.xcell1.q)={vdd} v(xarr14.xcell1.qb)=0 v(xarr14.xcell2.q)=0 v(xarr14.xcell2.qb)={vdd} v(xarr14.xcell3.q)={vdd} v(xarr14.xcell3.qb)=0 v(xarr14.xcell4.q)=0 v(xarr14.xcell4.qb)={vdd} v(xarr14.xcell5.q)={vdd} v(xarr14.xcell5.qb)=0 v(xarr14.xcell6.q)=0 v(xarr14.xcell6.qb)={vdd} v(xarr14.xcell7.q)={vdd} v(xarr14.xcell7.qb)=0 v(xarr14.xcell8.q)=0 v(xarr14.xcell8.qb)={vdd} v(xarr14.xcell9.q)={vdd} v(xarr14.xcell9.qb)=0 v(xarr14.xcell10.q)=0 v(xarr14.xcell10.qb)={vdd} v(xarr14.xcell11.q)={vdd} v(xarr14.xcell11.qb)=0 v(xarr14.xcell12.q)=0 v(xarr14.xcell12.qb)={vdd} v(xarr14.xcell13.q)={vdd} v(xarr14.xcell13.qb)=0 v(xarr14.xcell14.q)=0 v(xarr14.xcell14.qb)={vdd} v(xarr14.xcell15.q)={vdd} v(xarr14.xcell15.qb)=0
-.ic v(xarr15.xcell0.q)={vdd} v(xarr15.xcell0.qb)=0 v(xarr15.xcell1.q)=0 v(xarr15.xcell1.qb)={vdd} v(xarr15.xcell2.q)={vdd} v(xarr15.xcell2.qb)=0 v(xarr15.xcell3.q)=0 v(xarr15.xcell3.qb)={vdd} v(xarr15.xcell4.q)={vdd} v(xarr15.xcell4.qb)=0 v(xarr15.xcell5.q)=0 v(xarr15.xcell5.qb)={vdd} v(xarr15.xcell6.q)={vdd} v(xarr15.xcell6.qb)=0 v(xarr15.xcell7.q)=0 v(xarr15.xcell7.qb)={vdd} v(xarr15.xcell8.q)={vdd} v(xarr15.xcell8.qb)=0 v(xarr15.xcell9.q)=0 v(xarr15.xcell9.qb)={vdd} v(xarr15.xcell10.q)={vdd} v(xarr15.xcell10.qb)=0 v(xarr15.xcell11.q)=0 v(xarr15.xcell11.qb)={vdd} v(xarr15.xcell12.q)={vdd} v(xarr15.xcell12.qb)=0 v(xarr15.xcell13.q)=0 v(xarr15.xcell13.qb)={vdd} v(xarr15.xcell14.q)={vdd} v(xarr15.xcell14.qb)=0 v(xarr15.xcell15.q)=0 v(xarr15.xcell15.qb)={vdd}
 .ic v(xcol0.xcell0.q)=0 v(xcol0.xcell0.qb)={vdd} v(xcol0.xcell1.q)={vdd} v(xcol0.xcell1.qb)=0 v(xcol0.xcell2.q)=0 v(xcol0.xcell2.qb)={vdd} v(xcol0.xcell3.q)={vdd} v(xcol0.xcell3.qb)=0 v(xcol0.xcell4.q)=0 v(xcol0.xcell4.qb)={vdd} v(xcol0.xcell5.q)={vdd} v(xcol0.xcell5.qb)=0 v(xcol0.xcell6.q)=0 v(xcol0.xcell6.qb)={vdd} v(xcol0.xcell7.q)={vdd} v(xcol0.xcell7.qb)=0 v(xcol0.xcell8.q)=0 v(xcol0.xcell8.qb)={vdd} v(xcol0.xcell9.q)={vdd} v(xcol0.xcell9.qb)=0 v(xcol0.xcell10.q)=0 v(xcol0.xcell10.qb)={vdd} v(xcol0.xcell11.q)={vdd} v(xcol0.xcell11.qb)=0 v(xcol0.xcell12.q)=0 v(xcol0.xcell12.qb)={vdd} v(xcol0.xcell13.q)={vdd} v(xcol0.xcell13.qb)=0 v(xcol0.xcell14.q)=0 v(xcol0.xcell14.qb)={vdd} v(xcol0.xcell15.q)={vdd} v(xcol0.xcell15.qb)=0
 .ic v(xcol1.xcell0.q)={vdd} v(xcol1.xcell0.qb)=0 v(xcol1.xcell1.q)=0 v(xcol1.xcell1.qb)={vdd} v(xcol1.xcell2.q)={vdd} v(xcol1.xcell2.qb)=0 v(xcol1.xcell3.q)=0 v(xcol1.xcell3.qb)={vdd} v(xcol1.xcell4.q)={vdd} v(xcol1.xcell4.qb)=0 v(xcol1.xcell5.q)=0 v(xcol1.xcell5.qb)={vdd} v(xcol1.xcell6.q)={vdd} v(xcol1.xcell6.qb)=0 v(xcol1.xcell7.q)=0 v(xcol1.xcell7.qb)={vdd} v(xcol1.xcell8.q)={vdd} v(xcol1.xcell8.qb)=0 v(xcol1.xcell9.q)=0 v(xcol1.xcell9.qb)={vdd} v(xcol1.xcell10.q)={vdd} v(xcol1.xcell10.qb)=0 v(xcol1.xcell11.q)=0 v(xcol1.xcell11.qb)={vdd} v(xcol1.xcell12.q)={vdd} v(xcol1.xcell12.qb)=0 v(xcol1.xcell13.q)=0 v(xcol1.xcell13.qb)={vdd} v(xcol1.xcell14.q)={vdd} v(xcol1.xcell14.qb)=0 v(xcol1.xcell15.q)=0 v(xcol1.xcell15.qb)={vdd}
 .ic v(xcol2.xcell0.q)=0 v(xcol2.xcell0.qb)={vdd} v(xcol2.xcell1.q)={vdd} v(xcol2.xcell1.qb)=0 v(xcol2.xcell2.q)=0 v(xcol2.xcell2.qb)={vdd} v(xcol2.xcell3.q)={vdd} v(xcol2.xcell3.qb)=0 v(xcol2.xcell4.q)=0 v(xcol2.xcell4.qb)={vdd} v(xcol2.xcell5.q)={vdd} v(xcol2.xcell5.qb)=0 v(xcol2.xcell6.q)=0 v(xcol2.xcell6.qb)={vdd} v(xcol2.xcell7.q)={vdd} v(xcol2.xcell7.qb)=0 v(xcol2.xcell8.q)=0 v(xcol2.xcell8.qb)={vdd} v(xcol2.xcell9.q)={vdd} v(xcol2.xcell9.qb)=0 v(xcol2.xcell10.q)=0 v(xcol2.xcell10.qb)={vdd} v(xcol2.xcell11.q)={vdd} v(xcol2.xcell11.qb)=0 v(xcol2.xcell12.q)=0 v(xcol2.xcell12.qb)={vdd} v(xcol2.xcell13.q)={vdd} v(xcol2.xcell13.qb)=0 v(xcol2.xcell14.q)=0 v(xcol2.xcell14.qb)={vdd} v(xcol2.xcell15.q)={vdd} v(xcol2.xcell15.qb)=0
@@ -98,9 +66,11 @@ vtrim2 trim2 0 0
 
 * leakage settles within a few hundred ns; a failed operating point must not leave a latch unsettled
 .tran 1n 400n
-.meas tran standby_leakage_na avg par('-(i(vcol)+i(varr))*1e9') from=300n to=400n
-.meas tran cell_leakage_na avg par('-i(varr)*1e9') from=300n to=400n
-.meas tran macro_vdd_na avg par('-i(vvdd)*1e9') from=300n to=400n
-.meas tran macro_vdda_na avg par('-i(vvdda)*1e9') from=300n to=400n
+* the array: the 16 columns' periphery and cells, and the replica, on both supplies
+.meas tran standby_leakage_na avg par('-(i(varr_vdd)+i(varr_vdda))*1e9') from=300n to=400n
+.meas tran cell_leakage_na avg par('-i(varr_vdda)*1e9') from=300n to=400n
+* the whole macro, from all four supply sources
+.meas tran macro_vdd_na avg par('-(i(vvdd)+i(varr_vdd))*1e9') from=300n to=400n
+.meas tran macro_vdda_na avg par('-(i(vvdda)+i(varr_vdda))*1e9') from=300n to=400n
 .meas tran macro_standby_na param='macro_vdd_na+macro_vdda_na'
 .end

@@ -79,8 +79,9 @@ it. Where nothing covers it yet, the column says so, and the item stands in ``si
      - Array standby leakage with minimum-length cell devices is over the 400 nA stretch row, and
        the bench measured the whole macro rather than the array.
      - low
-     - The standby bench reports the array on its own supplies and the macro beside it. The cell
-       NMOS use L = 0.18 um.
+     - The standby bench reports the array (the 16 columns and the replica) inside the whole
+       macro, from sources that feed their supplies apart, after a reset that clears every output
+       latch. The cell NMOS use L = 0.18 um.
      - standby bench at ff_hot: ``standby_leakage_na`` and ``macro_standby_na``.
    * - S1
      - A write with CLK held high leaves RBL floating. Leakage through the enabled replica access

@@ -317,3 +317,22 @@ so most of that difference is which mismatch draws reach the latch, not the edge
 30 samples has a standard error of about 13%. The fix in the circuit is an ``iso`` driver as
 strong against its load as SAE's, or ``iso`` taken a stage ahead of SAE; either moves t_det and
 the lead, and neither is built yet.
+
+Standby figure from latches in whatever state the operating point found
+-----------------------------------------------------------------------
+
+The standby bench simulated a second array of 16 columns and a replica on their own supplies
+beside the whole macro, and its operating point needed gmin stepping: 17.5 CPU-minutes and 4.6 GB
+at ff_hot in a CI run, which made it the last run of CI and took CI to 34 minutes. With the array's
+share taken instead from the macro's own columns and replica (first by probes on their supply
+terminals, now by sources that feed their supplies apart), the run takes 2 CPU-minutes and
+2.55 GiB, but the array figure moved from 4128 to 5377 nA while the
+cells (1003 nA) and the whole macro (10.11 uA) stayed the same. Nothing in the bench set the output
+latches: reset was released from the start, so each column's latch sat in whichever state the
+operating point found, and a column leaks 97 nA from its periphery with Q = 0 against 19 nA with
+Q = 1. A probe run with one more replica on the deck left alternate columns in the other state
+and gave 4622 nA. The bench now holds RST_N low for its first 50 ns, which clears every output
+latch to Q = 0 as reset does in the macro; the array gives 5376 nA at ff_hot, of which the replica
+is 2883 nA (mostly its wide SAE and isolation drivers, off), the 16 columns' periphery 1549 nA
+and the cells 1003 nA (the split from the probe run, ``signoff sim signoff/ocarina.toml standby
+--corner ff_hot``).

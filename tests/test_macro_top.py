@@ -43,6 +43,25 @@ def test_small_macro_by_hand():
     assert probes == ["i(xone,3)", "i(xtwo,3)", "i(xtwo,4)"]
 
 
+def test_array_supplies_apart():
+    lines, probes = macro_top.top_level(MACRO, array_apart=True)
+    plain, plain_probes = macro_top.top_level(MACRO)
+    assert probes == plain_probes
+    for line, before in zip(lines, plain):
+        words, old = line.split(), before.split()
+        if words[-1] in ("ocarina_column", "ocarina_replica"):
+            assert words[-4:-1] == [old[-4] + "_arr", old[-3] + "_arr", "0"]
+            assert words[:-4] == old[:-4]
+        else:
+            assert words == old
+    assert sum(line.split()[-1] == "ocarina_column" for line in lines) == 16
+
+
+def test_array_apart_needs_an_array():
+    with pytest.raises(macro_top.NetlistError, match="no instance of ocarina_column"):
+        macro_top.top_level(SMALL, array_apart=True)
+
+
 def test_macro_keeps_its_wiring():
     lines, probes = macro_top.top_level(MACRO)
     _, body = macro_top.macro_body(MACRO)

@@ -75,7 +75,9 @@ The figures below come from the `signoff run` that `make test` starts in `.ci/ru
 clone of commit 91871a5 (`signoff run -j 6 signoff/ocarina.toml` beside `signoff run -j 2
 signoff/ocarina_column.toml`, 28 minutes of wall time on 8 cores), at the default code, except
 the two offset rows, which come from `signoff sim signoff/ocarina_column.toml offset --corner
-CORNER` after the offset bench took the replica's own SAE and isolation drivers. In
+CORNER` after the offset bench took the replica's own SAE and isolation drivers, and standby,
+from `signoff sim signoff/ocarina.toml standby --corner ff_hot` after the standby bench came to
+clear the output latches by reset and to read the array from the macro's own columns and replica. In
 every bench that holds a column the column is its C-only extraction from the drawn layout
 (**extracted**); the row decoder, replica, other periphery and the logic (as the synthesised kit
 netlist) are schematics. signoff's own status says "on the schematic" for these rows because not
@@ -99,7 +101,7 @@ Nothing here is from a model yet.
 | Replica split step, lead margin, code-0 split (project rows) | at least 1 mV, 1 ps, 92 mV | 10.5 mV, 77 ps, 422 mV | 7.2 mV (sf_cold), 62 ps (ff_hot), 289 mV (fs_hot) | extracted column |
 | Latch split at the default code (project row) | at least 60 mV | 120 mV | 101 mV (fs_hot) | extracted column |
 | Bitline split at the default code (project row, plan's design target) | 150 to 500 mV | 535 mV, **missed** | 671 mV (sf_cold), **missed**; on the pending list | extracted column |
-| Array standby leakage at ff_hot (stretch) | at most 400 nA | | 4128 nA, **missed** (cells 1003 nA, the column periphery the rest; whole macro 10.1 uA) | extracted column |
+| Array standby leakage at ff_hot, after reset (stretch) | at most 400 nA | | 5376 nA, **missed** (replica 2883 nA, column periphery 1549 nA, cells 1003 nA; whole macro 10.1 uA) | extracted column |
 | Model against transistors | within 15% | not built | | |
 
 The worst read at tt breaks down into CLK to `wl_en` 0.23 ns, `wl_en` to the wordline 0.48 ns,

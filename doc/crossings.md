@@ -44,11 +44,11 @@ is not one of them, and a missed stretch row gates nothing.
 | ss, 85 C, 1.62 V | macro | energy_rowdec_pj | 0.5017 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
 | ss, 85 C, 1.62 V | macro | energy_logic_pj | 1.252 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
 | ss, 85 C, 1.62 V | macro | energy_total_pj | 5.0856 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
-| ss, 85 C, 1.62 V | standby | standby_leakage | 48.276 nA | at most 400 | printed only, the row holds at ff_hot (signoff: met on the schematic (stretch)) | `signoff sim signoff/ocarina.toml standby --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/standby` |
-| ss, 85 C, 1.62 V | standby | cell_leakage_na | 15.858 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/standby` |
-| ss, 85 C, 1.62 V | standby | macro_vdd_na | 1215.1 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/standby` |
+| ss, 85 C, 1.62 V | standby | standby_leakage | 48.299 nA | at most 400 | printed only, the row holds at ff_hot (signoff: met on the schematic (stretch)) | `signoff sim signoff/ocarina.toml standby --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/standby` |
+| ss, 85 C, 1.62 V | standby | cell_leakage_na | 15.859 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/standby` |
+| ss, 85 C, 1.62 V | standby | macro_vdd_na | 1228.8 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/standby` |
 | ss, 85 C, 1.62 V | standby | macro_vdda_na | 15.859 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/standby` |
-| ss, 85 C, 1.62 V | standby | macro_standby_na | 1231 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/standby` |
+| ss, 85 C, 1.62 V | standby | macro_standby_na | 1244.6 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/standby` |
 | ss, 85 C, 1.62 V | replica | replica_split_step | 10.552 mV | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
 | ss, 85 C, 1.62 V | replica | replica_lead_margin | 110.74 ps | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
 | ss, 85 C, 1.62 V | replica | replica_split_default | 430.97 mV | at least 150, at most 500 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
@@ -135,11 +135,11 @@ is not one of them, and a missed stretch row gates nothing.
 | ff, 85 C, 1.62 V | macro | energy_rowdec_pj | 0.7027 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
 | ff, 85 C, 1.62 V | macro | energy_logic_pj | 1.2501 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
 | ff, 85 C, 1.62 V | macro | energy_total_pj | 5.903 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
-| ff, 85 C, 1.62 V | standby | standby_leakage | 2236 nA | at most 400 | **misses the stretch row**: missed on the schematic (stretch) | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/standby` |
+| ff, 85 C, 1.62 V | standby | standby_leakage | 2832.6 nA | at most 400 | **misses the stretch row**: missed on the schematic (stretch) | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/standby` |
 | ff, 85 C, 1.62 V | standby | cell_leakage_na | 727.51 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/standby` |
-| ff, 85 C, 1.62 V | standby | macro_vdd_na | 4122.2 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/standby` |
+| ff, 85 C, 1.62 V | standby | macro_vdd_na | 4345.7 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/standby` |
 | ff, 85 C, 1.62 V | standby | macro_vdda_na | 727.51 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/standby` |
-| ff, 85 C, 1.62 V | standby | macro_standby_na | 4849.7 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/standby` |
+| ff, 85 C, 1.62 V | standby | macro_standby_na | 5073.2 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/standby` |
 | ff, 85 C, 1.62 V | replica | replica_split_step | 9.996 mV | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
 | ff, 85 C, 1.62 V | replica | replica_lead_margin | 78.695 ps | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
 | ff, 85 C, 1.62 V | replica | replica_split_default | 463.99 mV | at least 150, at most 500 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
@@ -226,11 +226,11 @@ is not one of them, and a missed stretch row gates nothing.
 | ff, -20 C, 1.98 V | macro | energy_rowdec_pj | 0.7542 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
 | ff, -20 C, 1.98 V | macro | energy_logic_pj | 1.7772 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
 | ff, -20 C, 1.98 V | macro | energy_total_pj | 7.5962 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
-| ff, -20 C, 1.98 V | standby | standby_leakage | 18.58 nA | at most 400 | met on the schematic (stretch) | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/standby` |
-| ff, -20 C, 1.98 V | standby | cell_leakage_na | 3.948 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/standby` |
-| ff, -20 C, 1.98 V | standby | macro_vdd_na | 35.486 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/standby` |
+| ff, -20 C, 1.98 V | standby | standby_leakage | 25.275 nA | at most 400 | met on the schematic (stretch) | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/standby` |
+| ff, -20 C, 1.98 V | standby | cell_leakage_na | 3.9489 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/standby` |
+| ff, -20 C, 1.98 V | standby | macro_vdd_na | 42.186 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/standby` |
 | ff, -20 C, 1.98 V | standby | macro_vdda_na | 3.9489 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/standby` |
-| ff, -20 C, 1.98 V | standby | macro_standby_na | 39.435 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/standby` |
+| ff, -20 C, 1.98 V | standby | macro_standby_na | 46.134 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/standby` |
 | ff, -20 C, 1.98 V | replica | replica_split_step | 9.017 mV | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
 | ff, -20 C, 1.98 V | replica | replica_lead_margin | 58.111 ps | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
 | ff, -20 C, 1.98 V | replica | replica_split_default | 646.15 mV | at least 150, at most 500 | **FAILS**: missed on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
@@ -317,11 +317,11 @@ is not one of them, and a missed stretch row gates nothing.
 | sf, 85 C, 1.62 V | macro | energy_rowdec_pj | 0.4994 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
 | sf, 85 C, 1.62 V | macro | energy_logic_pj | 1.1851 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
 | sf, 85 C, 1.62 V | macro | energy_total_pj | 4.8941 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
-| sf, 85 C, 1.62 V | standby | standby_leakage | 55.083 nA | at most 400 | printed only, the row holds at ff_hot (signoff: met on the schematic (stretch)) | `signoff sim signoff/ocarina.toml standby --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/standby` |
-| sf, 85 C, 1.62 V | standby | cell_leakage_na | 7.9882 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/standby` |
-| sf, 85 C, 1.62 V | standby | macro_vdd_na | 130.56 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/standby` |
+| sf, 85 C, 1.62 V | standby | standby_leakage | 78.735 nA | at most 400 | printed only, the row holds at ff_hot (signoff: met on the schematic (stretch)) | `signoff sim signoff/ocarina.toml standby --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/standby` |
+| sf, 85 C, 1.62 V | standby | cell_leakage_na | 7.9891 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/standby` |
+| sf, 85 C, 1.62 V | standby | macro_vdd_na | 145.25 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/standby` |
 | sf, 85 C, 1.62 V | standby | macro_vdda_na | 7.9891 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/standby` |
-| sf, 85 C, 1.62 V | standby | macro_standby_na | 138.55 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/standby` |
+| sf, 85 C, 1.62 V | standby | macro_standby_na | 153.24 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/standby` |
 | sf, 85 C, 1.62 V | replica | replica_split_step | 11.187 mV | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
 | sf, 85 C, 1.62 V | replica | replica_lead_margin | 91.417 ps | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
 | sf, 85 C, 1.62 V | replica | replica_split_default | 534.34 mV | at least 150, at most 500 | **FAILS**: missed on the schematic | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
@@ -408,11 +408,11 @@ is not one of them, and a missed stretch row gates nothing.
 | fs, -20 C, 1.62 V | macro | energy_rowdec_pj | 0.4817 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
 | fs, -20 C, 1.62 V | macro | energy_logic_pj | 1.1272 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
 | fs, -20 C, 1.62 V | macro | energy_total_pj | 4.9109 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
-| fs, -20 C, 1.62 V | standby | standby_leakage | 8.492 nA | at most 400 | printed only, the row holds at ff_hot (signoff: met on the schematic (stretch)) | `signoff sim signoff/ocarina.toml standby --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/standby` |
-| fs, -20 C, 1.62 V | standby | cell_leakage_na | 5.0934 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/standby` |
-| fs, -20 C, 1.62 V | standby | macro_vdd_na | 5.7105 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/standby` |
+| fs, -20 C, 1.62 V | standby | standby_leakage | 9.0845 nA | at most 400 | printed only, the row holds at ff_hot (signoff: met on the schematic (stretch)) | `signoff sim signoff/ocarina.toml standby --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/standby` |
+| fs, -20 C, 1.62 V | standby | cell_leakage_na | 5.0943 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/standby` |
+| fs, -20 C, 1.62 V | standby | macro_vdd_na | 6.3686 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/standby` |
 | fs, -20 C, 1.62 V | standby | macro_vdda_na | 5.0943 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/standby` |
-| fs, -20 C, 1.62 V | standby | macro_standby_na | 10.805 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/standby` |
+| fs, -20 C, 1.62 V | standby | macro_standby_na | 11.463 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/standby` |
 | fs, -20 C, 1.62 V | replica | replica_split_step | 10.194 mV | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
 | fs, -20 C, 1.62 V | replica | replica_lead_margin | 91.322 ps | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
 | fs, -20 C, 1.62 V | replica | replica_split_default | 443.4 mV | at least 150, at most 500 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |

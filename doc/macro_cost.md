@@ -135,11 +135,13 @@ default stays until the budget is restated.
 
 ## Runs at once
 
-The largest run of the configuration is the standby bench, which holds the array and the whole
-macro (4.02 GiB at tt). A macro-sized run holds 2.58 GiB, and so will the model bench's transistor
-read, while the replica bench holds about 0.5 GiB. The Makefile's signoff call therefore
-uses `signoff run -j 6`: six runs at once take at most 4.02 + 5 x 2.58 = 16.9 GiB of the machine's
-23.5 GiB, whatever mix of benches is running. Seven would take 19.5 GiB and leave too little for
+The standby bench first held a second array beside the whole macro (4.02 GiB at tt, and 17.5
+minutes at ff_hot in a CI run); it now feeds the macro's own columns and replica from supply
+sources of their own and holds 2.55 GiB (2 CPU-minutes at ff_hot, `/usr/bin/time -v signoff sim signoff/ocarina.toml
+standby --corner ff_hot`). A macro-sized run on the extracted column holds up to 2.82 GiB, and so
+will the model bench's transistor read, while the replica bench holds about 0.5 GiB. The
+Makefile's signoff call therefore uses `signoff run -j 6`: six runs at once take at most 6 x 2.82
+= 16.9 GiB of the machine's 23.5 GiB, whatever mix of benches is running. Seven would take 19.5 GiB and leave too little for
 the rest of the machine, and eight macro-sized runs is what exhausted it in the first cut.
 
 ## Energy per supply branch
