@@ -39,7 +39,8 @@ layout-picture: doc/ocarina_column_layout.png
 doc/ocarina_column_layout.png: build/layout/ocarina_column.gds scripts/plot_column.py
 	$(PYTHON_EXE) scripts/plot_column.py $< $@
 
-# The macro bench places the macro's blocks at its top level, so that each supply terminal can be probed.
+# The macro and standby benches place the macro's blocks at their top level, so that each supply
+# terminal can be probed, and the standby bench can feed the array's supplies apart.
 bench: build/bench/macro_top.inc build/bench/standby_top.inc
 
 build/bench/macro_top.inc: scripts/macro_top.py spice/ocarina_sram16x16.sp

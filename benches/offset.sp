@@ -71,7 +71,7 @@ cq q 0 10f
 ibl xcol.bl 0 pwl(0 0 {t_pull} 0 {t_pull + 50p} {i_common - diff} {t_sense - 100p} {i_common - diff} {t_sense - 50p} 0)
 iblb xcol.blb 0 pwl(0 0 {t_pull} 0 {t_pull + 50p} {i_common + diff} {t_sense - 100p} {i_common + diff} {t_sense - 50p} 0)
 
-.save v(q) v(xcol.bl) v(xcol.blb) v(xcol.sa) v(xcol.sab) v(sae) v(iso)
+.save v(q) v(xcol.bl) v(xcol.blb) v(xcol.sa) v(xcol.sab) v(sae)
 
 .control
 * Bisection on diff, judged on which latch node is higher at the end. Near its offset the latch
