@@ -254,14 +254,17 @@ module ocarina_periphery_model #(
         join_none
     endtask
 
-    // Reset clears the output latches.
-    always @(q_clr_n) begin
-        if (q_clr_n === 1'b0)
-            q = 16'h0000;
-        else if (q_clr_n !== 1'b1)
-            q = 'x;
+    // Reset clears the output latches. The clear is taken as a level, so that a reset held low
+    // from time 0 clears Q too; a clear on q_clr_n's edges raced the initial X there and lost.
+    initial begin
+        q = 'x;
+        forever begin
+            if (q_clr_n === 1'b0)
+                q = 16'h0000;
+            else if (q_clr_n !== 1'b1)
+                q = 'x;
+            @(q_clr_n);
+        end
     end
-
-    initial q = 'x;
 
 endmodule
