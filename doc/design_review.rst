@@ -25,8 +25,11 @@ it. Where nothing covers it yet, the column says so, and the item stands in ``si
      - high
      - ``pre_n = act | act_dly`` with ``act = CLK & sel``, 1 turning precharge off. Reset clears
        ``sel``, so precharge is on in reset and idle cycles.
-     - macro bench at every corner: ``bits_correct`` and ``supply_current_ua`` (tt). The logic
-       bench around the model is not built yet.
+     - macro bench at every corner: ``bits_correct`` and ``supply_current_ua`` (tt). Logic bench
+       (row ``logic_bench``): ``pre_n`` checked at every change of ``wl_en``, ``wr_en``, CLK and
+       RST_N, high with either enable and low in idle cycles and reset, with reset asserted in
+       idle, before and after SAE, in a write and in the delay chain's tail. Reset test (row
+       ``logic_reset``): no unknown output after reset with the other inputs unknown.
    * - R2
      - Replica cells that store data power up holding anything, and on the first read the late
        RWL writes every inactive replica cell, so k becomes 16 at every code and trim does nothing.
@@ -61,7 +64,10 @@ it. Where nothing covers it yet, the column says so, and the item stands in ``si
        open only while CLK and ``act_dly`` are both low.
      - macro bench: ``precharge_lead_margin_ps`` and ``precharge_trail_margin_ps``, project rows
        ``precharge_lead`` and ``precharge_trail`` (at least 50 ps at every corner). The pattern
-       holds a write, a deselected cycle and a read.
+       holds a write, a deselected cycle and a read. Logic bench: a deselect after a write, the
+       same with CEN raised at the write's falling edge, and a deselected cycle whose inputs move
+       while CLK is high, each checked for no enable, precharge on and Q held. The kit cells carry
+       no delay in Icarus, so the 50 ps ordering itself is the macro bench's.
    * - R6
      - Planted faults rerun their row at every corner. A fault on a macro row would add an hour of
        CPU time.
@@ -74,7 +80,9 @@ it. Where nothing covers it yet, the column says so, and the item stands in ``si
        were never precharged.
      - low
      - A done flop, clocked by SAE and cleared while CLK is low, holds ``wl_en`` low.
-     - Nothing yet. The logic bench with the held clock is not built (pending).
+     - Logic bench, case "clock held high after a read": CLK high for 10 us, the model's SAE
+       forced low at 5 us in place of the leakage, and exactly one ``wl_en`` pulse required. The
+       planted fault ``logic_wordline_stopped_by_sae.patch`` is caught by this case.
    * - R8
      - Array standby leakage with minimum-length cell devices is over the 400 nA stretch row, and
        the bench measured the whole macro rather than the array.

@@ -336,3 +336,13 @@ latch to Q = 0 as reset does in the macro; the array gives 5376 nA at ff_hot, of
 is 2883 nA (mostly its wide SAE and isolation drivers, off), the 16 columns' periphery 1549 nA
 and the cells 1003 nA (the split from the probe run, ``signoff sim signoff/ocarina.toml standby
 --corner ff_hot``).
+
+Q unknown through the power-up reset in the model
+-------------------------------------------------
+
+The first run of the reset test found all 16 bits of Q unknown while RST_N was held low from
+time 0, and the logic bench found Q still unknown when the power-up reset was released. The model
+cleared Q only on a change of ``q_clr_n``, and its ``initial q = 'x`` ran after that change at
+time 0, so the clear was lost. The clear is now taken as a level: a loop starts Q unknown,
+clears it whenever ``q_clr_n`` is low, and then waits for ``q_clr_n`` to change. Both tests give
+0 unknown outputs and 0 failures since (``signoff sim signoff/ocarina.toml logic``).
