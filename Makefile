@@ -7,7 +7,7 @@ export PDK_ROOT
 
 GENERATED := spice/ocarina_column.sp spice/ocarina_replica.sp spice/ocarina_rowdec.sp spice/ocarina_sram16x16.sp
 
-.PHONY: all build netlists stimulus layout layout-picture bench macro test pytest signoff crossings clean
+.PHONY: all build netlists stimulus layout layout-picture bench macro test pytest signoff crossings datasheet clean
 
 all: build macro
 
@@ -74,6 +74,12 @@ signoff: build
 # outside CI, three runs at once; writes doc/crossings.md
 crossings: build
 	$(PYTHON) scripts/crossings.py --jobs 3
+
+# Outside CI: the datasheet's tables and plots from the last signoff run in build/signoff, whose
+# commit must be named, e.g. make datasheet RUN_COMMIT=abc1234
+datasheet:
+	@test -n "$(RUN_COMMIT)" || { echo "make datasheet: name the run's commit in RUN_COMMIT" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet.py --commit $(RUN_COMMIT)
 
 test: build pytest signoff
 

@@ -1,0 +1,102 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+
+import datasheet  # noqa: E402
+from datasheet import DatasheetError  # noqa: E402
+
+
+def write_run(folder, run_log, post_log=None):
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(run_log)
+    if post_log is not None:
+        (folder / "post.log").write_text(post_log)
+    return folder
+
+
+def test_figures_from_both_logs(tmp_path):
+    folder = write_run(
+        tmp_path / "macro" / "tt",
+        "Doing analysis at TEMP = 25.000000\nvdd_current         =  -6.666159e-05 from=  1.0e-06\n"
+        "split_code4_mv = 5.35e+02\n",
+        "read_access_ns = 1.2932\nbits_correct = 512\n",
+    )
+    figures = datasheet.read_figures(folder)
+    assert figures["split_code4_mv"] == pytest.approx(535.0)
+    assert figures["read_access_ns"] == pytest.approx(1.2932)
+    assert figures["bits_correct"] == 512
+    assert figures["vdd_current"] == pytest.approx(-6.666159e-05)
+    assert "Doing" not in figures
+
+
+def test_missing_run_log_fails(tmp_path):
+    (tmp_path / "tt").mkdir()
+    with pytest.raises(DatasheetError, match="run.log is missing"):
+        datasheet.read_figures(tmp_path / "tt")
+
+
+def test_figure_not_printed_fails(tmp_path):
+    folder = write_run(tmp_path / "model" / "tt", "access_code4_ns = 1.3\n")
+    figures = datasheet.read_figures(folder)
+    with pytest.raises(DatasheetError, match="access_code5_ns"):
+        datasheet.figure(figures, "access_code5_ns", "tt")
+
+
+def test_garbled_value_is_not_a_figure(tmp_path):
+    folder = write_run(tmp_path / "model" / "tt", "access_code4_ns = nan\nsplit_code4_mv = abc\n")
+    figures = datasheet.read_figures(folder)
+    with pytest.raises(DatasheetError):
+        datasheet.figure(figures, "access_code4_ns", "tt")
+    with pytest.raises(DatasheetError):
+        datasheet.figure(figures, "split_code4_mv", "tt")
+
+
+def test_sigma_with_n_minus_one():
+    assert datasheet.sample_sigma([1.0, 3.0]) == pytest.approx(2 ** 0.5)
+    assert datasheet.sample_sigma([2.0, 4.0, 4.0, 4.0, 5.0, 5.0, 7.0, 9.0]) == pytest.approx(2.13809, rel=1e-5)
+    with pytest.raises(DatasheetError):
+        datasheet.sample_sigma([1.0])
+
+
+def test_worst_in_both_orders():
+    assert datasheet.worst({"tt": 9.5, "ff_hot": 9.7}, larger_is_worse=True) == "ff_hot"
+    assert datasheet.worst({"ff_hot": 9.7, "tt": 9.5}, larger_is_worse=True) == "ff_hot"
+    assert datasheet.worst({"sf_cold": 326.0, "tt": 409.0}, larger_is_worse=False) == "sf_cold"
+    assert datasheet.worst({"tt": 409.0, "sf_cold": 326.0}, larger_is_worse=False) == "sf_cold"
+    with pytest.raises(DatasheetError):
+        datasheet.worst({}, larger_is_worse=True)
+
+
+def test_samples_by_corner(tmp_path):
+    for corner, sample, value in [("tt", 1, 2.0), ("tt", 2, -2.0), ("ff_hot", 1, 5.0)]:
+        write_run(tmp_path / "offset" / f"{corner}_sample_{sample}", f"sa_offset_mv = {value}\n")
+    write_run(tmp_path / "offset" / "tt", "sa_offset_mv = 0.05\n")
+    values = datasheet.sample_values(tmp_path, "offset", "sa_offset_mv")
+    assert sorted(values["tt"]) == [-2.0, 2.0]
+    assert values["ff_hot"] == [5.0]
+
+
+def test_rows_from_values_csv(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nread_snm,sf_cold temp=85,326.451,mV,schematic\n")
+    rows = datasheet.read_rows(path)
+    assert datasheet.row_value(rows, "read_snm", "sf_cold temp=85") == pytest.approx(326.451)
+    with pytest.raises(DatasheetError):
+        datasheet.row_value(rows, "read_snm", "tt temp=85")
+    path.write_text("row,where,value,unit,netlist\nread_snm,tt temp=85,high,mV,schematic\n")
+    with pytest.raises(DatasheetError, match="line 2"):
+        datasheet.read_rows(path)
+
+
+def test_block_replaced_between_markers():
+    text = ("intro\n<!-- begin generated trim: scripts/datasheet.py -->\nold\n<!-- end generated trim -->\n"
+            "after\n")
+    result = datasheet.replace_block(text, "trim", "| a |\n")
+    assert "old" not in result
+    assert result.index("| a |") < result.index("<!-- end generated trim -->")
+    assert result.endswith("after\n")
+    with pytest.raises(DatasheetError):
+        datasheet.replace_block(text, "timing", "x")
