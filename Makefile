@@ -15,6 +15,7 @@ build: ctrl netlists stimulus sizing layout bench
 
 include scripts/ctrl.mk
 include scripts/tables.mk
+include scripts/flow.mk
 
 # Regular netlists and the macro stimulus are committed; these rules remake them from their generators.
 netlists: $(GENERATED)

@@ -344,9 +344,58 @@ class NodeMap:
         return self.names[self.find(bit)]
 
 
+# Routed wire capacitance
+
+SPEF_UNITS = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9, "UF": 1e-6, "F": 1.0}
+
+
+def read_spef_caps(text):
+    """Total capacitance of each net in a SPEF file, in farads, by the net's Verilog name."""
+    unit = None
+    names = {}
+    caps = {}
+    in_map = False
+    for number, raw in enumerate(text.splitlines(), 1):
+        words = raw.split()
+        if not words or words[0].startswith("//"):
+            continue
+        if words[0] == "*C_UNIT":
+            if len(words) != 3 or words[2].upper() not in SPEF_UNITS:
+                raise NetlistError(f"SPEF line {number}: capacitance unit {raw.strip()!r} not understood")
+            unit = float(words[1]) * SPEF_UNITS[words[2].upper()]
+        elif words[0] == "*NAME_MAP":
+            in_map = True
+        elif in_map and len(words) == 2 and re.fullmatch(r"\*\d+", words[0]):
+            names[words[0]] = words[1].replace("\\", "")
+        elif words[0] == "*D_NET":
+            in_map = False
+            if len(words) != 3:
+                raise NetlistError(f"SPEF line {number}: unparsed net header {raw.strip()!r}")
+            if unit is None:
+                raise NetlistError(f"SPEF line {number}: net before *C_UNIT")
+            net = names.get(words[1], words[1].replace("\\", ""))
+            if net.startswith("*"):
+                raise NetlistError(f"SPEF line {number}: {words[1]} is not in the name map")
+            try:
+                value = float(words[2]) * unit
+            except ValueError:
+                raise NetlistError(f"SPEF line {number}: capacitance {words[2]!r} is not a number") from None
+            if value < 0:
+                raise NetlistError(f"SPEF line {number}: net {net} has negative capacitance")
+            if net in caps:
+                raise NetlistError(f"SPEF line {number}: net {net} appears twice")
+            caps[net] = value
+        elif words[0].startswith("*") and words[0] not in ("*CONN", "*CAP", "*RES", "*END", "*P", "*I"):
+            in_map = False
+    if not caps:
+        raise NetlistError("SPEF holds no *D_NET")
+    return caps
+
+
 # Conversion
 
-def convert(verilog_text, cell_ports, top=None, port_order=None, source="netlist", script="verilog_to_spice.py"):
+def convert(verilog_text, cell_ports, top=None, port_order=None, source="netlist", script="verilog_to_spice.py",
+            open_pins=(), wire_caps=None, caps_source="SPEF"):
     modules = parse_netlist(verilog_text)
     if top is None:
         if len(modules) != 1:
@@ -385,7 +434,11 @@ def convert(verilog_text, cell_ports, top=None, port_order=None, source="netlist
                 raise NetlistError(f"instance {name}: {cell} has no pin {pin}")
         connections = []
         for pin in cell_ports[cell]:
-            if pin in pins:
+            if (cell, pin) in open_pins and not pins.get(pin):
+                open_bit = f"open:{name}:{pin}"
+                all_bits.add(open_bit)
+                connections.append(("bit", open_bit))
+            elif pin in pins:
                 bits = pins[pin]
                 if len(bits) != 1:
                     raise NetlistError(f"instance {name}: pin {pin} has {len(bits)} bits connected")
@@ -412,8 +465,31 @@ def convert(verilog_text, cell_ports, top=None, port_order=None, source="netlist
         instance_names.add(instance.upper())
         terminals = [value if kind == "supply" else nodes.node(value) for kind, value in connections]
         lines.append(f"{instance} " + " ".join(terminals) + f" {cell}")
+    if wire_caps is not None:
+        lines += wire_cap_lines(wire_caps, nodes, all_bits, caps_source)
     lines.append(f".ends {top}")
     return "\n".join(lines) + "\n", len(cards)
+
+
+def wire_cap_lines(wire_caps, nodes, all_bits, source):
+    """One capacitor to VSS for each node, holding the routed capacitance of its nets."""
+    unknown = sorted(net for net in wire_caps if net not in all_bits)
+    if unknown:
+        raise NetlistError(f"{source}: nets {unknown} are not in the netlist")
+    per_node = {}
+    for net, value in wire_caps.items():
+        node = nodes.node(net)
+        if node in SUPPLY_PORTS:
+            raise NetlistError(f"{source}: net {net} is the supply {node}")
+        per_node[node] = per_node.get(node, 0.0) + value
+    signal_nodes = {nodes.node(bit) for bit in all_bits if not bit.startswith("open:")} - set(SUPPLY_PORTS)
+    missing = sorted(signal_nodes - set(per_node))
+    if missing:
+        raise NetlistError(f"{source}: no capacitance for nodes {missing}")
+    lines = ["* routed wire capacitance, each net's total to VSS"]
+    for node in sorted(per_node):
+        lines.append(f"cwire_{node} {node} VSS {per_node[node]:.4e}")
+    return lines
 
 
 def main(argv=None):
@@ -423,13 +499,25 @@ def main(argv=None):
     parser.add_argument("output", type=Path)
     parser.add_argument("--top")
     parser.add_argument("--ports", help="Verilog port names in subcircuit order, separated by spaces")
+    parser.add_argument("--spef", type=Path, help="routed parasitics: each net's total capacitance goes to VSS")
+    parser.add_argument("--open", action="append", default=[], metavar="CELL:PIN",
+                        help="an output pin that may stay unconnected, such as the unused side of a tie cell")
     args = parser.parse_args(argv)
 
     try:
         text = args.verilog.read_text()
         cell_ports = read_subckt_ports(args.cells)
         order = args.ports.split() if args.ports else None
-        spice, count = convert(text, cell_ports, args.top, order, source=str(args.verilog))
+        open_pins = set()
+        for item in args.open:
+            cell, _, pin = item.partition(":")
+            if not cell or not pin:
+                raise NetlistError(f"--open {item!r} is not CELL:PIN")
+            open_pins.add((cell, pin))
+        wire_caps = read_spef_caps(args.spef.read_text()) if args.spef else None
+        source = str(args.verilog) + (f" with wire capacitance from {args.spef}" if args.spef else "")
+        spice, count = convert(text, cell_ports, args.top, order, source=source, open_pins=open_pins,
+                               wire_caps=wire_caps, caps_source=str(args.spef))
     except (NetlistError, OSError) as error:
         print(f"verilog_to_spice: {error}", file=sys.stderr)
         return 1

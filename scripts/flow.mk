@@ -1,0 +1,33 @@
+# Stock OpenROAD flow on the logic, and the macro bench on its routed netlist
+
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/ocarina_ctrl/base
+FLOW_SOURCES := rtl/ocarina_ctrl.sv $(wildcard flow/ocarina_ctrl/*) scripts/flow_ctrl.sh ocarina/measure/flow.py
+
+.PHONY: flow macro-routed
+
+# figures.txt is written only when the whole run and its figures succeeded.
+$(FLOW_WORK)/figures.txt: $(FLOW_SOURCES)
+	mkdir -p $(FLOW_WORK)
+	rm -f $@
+	bash scripts/flow_ctrl.sh $(FLOW_WORK) > $@.part
+	mv $@.part $@
+
+flow: $(FLOW_WORK)/figures.txt
+	cat $<
+
+# The routed netlist keeps the synthesised one's port order. The tie cell's unused LO side is
+# left on a node of its own.
+$(FLOW_WORK)/ocarina_ctrl.spice: $(FLOW_WORK)/figures.txt scripts/verilog_to_spice.py
+	python3 scripts/verilog_to_spice.py --top ocarina_ctrl --ports "$(CTRL_PORTS)" \
+		--spef $(FLOW_RESULTS)/6_final.spef --open sky130_fd_sc_hd__conb_1:LO \
+		$(FLOW_RESULTS)/6_final.v $(CTRL_CELL_SPICE) $@
+
+build/bench/macro_routed.sp: benches/macro.sp scripts/deck_variant.py
+	python3 scripts/deck_variant.py benches/macro.sp $@ \
+		--swap build/ctrl/ocarina_ctrl.spice $(FLOW_WORK)/ocarina_ctrl.spice
+
+# The macro bench at tt on the routed logic, outside CI, into its own folder
+macro-routed: build $(FLOW_WORK)/ocarina_ctrl.spice build/bench/macro_routed.sp
+	signoff sim -D macro_deck=build/bench/macro_routed.sp --out build/signoff/macro_routed \
+		signoff/ocarina.toml macro --corner tt
