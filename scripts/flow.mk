@@ -23,11 +23,14 @@ $(FLOW_WORK)/ocarina_ctrl.spice: $(FLOW_WORK)/figures.txt scripts/verilog_to_spi
 		--spef $(FLOW_RESULTS)/6_final.spef --open sky130_fd_sc_hd__conb_1:LO \
 		$(FLOW_RESULTS)/6_final.v $(CTRL_CELL_SPICE) $@
 
-build/bench/macro_routed.sp: benches/macro.sp scripts/deck_variant.py
-	python3 scripts/deck_variant.py benches/macro.sp $@ \
-		--swap build/ctrl/ocarina_ctrl.spice $(FLOW_WORK)/ocarina_ctrl.spice
+# A copy of the macro deck that includes the routed logic, and a copy of the configuration that
+# runs it as the macro bench, so that the configuration CI reads is left as it is
+build/bench/macro_routed.sp build/bench/macro_routed/ocarina.toml &: benches/macro.sp signoff/ocarina.toml \
+		scripts/deck_variant.py
+	python3 scripts/deck_variant.py benches/macro.sp build/bench/macro_routed.sp \
+		--swap build/ctrl/ocarina_ctrl.spice $(FLOW_WORK)/ocarina_ctrl.spice \
+		--config signoff/ocarina.toml build/bench/macro_routed/ocarina.toml
 
 # The macro bench at tt on the routed logic, outside CI, into its own folder
-macro-routed: build $(FLOW_WORK)/ocarina_ctrl.spice build/bench/macro_routed.sp
-	signoff sim -D macro_deck=build/bench/macro_routed.sp --out build/signoff/macro_routed \
-		signoff/ocarina.toml macro --corner tt
+macro-routed: build $(FLOW_WORK)/ocarina_ctrl.spice build/bench/macro_routed.sp build/bench/macro_routed/ocarina.toml
+	signoff sim --out build/signoff/macro_routed build/bench/macro_routed/ocarina.toml macro --corner tt
