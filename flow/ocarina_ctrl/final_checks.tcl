@@ -1,4 +1,4 @@
-# Timing of the routed ocarina_ctrl against the committed constraints, for scripts/flow_figures.py
+# Timing of the routed ocarina_ctrl against the committed constraints, read by ocarina.measure.flow
 set report_path $::env(REPORTS_DIR)/6_ocarina_checks.rpt
 set paths_path $::env(REPORTS_DIR)/6_ocarina_paths.rpt
 
