@@ -346,3 +346,29 @@ cleared Q only on a change of ``q_clr_n``, and its ``initial q = 'x`` ran after 
 time 0, so the clear was lost. The clear is now taken as a level: a loop starts Q unknown,
 clears it whenever ``q_clr_n`` is low, and then waits for ``q_clr_n`` to change. Both tests give
 0 unknown outputs and 0 failures since (``signoff sim signoff/ocarina.toml logic``).
+
+The stock flow and the logic's named cells
+------------------------------------------
+
+The first runs of the stock flow on ``ocarina_ctrl`` stopped four times (``doc/flow.md`` has the
+settings that came out of them):
+
+- OpenROAD stopped at ``link_design`` with "stoi". It reads a ``dont_touch`` attribute as an
+  integer, and the RTL gives ``"true"``. The flow's own Yosys run now sets it to 1.
+- The clock tree builder stopped with ODB-0370 on ``wordline_gate``, trying to buffer CLK in front
+  of dont_touch sinks. The logic gets no clock tree: CLK must reach the wordline gate unbuffered
+  anyway.
+- Every input latch showed 3.7 ns short of hold. The timer took the latches' closing edge through
+  ``act_dly``, the delay chain and ``latch_gate``'s B pin, which only ever moves their opening
+  edge. That arc is disabled in the SDC, and a check stops the flow if the timer cuts the act
+  loop anywhere other than at ``sel``.
+- Hold repair stopped with RSZ-3009, because it cannot buffer in front of dont_touch latches: the
+  slack was -0.22 ns with no input hold and 0.05 ns with 0.5 ns. The pins' hold is now stated as
+  1 ns after CLK rises, which the datasheet gives.
+- The done flop showed a removal miss of 2.2 ns, because SAE was given as latency alone and the
+  timer paired CLK's release of the reset with the previous cycle's SAE. SAE's edge is now placed
+  at its earliest return, 0.6 ns after CLK.
+
+Under ``make -j3`` the flow lost a floorplan rule ("No rule to make target 2_1_floorplan.sdc"),
+because the flow's make joined the parent make's job server. ``scripts/flow_ctrl.sh`` now clears
+the parent's make variables before it starts the flow.

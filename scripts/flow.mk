@@ -31,6 +31,13 @@ build/bench/macro_routed.sp build/bench/macro_routed/ocarina.toml &: benches/mac
 		--swap build/ctrl/ocarina_ctrl.spice $(FLOW_WORK)/ocarina_ctrl.spice \
 		--config signoff/ocarina.toml build/bench/macro_routed/ocarina.toml
 
-# The macro bench at tt on the routed logic, outside CI, into its own folder
-macro-routed: build $(FLOW_WORK)/ocarina_ctrl.spice build/bench/macro_routed.sp build/bench/macro_routed/ocarina.toml
-	signoff sim --out build/signoff/macro_routed build/bench/macro_routed/ocarina.toml macro --corner tt
+# The macro bench on the routed logic at every corner, outside CI, each corner into its own folder;
+# make -j5 macro-routed runs the five at once (2.8 GB each)
+ROUTED_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+
+macro-routed: $(addprefix macro-routed-,$(ROUTED_CORNERS))
+
+macro-routed-%: build $(FLOW_WORK)/ocarina_ctrl.spice build/bench/macro_routed.sp build/bench/macro_routed/ocarina.toml
+	signoff sim --out build/signoff/macro_routed_$* build/bench/macro_routed/ocarina.toml macro --corner $* \
+		> build/bench/macro_routed_$*.log 2>&1 || { tail -n 20 build/bench/macro_routed_$*.log; exit 1; }
+	tail -n 4 build/bench/macro_routed_$*.log

@@ -17,6 +17,9 @@ for tool in openroad yosys klayout; do
 done
 [ -f "$flow_home/Makefile" ] || { echo "flow_ctrl: no ORFS flow at $flow_home" >&2; exit 1; }
 
+# The flow's make must not join a parent make's job server: under make -j it lost a floorplan rule.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # Every run starts from synthesis
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 

@@ -69,7 +69,7 @@ finds an unconstrained endpoint, an unclocked register or a port without a delay
 
 The latches are dont_touch, so the flow cannot put a hold buffer in front of them. Their hold time
 at the pins is therefore the host's, and it is 1 ns after CLK rises. The macro bench changes its
-inputs 5 ns after the edge. With 0.5 ns the flow stopped in the repair after global routing
+inputs 5 ns after CLK falls, 30 ns after it rises. With 0.5 ns the flow stopped in the repair after global routing
 (RSZ-3009), because one latch had 0.05 ns of slack, under the 0.1 ns margin, and no buffer could be
 placed.
 
