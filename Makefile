@@ -11,7 +11,7 @@ GENERATED := spice/ocarina_column.sp spice/ocarina_replica.sp spice/ocarina_rowd
 
 all: build macro
 
-build: ctrl netlists stimulus sizing layout bench
+build: ctrl routed netlists stimulus sizing layout bench
 
 include scripts/ctrl.mk
 include scripts/tables.mk

@@ -1,6 +1,6 @@
 * macro: checkerboard and inverse written and read back through the whole macro at 20 MHz
 .include ../spice/ocarina_sram16x16.sp
-.include ../build/ctrl/ocarina_ctrl.spice
+.include ../build/flow/ocarina_ctrl.spice
 .include macro_stimulus.inc
 
 * The macro's blocks are placed at the top level, wired exactly as in ocarina_sram16x16, because

@@ -3,7 +3,7 @@
 .include ../spice/ocarina_column.sp
 .include ../spice/ocarina_replica.sp
 .include ../spice/ocarina_rowdec.sp
-.include ../build/ctrl/ocarina_ctrl.spice
+.include ../build/flow/ocarina_ctrl.spice
 .param vdd=1.8 vdda=1.8
 
 * The macro's blocks at the top level, so that every cell's .ic names a node one instance deep, as

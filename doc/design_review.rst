@@ -116,10 +116,9 @@ it. Where nothing covers it yet, the column says so, and the item stands in ``si
      - The precharge ordering was printed but bound by no row, and is simulated on the synthesised
        logic rather than the routed netlist, whose buffers move ``pre_n`` against ``wr_en``.
      - medium
-     - Project rows ``precharge_lead`` and ``precharge_trail`` at every corner. The macro bench is
-       to use the flow's final netlist once the flow is built.
-     - macro bench on the synthesised logic. The routed netlist is not simulated yet (pending
-       with the flow).
+     - Project rows ``precharge_lead`` and ``precharge_trail`` at every corner. The macro bench
+       simulates the flow's final netlist with its extracted wire loads.
+     - macro bench at every corner on the routed logic (``build/flow/ocarina_ctrl.spice``).
    * - R9
      - With m = 16 and t_rep at least t_det, the split at SAE was 1589 to 1935 mV at codes 0, 4
        and 7 at every corner, so the code moved only the access time.

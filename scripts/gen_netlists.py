@@ -263,7 +263,7 @@ def macro():
     latched_data = " ".join(f"dq{bit}" for bit in range(COLUMNS))
     lines = [HEADER.format(name="ocarina_sram16x16", what="16 x 16 SRAM macro")]
     lines += [f".include {name}.sp" for name in ("ocarina_column", "ocarina_replica", "ocarina_rowdec")]
-    lines += ["* ocarina_ctrl is the synthesised logic, build/ctrl/ocarina_ctrl.spice, included by the testbench", ""]
+    lines += ["* ocarina_ctrl is the logic as the stock flow routed it, build/flow/ocarina_ctrl.spice, included by the testbench", ""]
     lines += [f".subckt ocarina_sram16x16 vdd vss vdda clk rst_n cen wen {address} {data} {outputs} trim0 trim1 trim2",
               "* logic",
               f"xctrl clk rst_n cen wen {address} {data} sae {latched_address} {latched_data} wl_en rd_en wr_en pre_n q_clr_n vdd vss ocarina_ctrl",

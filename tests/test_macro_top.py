@@ -13,7 +13,7 @@ SPEC.loader.exec_module(macro_top)
 
 MACRO = (ROOT / "spice" / "ocarina_sram16x16.sp").read_text()
 BLOCK_FILES = ["spice/ocarina_column.sp", "spice/ocarina_replica.sp", "spice/ocarina_rowdec.sp",
-               "build/ctrl/ocarina_ctrl.spice"]
+               "build/flow/ocarina_ctrl.spice"]
 
 SMALL = """* small macro
 .subckt ocarina_sram16x16 vdd vss vdda a y

@@ -124,39 +124,32 @@ rests on are short against the 50 ns cycle.
 
 ## The routed netlist in the macro bench
 
-`make macro-routed` runs the macro bench at tt on the flow's final netlist in place of the
-synthesised one. `scripts/verilog_to_spice.py` writes `6_final.v` as the subcircuit
-`build/flow/ocarina_ctrl.spice`, with the synthesised netlist's port order. It adds each net's
-total extracted capacitance from `6_final.spef` (to ground and coupled, all taken to VSS) as one
-capacitor, and leaves the tie cell's unused LO on a node of its own. The tap and filler cells are
-not in `6_final.v`, and they hold no devices in the kit's SPICE. `scripts/deck_variant.py` then
-writes `build/bench/macro_routed.sp`, the macro deck with the routed netlist included instead, and
-`build/bench/macro_routed/ocarina.toml`, a copy of the configuration whose macro bench runs that
-deck. `signoff sim` runs it at tt into `build/signoff/macro_routed`. `signoff/ocarina.toml` is not
-changed, so CI's macro bench still simulates the synthesised netlist, and CI does not run this
-target.
+The macro and standby benches simulate the logic as the flow routed it. `make build` runs the flow
+into `build/flow` (`make routed`), and `scripts/verilog_to_spice.py` writes `6_final.v` as the
+subcircuit `build/flow/ocarina_ctrl.spice`, with the synthesised netlist's port order. It adds each
+net's total extracted capacitance from `6_final.spef` (to ground and coupled, all taken to VSS) as
+one capacitor, and leaves the tie cell's unused LO on a node of its own. The tap and filler cells
+are not in `6_final.v`, and they hold no devices in the kit's SPICE. The synthesised netlist in
+`build/ctrl` is still built, and its tests still run, but no bench includes it.
 
 The routed netlist's largest wire loads are 21 fF on `gate_n` and 19 fF on RST_N. Every other net is
 under 5 fF.
 
-| Figure at tt | Synthesised | Routed (flow of 040bb22) |
-|---|---|---|
-| `bits_correct` | 512 | 512 |
-| `read_access_ns` | 1.29 | 1.30 |
-| `t_clk_wlen_ns` | 0.23 | 0.24 |
-| `bitline_split_mv` | 565 | 543 |
-| `precharge_lead_margin_ps` | 321 | 318 |
-| `precharge_trail_margin_ps` | 966 | 1053 |
-| `supply_current_ua` | 68.1 | 68.7 |
-| `energy_logic_pj` | 1.47 | 1.55 |
+Before the switch, the macro bench ran on the routed netlist at tt, ss_cold and ff_hot through a
+copy of the deck (the flow of 040bb22, `signoff sim` at each corner). Against the synthesised
+netlist (the CI run of e914df0 for bits, access and current, the run of 91871a5 for the rest at
+tt):
 
-The synthesised column takes `bits_correct`, `read_access_ns` and `supply_current_ua` from the CI
-run of e914df0 and the other rows from the run of 91871a5 that the README's results come from. The
-commits between them leave the macro deck and its netlists as they were (`scripts/macro_top.py`
-gained an option that only the standby bench uses). The routed figures come from one run of the
-macro bench at tt on the netlist and SPEF that the flow writes at 040bb22. That run was started
-through a configuration variable, before the target took its present form, and the run deck that the
-present target hands to ngspice is the same line for line. It took about 9 minutes of wall time at
-full use of one core, with up to three other workers' runs on the machine, and ps showed 2.8 GiB
-resident. It was run at tt only. The least precharge margins of the synthesised netlist are 260 ps
-and 693 ps, at ff_hot, and the routed netlist has not been run there.
+| Figure | tt, synthesised | tt, routed | ss_cold, routed | ff_hot, routed |
+|---|---|---|---|---|
+| `bits_correct` | 512 | 512 | 512 | 512 |
+| `read_access_ns` | 1.29 | 1.30 | 2.05 | 1.00 |
+| `t_clk_wlen_ns` | 0.23 | 0.24 | 0.40 | 0.19 |
+| `bitline_split_mv` | 565 | 543 | 540 | 553 |
+| `precharge_lead_margin_ps` | 321 | 318 | 529 | 263 |
+| `precharge_trail_margin_ps` | 966 | 1053 | 890 | 749 |
+| `supply_current_ua` | 68.1 | 68.7 | 59.6 | 112.3 |
+| `energy_logic_pj` | 1.47 | 1.55 | 1.19 | 2.16 |
+
+The CI run's figures at every corner are in
+`README.md` and `doc/datasheet.md`.
