@@ -154,13 +154,34 @@ module ocarina_periphery_model #(
     always @(wr_en) wr_en_late <= #(clk_to_wl_en_ns) wr_en;
     always @(pre_n) pre_n_late <= #(pre_n ? clk_to_pre_off_ns : clk_to_pre_on_ns) pre_n;
 
+    // wl_en rises ahead of pre_n, so precharge is judged against the wordline itself, which rises
+    // through the decoder and the lead stages and falls through the decoder alone. The write
+    // drivers are left out of the check, because the logic gates wr_en with pre_n, and wr_en_late
+    // leads pre_n_late only because each takes its own delay from CLK.
+    logic wordline = 1'b0;
+
+    function automatic real wordline_rise_ns();
+        real lead;
+        lead = 0.0;
+        if ($isunknown(trim)) begin
+            for (int code = 0; code < 8; code++)
+                if (lead_ns[code] > lead)
+                    lead = lead_ns[code];
+        end else begin
+            lead = lead_ns[trim];
+        end
+        return wl_en_to_rwl_ns + lead;
+    endfunction
+
+    always @(wl_en_late) wordline <= #(wl_en_late === 1'b1 ? wordline_rise_ns() : wl_en_to_rwl_ns) wl_en_late;
+
     // Array
     logic [15:0] memory [0:15];
     integer contentions = 0;
 
-    // A wordline or write driver against an open precharge corrupts the word.
-    always @(wl_en_late or wr_en_late or pre_n_late) begin
-        if ((wl_en_late || wr_en_late) && pre_n_late !== 1'b1) begin
+    // A wordline against an open precharge corrupts the word.
+    always @(wordline or pre_n_late) begin
+        if (wordline && pre_n_late !== 1'b1) begin
             contentions = contentions + 1;
             memory[a_q] = 'x;
         end
@@ -261,7 +282,5 @@ module ocarina_periphery_model #(
         else if (q_clr_n !== 1'b1)
             q = 'x;
     end
-
-    initial q = 'x;
 
 endmodule
