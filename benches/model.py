@@ -1,0 +1,190 @@
+#!/usr/bin/env python3
+"""Model bench: block runs, the model's table, the model in Icarus and one transistor read."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from ocarina.measure import MeasureError, format_figure, supply_voltage  # noqa: E402
+from ocarina.measure import model  # noqa: E402
+from ocarina.model_stimulus import DEFAULT_CODE, LogicPlan, MacroReadPlan, ReplicaPlan  # noqa: E402
+from ocarina.waveform import RawFileError, read_raw  # noqa: E402
+
+BENCHES = ROOT / "benches"
+CTRL_NETLIST = ROOT / "build/ctrl/ocarina_ctrl.spice"
+MACRO_TOP = ROOT / "build/bench/macro_top.inc"
+RTL = [ROOT / "rtl/ocarina_ctrl.sv", ROOT / "rtl/ocarina_model.sv", BENCHES / "model_tb.sv"]
+BLOCKS = ("ocarina_column", "ocarina_replica", "ocarina_rowdec", "ocarina_bitcell")
+ROWS = 16
+COLUMNS = 16
+
+# ngspice reports these and still exits 0
+SPICE_FAILURES = re.compile(r"^(Error|ERROR)\b|[Tt]imestep too small|singular matrix|aborted|simulation interrupted", re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def kit_cells():
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return pdk / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def kit_verilog():
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    folder = pdk / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    return [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
+
+
+def subcircuit_body(netlist, name):
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", netlist, re.M | re.S | re.I)
+    if not match:
+        raise BenchError(f"$SIGNOFF_NETLIST holds no subcircuit {name}")
+    return match.group(0)
+
+
+def storage_node(netlist, instance, row, side):
+    """A column cell's storage node. The extraction flattens the cells into xcell<row>_<side>,
+    and the schematic keeps them as instances xcell<row> of ocarina_bitcell."""
+    body = subcircuit_body(netlist, "ocarina_column")
+    if re.search(rf"\bxcell{row}_{side}\b", body):
+        return f"{instance}.xcell{row}_{side}"
+    if re.search(rf"^xcell{row}\s", body, re.M | re.I) and re.search(rf"\s{side}\s", subcircuit_body(netlist, "ocarina_bitcell")):
+        return f"{instance}.xcell{row}.{side}"
+    raise BenchError(f"cell {row} of ocarina_column has no storage node {side} in $SIGNOFF_NETLIST")
+
+
+def seed_lines(netlist, instances):
+    """Cells start from a checkerboard, as a written array would, because a symmetric cell
+    otherwise ramps up at its metastable point."""
+    conditions = []
+    for instance in instances:
+        for row in range(ROWS):
+            side = "q" if row % 2 == 0 else "qb"
+            conditions.append(f"v({storage_node(netlist, instance, row, side)})=0.3")
+    return [".ic " + " ".join(conditions[first:first + 8]) for first in range(0, len(conditions), 8)]
+
+
+def deck(title, body, includes, extra=()):
+    lines = [f"* {title}"] + [f".include {path}" for path in includes] + list(extra)
+    return "\n".join(lines) + "\n" + body + ".end\n"
+
+
+def run_spice(folder, name, text, raw):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    report = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {path.name}, see {log.name}")
+    failure = SPICE_FAILURES.search(report)
+    if failure:
+        raise BenchError(f"ngspice reported '{failure.group(0)}' on {path.name}, see {log.name}")
+    try:
+        return read_raw(folder / raw)
+    except RawFileError as exc:
+        raise BenchError(str(exc)) from None
+
+
+def run_model(folder, table):
+    binary = folder / "model_tb.vvp"
+    compile_log = folder / "model_iverilog.log"
+    sources = [str(path) for path in kit_verilog() + RTL]
+    with open(compile_log, "w") as output:
+        result = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "model_tb",
+                                 "-o", str(binary)] + sources, stdout=output, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed, see {compile_log.name}")
+    result = subprocess.run(["vvp", "-n", str(binary), f"+ocarina_table={table}"], cwd=folder,
+                            capture_output=True, text=True)
+    (folder / "model_tb.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or result.stderr.strip():
+        raise BenchError("the model's testbench failed, see model_tb.log")
+    return model.model_reads(result.stdout)
+
+
+def measure():
+    folder = Path(environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER")
+    netlist_path = environment("SIGNOFF_NETLIST")
+    corner = environment("SIGNOFF_CORNER")
+    vdd = supply_voltage()
+    netlist = Path(netlist_path).read_text()
+    for name in BLOCKS:
+        subcircuit_body(netlist, name)
+    for path in (CTRL_NETLIST, MACRO_TOP, kit_cells()):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing (make build)")
+    blocks = [header, netlist_path, kit_cells()]
+    figures = {}
+
+    # replica block run
+    plan = ReplicaPlan()
+    probes = [
+        f"ecell_q cell_q 0 {storage_node(netlist, 'xcol', 5, 'q')} 0 1",
+        f"ecell_qb cell_qb 0 {storage_node(netlist, 'xcol', 5, 'qb')} 0 1",
+        "eread_q read_q 0 xread_cell.q 0 1",
+    ]
+    extra = seed_lines(netlist, ["xcol"]) + [".ic v(xread_cell.qb)=0.3"] + probes + [plan.text()]
+    text = deck(f"model bench, replica block run at {corner}", (BENCHES / "model_replica.inc").read_text(), blocks, extra)
+    table, block = model.replica_table(run_spice(folder, "model_replica", text, "model_replica.raw"), vdd, plan)
+    figures |= block
+
+    # logic block run
+    plan = LogicPlan()
+    text = deck(f"model bench, logic block run at {corner}", (BENCHES / "model_logic.inc").read_text(),
+                blocks + [CTRL_NETLIST], [plan.text()])
+    table |= model.logic_table(run_spice(folder, "model_logic", text, "model_logic.raw"), vdd, plan)
+
+    # the model, from the table of this corner
+    table_path = folder / "model_table.txt"
+    table_path.write_text(model.table_text(table, corner))
+    figures |= model.model_figures(*run_model(folder, table_path))
+
+    # transistor read of the whole macro, its blocks placed as in the macro bench
+    plan = MacroReadPlan()
+    top = ["* the macro's blocks at the top level, from build/bench/macro_top.inc without its supply probes"]
+    top += [line for line in MACRO_TOP.read_text().splitlines() if not line.startswith(("*", ".probe"))]
+    columns = [f"xcol{column}" for column in range(COLUMNS)]
+    extra = top + seed_lines(netlist, columns) + [plan.text()]
+    text = deck(f"model bench, transistor read at {corner}", (BENCHES / "model_read.inc").read_text(),
+                blocks + [CTRL_NETLIST], extra)
+    figures |= model.macro_read(run_spice(folder, "model_read", text, "model_read.raw"), vdd, plan, figures["trip_v"])
+
+    # figures
+    figures["access_error_pct"] = model.access_error_pct(figures[f"access_code{DEFAULT_CODE}_ns"],
+                                                         figures["transistor_access_ns"])
+    for stage in model.STAGES:
+        key = {"clk_to_wl_en": "clk_to_wl_en_ns", "wl_en_to_rwl": "wl_en_to_rwl_ns", "sae_to_q": "sae_to_q_ns",
+               "rep": f"rep_ns_{DEFAULT_CODE}", "det": f"det_ns_{DEFAULT_CODE}"}[stage]
+        figures[f"table_{stage}_ns"] = table[key]
+    return figures
+
+
+def main():
+    try:
+        figures = measure()
+    except (BenchError, MeasureError, RawFileError, OSError) as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {format_figure(value)}")
+
+
+if __name__ == "__main__":
+    main()
