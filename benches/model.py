@@ -12,7 +12,9 @@ sys.path.insert(0, str(ROOT))
 
 from ocarina.measure import MeasureError, format_figure, supply_voltage  # noqa: E402
 from ocarina.measure import model  # noqa: E402
-from ocarina.model_stimulus import DEFAULT_CODE, LogicPlan, MacroReadPlan, ReplicaPlan  # noqa: E402
+from ocarina.model_stimulus import (  # noqa: E402
+    DEFAULT_CODE, LogicPlan, MacroReadPlan, NetlistError, ReplicaPlan, seed_lines, storage_node, subcircuit_body,
+)
 from ocarina.waveform import RawFileError, read_raw  # noqa: E402
 
 BENCHES = ROOT / "benches"
@@ -20,11 +22,11 @@ CTRL_NETLIST = ROOT / "build/ctrl/ocarina_ctrl.spice"
 MACRO_TOP = ROOT / "build/bench/macro_top.inc"
 RTL = [ROOT / "rtl/ocarina_ctrl.sv", ROOT / "rtl/ocarina_model.sv", BENCHES / "model_tb.sv"]
 BLOCKS = ("ocarina_column", "ocarina_replica", "ocarina_rowdec", "ocarina_bitcell")
-ROWS = 16
 COLUMNS = 16
 
 # ngspice reports these and still exits 0
-SPICE_FAILURES = re.compile(r"^(Error|ERROR)\b|[Tt]imestep too small|singular matrix|aborted|simulation interrupted", re.M)
+SPICE_FAILURES = re.compile(
+    r"^(Error|ERROR)\b|[Tt]imestep too small|singular matrix|aborted|simulation interrupted", re.M)
 
 
 class BenchError(Exception):
@@ -47,35 +49,6 @@ def kit_verilog():
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     folder = pdk / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
     return [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
-
-
-def subcircuit_body(netlist, name):
-    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", netlist, re.M | re.S | re.I)
-    if not match:
-        raise BenchError(f"$SIGNOFF_NETLIST holds no subcircuit {name}")
-    return match.group(0)
-
-
-def storage_node(netlist, instance, row, side):
-    """A column cell's storage node. The extraction flattens the cells into xcell<row>_<side>,
-    and the schematic keeps them as instances xcell<row> of ocarina_bitcell."""
-    body = subcircuit_body(netlist, "ocarina_column")
-    if re.search(rf"\bxcell{row}_{side}\b", body):
-        return f"{instance}.xcell{row}_{side}"
-    if re.search(rf"^xcell{row}\s", body, re.M | re.I) and re.search(rf"\s{side}\s", subcircuit_body(netlist, "ocarina_bitcell")):
-        return f"{instance}.xcell{row}.{side}"
-    raise BenchError(f"cell {row} of ocarina_column has no storage node {side} in $SIGNOFF_NETLIST")
-
-
-def seed_lines(netlist, instances):
-    """Cells start from a checkerboard, as a written array would, because a symmetric cell
-    otherwise ramps up at its metastable point."""
-    conditions = []
-    for instance in instances:
-        for row in range(ROWS):
-            side = "q" if row % 2 == 0 else "qb"
-            conditions.append(f"v({storage_node(netlist, instance, row, side)})=0.3")
-    return [".ic " + " ".join(conditions[first:first + 8]) for first in range(0, len(conditions), 8)]
 
 
 def deck(title, body, includes, extra=()):
@@ -135,13 +108,15 @@ def measure():
 
     # replica block run
     plan = ReplicaPlan()
+    # the written cell's nodes and the read-current cell's read side, under names the deck saves
     probes = [
         f"ecell_q cell_q 0 {storage_node(netlist, 'xcol', 5, 'q')} 0 1",
         f"ecell_qb cell_qb 0 {storage_node(netlist, 'xcol', 5, 'qb')} 0 1",
         "eread_q read_q 0 xread_cell.q 0 1",
     ]
     extra = seed_lines(netlist, ["xcol"]) + [".ic v(xread_cell.qb)=0.3"] + probes + [plan.text()]
-    text = deck(f"model bench, replica block run at {corner}", (BENCHES / "model_replica.inc").read_text(), blocks, extra)
+    text = deck(f"model bench, replica block run at {corner}", (BENCHES / "model_replica.inc").read_text(),
+                blocks, extra)
     table, block = model.replica_table(run_spice(folder, "model_replica", text, "model_replica.raw"), vdd, plan)
     figures |= block
 
@@ -169,9 +144,9 @@ def measure():
     # figures
     figures["access_error_pct"] = model.access_error_pct(figures[f"access_code{DEFAULT_CODE}_ns"],
                                                          figures["transistor_access_ns"])
-    for stage in model.STAGES:
-        key = {"clk_to_wl_en": "clk_to_wl_en_ns", "wl_en_to_rwl": "wl_en_to_rwl_ns", "sae_to_q": "sae_to_q_ns",
-               "rep": f"rep_ns_{DEFAULT_CODE}", "det": f"det_ns_{DEFAULT_CODE}"}[stage]
+    stages = {"clk_to_wl_en": "clk_to_wl_en_ns", "wl_en_to_rwl": "wl_en_to_rwl_ns", "rep": f"rep_ns_{DEFAULT_CODE}",
+              "det": f"det_ns_{DEFAULT_CODE}", "sae_to_q": "sae_to_q_ns"}
+    for stage, key in stages.items():
         figures[f"table_{stage}_ns"] = table[key]
     return figures
 
@@ -179,7 +154,7 @@ def measure():
 def main():
     try:
         figures = measure()
-    except (BenchError, MeasureError, RawFileError, OSError) as exc:
+    except (BenchError, MeasureError, NetlistError, RawFileError, OSError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         sys.exit(1)
     for name, value in figures.items():

@@ -1,5 +1,6 @@
-"""Cycle plans and PWL sources of the model bench's block runs and its transistor read."""
+"""Cycle plans, PWL sources and cell seeds of the model bench's block runs and its transistor read."""
 
+import re
 from dataclasses import dataclass
 
 EDGE_NS = 0.1
@@ -7,7 +8,12 @@ SUPPLY_RAMP_NS = 50.0
 DEFAULT_CODE = 4
 CODES = tuple(range(8))
 BITS = 16
+ROWS = 16
 POINTS_PER_LINE = 6
+
+
+class NetlistError(ValueError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -281,3 +287,35 @@ class MacroReadPlan:
 
     def text(self):
         return _stop_line(self.stop_ns) + "\n" + self.pins().text()
+
+
+# Cell seeds
+
+def subcircuit_body(netlist, name):
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", netlist, re.M | re.S | re.I)
+    if not match:
+        raise NetlistError(f"the netlist holds no subcircuit {name}")
+    return match.group(0)
+
+
+def storage_node(netlist, instance, row, side):
+    """A column cell's storage node. The extraction flattens the cells into xcell<row>_<side>,
+    and the schematic keeps them as instances xcell<row> of ocarina_bitcell."""
+    body = subcircuit_body(netlist, "ocarina_column")
+    if re.search(rf"\bxcell{row}_{side}\b", body):
+        return f"{instance}.xcell{row}_{side}"
+    if (re.search(rf"^xcell{row}\s.*\bocarina_bitcell\s*$", body, re.M | re.I)
+            and re.search(rf"\s{side}\s", subcircuit_body(netlist, "ocarina_bitcell"))):
+        return f"{instance}.xcell{row}.{side}"
+    raise NetlistError(f"cell {row} of ocarina_column has no storage node {side}")
+
+
+def seed_lines(netlist, instances):
+    """Cells start from a checkerboard, as a written array would, because a symmetric cell
+    otherwise ramps up at its metastable point."""
+    conditions = []
+    for instance in instances:
+        for row in range(ROWS):
+            side = "q" if row % 2 == 0 else "qb"
+            conditions.append(f"v({storage_node(netlist, instance, row, side)})=0.3")
+    return [".ic " + " ".join(conditions[first:first + 8]) for first in range(0, len(conditions), 8)]

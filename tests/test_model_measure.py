@@ -3,6 +3,7 @@ import pytest
 
 from ocarina.measure import MeasureError
 from ocarina.measure import model
+from ocarina import model_stimulus as stimulus
 from ocarina.model_stimulus import CODES, DEFAULT_CODE, LogicPlan, MacroReadPlan, Pins, ReplicaPlan, checkerboard
 
 VDD = 1.8
@@ -387,3 +388,35 @@ def test_macro_read_plan_changes_every_bit_in_its_last_read():
     assert before_first == 0
     assert last.data ^ before_last == 0xFFFF
     assert first.data == checkerboard(5) == 0x5555
+
+
+# Cell seeds on the extraction and on the schematic
+
+BITCELL = """.subckt ocarina_bitcell bl blb wl vdda vss
+xpu_l q  qb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xpg_l bl  wl q  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+xpg_r blb wl qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+.ends ocarina_bitcell
+"""
+
+
+def column(lines):
+    return ".subckt ocarina_column wl0 wl1 bl blb vdda vss\n" + "\n".join(lines) + "\n.ends ocarina_column\n" + BITCELL
+
+
+def test_storage_node_follows_the_netlist():
+    extracted = column([f"X{row} xcell{row}_q wl{row} bl vss nfet w=0.42 l=0.18" for row in range(16)]
+                       + [f"C{row} xcell{row}_qb vss 1e-16" for row in range(16)])
+    schematic = column([f"xcell{row} bl blb wl{row} vdda vss ocarina_bitcell" for row in range(16)])
+    assert stimulus.storage_node(extracted, "xcol3", 5, "qb") == "xcol3.xcell5_qb"
+    assert stimulus.storage_node(schematic, "xcol3", 5, "qb") == "xcol3.xcell5.qb"
+    lines = stimulus.seed_lines(extracted, ["xcol0", "xcol1"])
+    assert len(lines) == 4
+    assert lines[0].startswith(".ic v(xcol0.xcell0_q)=0.3 v(xcol0.xcell1_qb)=0.3")
+
+
+def test_storage_node_refuses_a_netlist_without_the_cell():
+    with pytest.raises(stimulus.NetlistError, match="cell 5"):
+        stimulus.storage_node(column(["xcell4 bl blb wl4 vdda vss ocarina_bitcell"]), "xcol", 5, "q")
+    with pytest.raises(stimulus.NetlistError, match="no subcircuit ocarina_column"):
+        stimulus.storage_node(BITCELL, "xcol", 5, "q")

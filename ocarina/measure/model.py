@@ -16,7 +16,6 @@ TABLE_KEYS = (
      "pre_on_to_sae_low_ns", "write_ns", "dv_det_v", "load_ratio", "slew_v_per_ns"]
     + [f"{name}_ns_{code}" for code in CODES for name in ("rep", "det", "lead")]
 )
-STAGES = ("clk_to_wl_en", "wl_en_to_rwl", "rep", "det", "sae_to_q")
 
 # Icarus rounds each of the model's five stage delays to 1 ps, so its Q may differ from its own
 # access_ns output by up to 2.5 ps.

@@ -1,0 +1,181 @@
+# Real-number model
+
+`rtl/ocarina_model.sv` is the macro as SystemVerilog. It uses the logic's own RTL
+(`rtl/ocarina_ctrl.sv`) and a timed model of the periphery, so a testbench sees the same ports and
+the same sequencing as on the transistors. The periphery takes every delay from a table of one
+corner. A read's access time is
+
+    access = clk_to_wl_en + wl_en_to_rwl + t_rep + t_det + sae_to_q
+
+and its split at SAE is
+
+    split = dV_det m / k + S (t_det - t_lead),    k = 8 - TRIM
+
+where t_rep, t_det and t_lead are taken at the read's own code. Nothing in the table is typed in.
+The model bench measures every entry at each corner from block runs of the transistors, writes the
+table into its run folder, runs the model from that table, and holds the model against a
+transistor read of the whole macro.
+
+## Table
+
+Every delay is taken from 50% to 50%, except that RBL is taken where it crosses the detector's trip
+point.
+
+| Key | Measured as | Block run |
+|---|---|---|
+| `clk_to_wl_en_ns` | CLK rising to `wl_en` rising, averaged over two writes and two reads | logic |
+| `clk_to_pre_off_ns` | CLK rising to `pre_n` rising | logic |
+| `clk_to_pre_on_ns` | CLK falling to `pre_n` falling, through the delay chain | logic |
+| `wl_en_to_rwl_ns` | `wl_en` to the always-on replica wordline, default code | replica |
+| `rep_ns_C` | RWL to RBL at the trip point, code C | replica |
+| `det_ns_C` | RBL at the trip point to SAE, code C | replica |
+| `lead_ns_C` | RWL to the selected wordline, code C | replica |
+| `sae_to_q_ns` | SAE to Q, the slower of Q rising and Q falling, default code | replica |
+| `pre_on_to_sae_low_ns` | `pre_n` falling to SAE falling, default code | replica |
+| `write_ns` | `wl_en` rising to the written cell's two nodes crossing | replica |
+| `dv_det_v` | supply less the detector's trip point | replica |
+| `load_ratio` | m = C_RBL / C_BL, both by a 5 uA, 1 ns charge step into the floating line | replica |
+| `slew_v_per_ns` | S = I_read / C_BL, with I_read drawn by a cell whose wordline and bitlines are held at the supply | replica |
+
+The replica run holds the replica, the row decoder and one extracted column, with the other 15
+columns' gates and wiring lumped on SAE, `iso`, the two wordlines read, `pre_n` and `wr_en`, and Q
+loaded by a flip-flop and 10 fF as in the macro bench. `wl_en` comes from a kit and3 stopped by a
+done flop, `pre_n` from a buf_8 and `wr_en` from an and3 gated by `pre_n` and a buf_4, the logic's
+own cell types. After the supply ramp it writes word 5 twice (the second write flips a known cell
+and gives `write_ns`) and word 6 once. At each code it then reads words 5, 6 and 5. The second and
+third reads, which move Q both ways, are measured, because the first read after a change of code
+can carry history. A charge step on the floating bitline and RBL ends the run. The logic run
+holds the synthesised netlist `build/ctrl/ocarina_ctrl.spice` driving the row decoder, with the 16
+columns' and the replica's gates and wiring lumped on the outputs that load a measured path
+(`pre_n`, `wr_en` and `rd_en`), and the replica's group gates on the replica select line.
+Its data inputs and SAE are held low, so `wl_en` falls with the clock there, which leaves its
+rising edge as it is in the macro.
+
+## The bench
+
+`benches/model.py` is a command bench. At each corner it writes three decks into `$SIGNOFF_DIR`
+around `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the kit's standard cells, and runs them one at a
+time on one ngspice thread. The replica run (`benches/model_replica.inc`) covers 350 ns and the
+logic run (`benches/model_logic.inc`) 160 ns. The transistor read (`benches/model_read.inc`) is the
+whole macro with its logic, placed as in the macro bench from `build/bench/macro_top.inc`, with the
+macro bench's input buffers, trim sources and Q loads. After power-up and reset it writes 0x5555
+into word 5 and 0xAAAA into word 10 and reads both at the macro bench's 20 MHz timing, so Q rises
+from its cleared state and then every bit changes. The transistor access is the slowest CLK to Q
+of the bits that change.
+
+Between the second and third runs the model is compiled in Icarus with the kit's functional cells
+and run by `benches/model_tb.sv`, which writes a pattern and its inverse into two words at each code
+and reads them back, so that the second read changes every bit of Q. CLK to Q is taken from the
+model's Q and checked against its `access_ns` output.
+
+The cells of every deck start from a checkerboard with `.ic`, because a symmetric cell would
+otherwise ramp up at its metastable point. The decks use Gear integration with `trtol=1`, as the
+replica bench does. The transistor read's deck from the tt run was run again with ngspice under
+signoff's start-up file, with the solver settings changed:
+
+| Settings | Analysis time (s) | Read access (ns) |
+|---|---|---|
+| Gear, `trtol=1` (kept) | 167 | 1.2370 |
+| Gear, `trtol=1`, bypass | 148 | 1.2362 |
+| the macro bench's: trapezoidal, default `trtol`, bypass, 10 ns step limit | 80 | 1.2917 |
+
+The macro bench's settings put this read 4.4% late, which agrees with the macro bench's own
+1.293 ns at tt, so the comparison uses the tighter settings.
+
+The bench prints, under `model.`:
+
+| Figure | Meaning |
+|---|---|
+| `access_error_pct` | model against transistors at the default code, held by the row `model_access` |
+| `access_codeC_ns`, `split_codeC_mv` | the model's CLK to Q and split at code C |
+| `split_step_min_mv` | smallest rise of the model's split from one code to the next, held by the project row `model_split_step` |
+| `transistor_access_ns` | the transistor read's slowest CLK to Q |
+| `transistor_*_ns`, `table_*_ns` | the stages of the slowest transistor read beside the table's, for finding a stage that the model misses |
+| `block_split_codeC_mv` | the replica run's own bitline split at SAE |
+| `read_errors`, `transistor_bits_correct` | words read wrong by the model, and bits read right in the transistor read |
+
+It fails if any simulation fails, a measurement is missing, the model's testbench does not finish,
+or the model's Q disagrees with its own `access_ns`.
+
+## Results
+
+From `signoff sim signoff/ocarina.toml model --corner CORNER`, with the column from its
+extraction and the other blocks as schematics, run under `/usr/bin/time -v`, one run at a time. CPU
+is user time, peak is the largest resident size, which is the transistor read's. Repeated runs of
+the same code took 274 to 310 s at tt with the same figures. In the last of them the replica run
+took 86 s, the logic run and the model 17 s, and the transistor read 196 s (wall time).
+
+| Corner | Model access, code 4 (ns) | Transistor read (ns) | Error | Smallest split step (mV) | CPU (s) | Peak (GiB) |
+|---|---|---|---|---|---|---|
+| tt | 1.242 | 1.2370 | 0.40% | 4.07 | 299 | 2.81 |
+| ss_cold | 1.927 | 1.9267 | 0.02% | 3.71 | 292 | 2.81 |
+| fs_hot | 1.565 | 1.5654 | 0.03% | 4.94 | 249 | 2.81 |
+
+The stages agree to within 5 ps at each of these corners. At tt the table gives 0.222, 0.279,
+0.062, 0.240 and 0.439 ns for CLK to `wl_en`, `wl_en` to RWL, t_rep, t_det and SAE to Q, and the
+transistor read 0.222, 0.280, 0.062, 0.238 and 0.435 ns. The corners sf_cold and ff_hot were not
+run.
+
+Per code, the model's access and split beside the replica run's bitline split at SAE on the
+transistors:
+
+| Corner | | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | model access (ns) | 1.211 | 1.217 | 1.223 | 1.230 | 1.242 | 1.258 | 1.290 | 1.374 |
+| tt | model split (mV) | 286 | 291 | 304 | 316 | 350 | 388 | 475 | 714 |
+| tt | transistor split (mV) | 421 | 433 | 457 | 480 | 535 | 596 | 722 | 1046 |
+| ss_cold | model access (ns) | 1.884 | 1.891 | 1.899 | 1.910 | 1.927 | 1.952 | 2.000 | 2.131 |
+| ss_cold | model split (mV) | 270 | 274 | 287 | 299 | 333 | 373 | 464 | 715 |
+| ss_cold | transistor split (mV) | 426 | 436 | 461 | 485 | 541 | 605 | 742 | 1101 |
+| fs_hot | model access (ns) | 1.524 | 1.530 | 1.538 | 1.550 | 1.565 | 1.590 | 1.634 | 1.756 |
+| fs_hot | model split (mV) | 199 | 204 | 215 | 227 | 253 | 286 | 358 | 553 |
+| fs_hot | transistor split (mV) | 289 | 298 | 316 | 334 | 370 | 413 | 502 | 733 |
+
+The transistor splits agree within 8 mV with the replica bench's at codes 0, 4 and 7, as the
+project's README gives them under Replica timing.
+
+## The model's split runs low
+
+The model's split is 0.62 to 0.75 of the transistors' at every code and corner, and it rises with
+the code as theirs does. Two things make the difference, both seen in the tt replica run at code 4.
+First, the replica term dV_det m / k (82 mV) counts RBL falling at the cells' full current, but
+RBL falls 0.88 V, where that current sags, so the bitline gains S t_rep = 198 mV while RBL gets to
+the trip point. Second, the bitline falls faster than S = I_read / C_BL = 3.2 V/ns once the
+wordline is up, at 3.6 to 4.1 V/ns over the middle of the window and 4.9 V/ns in its last quarter,
+as SAE rises. C_BL comes from a 1 ns charge step and holds the whole sense node, which lags the
+bitline by about 60 ps through the isolation devices (Latch saw a tenth of the bitline split, in
+the design failures). The model only uses the split to call a read unknown below 72 mV, so a low
+split errs on the safe side.
+
+## Changes to the model
+
+Two things in `rtl/ocarina_model.sv` were changed while the bench was built:
+
+- The precharge check compared `pre_n` with `wl_en` and `wr_en`, but `pre_n` rises after `wl_en`
+  at each corner run (0.240 against 0.222 ns at tt), because precharge only has to be off before
+  the wordline. Every access counted as a contention and cleared the word, so every read gave an
+  unknown Q. The check now uses a wordline that rises `wl_en_to_rwl_ns + lead_ns` after `wl_en`
+  and falls `wl_en_to_rwl_ns` after it (the wordline's falling edge has no lead stages). The
+  write drivers are left out of it, because the logic gates `wr_en` with `pre_n`, and the model's
+  `wr_en` led `pre_n` only because each takes its own delay from CLK.
+- `initial q = 'x` could run after the reset had cleared Q at time zero, and was dropped. Q starts
+  unknown anyway, as every 4-state variable does.
+
+The ports, table keys and both equations are unchanged.
+
+## Planted fault
+
+`tests/faults/replica_enable_wrong_bit.patch` decodes the replica's four-cell group from TRIM[0]
+instead of TRIM[2], so codes 0 to 7 enable 8, 3, 6, 1, 8, 3, 6 and 1 cells. The model's k still
+follows the code, so the fault reaches the model through t_det, which shortens as more cells pull
+RBL. Applied to a copy of the project (`patch -p1`, `make build`, which does not remake the patched
+netlist, then `signoff sim signoff/ocarina.toml model --corner tt`), it gave:
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| model split (mV) | 286 | 326 | 304 | 451 | 327 | 388 | 413 | 714 |
+| transistor split (mV) | 421 | 596 | 457 | 1046 | 421 | 596 | 457 | 1046 |
+
+`split_step_min_mv` is -123.5 mV at the step from code 3 to code 4, and the row `model_split_step`
+fails. The access error stays at 0.32%, because the transistor read sees the same k as the block
+runs.
