@@ -372,3 +372,16 @@ settings that came out of them):
 Under ``make -j3`` the flow lost a floorplan rule ("No rule to make target 2_1_floorplan.sdc"),
 because the flow's make joined the parent make's job server. ``scripts/flow_ctrl.sh`` now clears
 the parent's make variables before it starts the flow.
+
+Model read every word as unknown
+--------------------------------
+
+The model's first run in Icarus, from a table of measured delays, read an unknown Q at every
+code. Its precharge check counted a contention whenever ``wl_en`` or ``wr_en`` rose while
+``pre_n`` was still low, and cleared the word. But ``pre_n`` rises after ``wl_en`` at each corner
+run (0.240 ns against 0.222 ns after CLK at tt), because precharge only has to be off before the
+wordline, which follows ``wl_en`` by about 0.44 ns. The check now uses the wordline, which the
+model raises ``wl_en_to_rwl_ns + lead_ns`` after ``wl_en`` and lowers ``wl_en_to_rwl_ns`` after
+it, and leaves out ``wr_en``, which the logic gates with ``pre_n``. The model bench's testbench
+now reads every word right at every code (``signoff sim signoff/ocarina.toml model --corner tt``,
+``read_errors`` 0).
