@@ -150,7 +150,7 @@ split errs on the safe side.
 
 ## Changes to the model
 
-Two things in `rtl/ocarina_model.sv` were changed while the bench was built:
+Two things in `rtl/ocarina_model.sv` were changed once the model met its benches:
 
 - The precharge check compared `pre_n` with `wl_en` and `wr_en`, but `pre_n` rises after `wl_en`
   at each corner run (0.240 against 0.222 ns at tt), because precharge only has to be off before
@@ -159,8 +159,9 @@ Two things in `rtl/ocarina_model.sv` were changed while the bench was built:
   and falls `wl_en_to_rwl_ns` after it (the wordline's falling edge has no lead stages). The
   write drivers are left out of it, because the logic gates `wr_en` with `pre_n`, and the model's
   `wr_en` led `pre_n` only because each takes its own delay from CLK.
-- `initial q = 'x` could run after the reset had cleared Q at time zero, and was dropped. Q starts
-  unknown anyway, as every 4-state variable does.
+- Q was cleared only on a change of `q_clr_n`, and its `initial q = 'x` could run after the reset
+  had cleared it at time zero. The clear is now taken as a level, in a loop that starts Q unknown
+  and then follows `q_clr_n` (the reset test found this; see the design failures).
 
 The ports, table keys and both equations are unchanged.
 
