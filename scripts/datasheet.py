@@ -136,22 +136,68 @@ def run_label(commit, bench, corner, netlist):
     return f"signoff run of {commit}, {bench} bench, {corner}, {netlist}"
 
 
+def read_table(folder):
+    """The model's table of one corner, {key: value}, as the model bench wrote it."""
+    path = folder / "model_table.txt"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: the model's table is missing")
+    table = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            key, value = words[0], float(words[1])
+        except (IndexError, ValueError):
+            raise DatasheetError(f"{path}: line {number} is not a key and a number") from None
+        if len(words) != 2 or not math.isfinite(value):
+            raise DatasheetError(f"{path}: line {number} is not a key and a number")
+        table[key] = value
+    return table
+
+
+def clock_phases(table, code):
+    """Least CLK high for a read at a code and for a write, and least CLK low, in ns.
+
+    A read needs SAE up before CLK falls. A write needs the cell flipped before the wordline
+    falls. CLK low must bring precharge back through the delay chain and restore the replica
+    bitline, so that SAE is low before the next rising edge.
+    """
+    def entry(key):
+        if key not in table:
+            raise DatasheetError(f"the model's table has no {key}")
+        return table[key]
+
+    read_high = (entry("clk_to_wl_en_ns") + entry("wl_en_to_rwl_ns") + entry(f"rep_ns_{code}")
+                 + entry(f"det_ns_{code}"))
+    write_high = entry("clk_to_wl_en_ns") + entry("write_ns")
+    low = entry("clk_to_pre_on_ns") + entry("pre_on_to_sae_low_ns")
+    return read_high, write_high, low
+
+
 def timing_block(spec, commit):
     rows = []
     for corner in CORNERS:
-        model = bench_figures(spec, "model", corner)
-        rows.append([corner] + [f"{figure(model, name, corner):.2f}" for name in (
-            "read_high_min_ns", "write_high_min_ns", "clk_low_min_ns")])
-    table = markdown_table(["Corner", "CLK high, read (ns)", "CLK high, write (ns)", "CLK low (ns)"], rows)
+        table = read_table(spec / "model" / corner)
+        read_default, write_high, low = clock_phases(table, DEFAULT_CODE)
+        read_slowest = clock_phases(table, max(CODES))[0]
+        rows.append([corner] + [f"{value:.2f}" for value in (read_default, read_slowest, write_high, low)])
+    table = markdown_table(["Corner", "CLK high, read, code 4 (ns)", "CLK high, read, code 7 (ns)",
+                            "CLK high, write (ns)", "CLK low (ns)"], rows)
     return "\n\n".join([
-        "The minimum CLK high time of a read lets SAE rise before CLK falls at the default code; a "
-        "shorter high time loses the read and Q keeps its old value. That of a write lets the cell "
-        "flip before the wordline falls. The minimum CLK low time lets precharge come back through "
-        "the logic's delay chain and restore the replica bitline, so that SAE is low before the next "
-        "rising edge. The figures are the model's, from its table of block runs at each corner "
-        f"(model bench, signoff run of {commit}), without margin. Every transistor bench runs at "
-        "20 MHz with 25 ns high and 25 ns low, which is the timing verified on the whole macro.",
+        "A read needs CLK high until SAE has risen, from CLK through `wl_en`, the replica wordline, "
+        "the replica's discharge and the detector. A shorter high time loses the read, and Q keeps "
+        "its old value. A write needs CLK high until the cell has flipped. CLK low must bring "
+        "precharge back through the logic's delay chain and restore the replica bitline, so that SAE "
+        "is low before the next rising edge. The figures below are sums of the model's table, which "
+        f"the model bench measured from block runs at each corner (signoff run of {commit}), with no "
+        "margin. Every transistor bench of the whole macro runs at 20 MHz with 25 ns high and 25 ns "
+        "low, which is the timing verified on the whole macro. Allow at least 1 ns over these "
+        "figures, and more for a clock with jitter.",
         table,
+        "The inputs A, D, CEN and WEN must be held for 1 ns after CLK rises. The input latches "
+        "close on that edge, and the stock flow's static timing of the logic (`doc/flow.md`) "
+        "assumes that hold at the pins.",
     ])
 
 

@@ -100,3 +100,33 @@ def test_block_replaced_between_markers():
     assert result.endswith("after\n")
     with pytest.raises(DatasheetError):
         datasheet.replace_block(text, "timing", "x")
+
+
+def test_clock_phases_from_the_table(tmp_path):
+    folder = tmp_path / "model" / "tt"
+    folder.mkdir(parents=True)
+    lines = ["# tt", "clk_to_wl_en_ns 0.2", "wl_en_to_rwl_ns 0.3", "write_ns 0.5", "clk_to_pre_on_ns 1.1",
+             "pre_on_to_sae_low_ns 0.4"]
+    lines += [f"rep_ns_{code} {0.01 * (code + 1)}" for code in range(8)]
+    lines += [f"det_ns_{code} 0.25" for code in range(8)]
+    (folder / "model_table.txt").write_text("\n".join(lines) + "\n")
+    table = datasheet.read_table(folder)
+    read_high, write_high, low = datasheet.clock_phases(table, 4)
+    assert read_high == pytest.approx(0.2 + 0.3 + 0.05 + 0.25)
+    assert write_high == pytest.approx(0.7)
+    assert low == pytest.approx(1.5)
+    assert datasheet.clock_phases(table, 7)[0] == pytest.approx(0.83)
+
+
+def test_table_garbled_or_short_fails(tmp_path):
+    folder = tmp_path / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "model_table.txt").write_text("clk_to_wl_en_ns fast\n")
+    with pytest.raises(DatasheetError, match="line 1"):
+        datasheet.read_table(folder)
+    (folder / "model_table.txt").write_text("clk_to_wl_en_ns 0.2\n")
+    with pytest.raises(DatasheetError, match="write_ns|wl_en_to_rwl_ns"):
+        datasheet.clock_phases(datasheet.read_table(folder), 4)
+    (folder / "model_table.txt").unlink()
+    with pytest.raises(DatasheetError, match="missing"):
+        datasheet.read_table(folder)
