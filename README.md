@@ -10,7 +10,10 @@ corners. A 3-bit trim code on pins sets how many replica cells discharge the rep
 
 One column is drawn under logic rules (`doc/column_layout.rst`) and every bench that holds a
 column simulates its C-only extraction. The row decoder, replica, the other periphery and the
-logic stay schematics, the logic as the synthesised kit netlist.
+logic stay schematics, the logic as the kit netlist that the stock OpenROAD flow routed, with its
+extracted wire loads. A real-number SystemVerilog model of the macro takes its timing from block
+runs at each corner (`doc/model.md`), and `doc/datasheet.md` is the user's datasheet, with the
+production trim procedure.
 
 ## Block diagram
 
@@ -167,13 +170,18 @@ the read after a code change and the settled read at that code. These figures co
 
 ## Building and signing off
 
-The project needs ngspice, Yosys (with read_slang), the SKY130 PDK under `PDK_ROOT` (default
-`/opt/pdk`), Python 3 with NumPy, pytest and the klayout module, and `signoff`, the project's sign-off tool.
+The project needs ngspice, Yosys (with read_slang), Icarus Verilog 13 (`iverilog` and `vvp`),
+OpenROAD with the OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`), Magic,
+netgen and KLayout, the SKY130 PDK under `PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy,
+pytest, matplotlib (for `make datasheet` only) and the klayout module, and `signoff`, the
+project's sign-off tool.
 
-    make          # synthesise the logic, make the tables and first-cut sizes, draw the column, run the macro bench at tt
+    make          # synthesise and route the logic, make the tables and first-cut sizes, draw the column, run the macro bench at tt
     make layout   # draw the column into build/layout/ocarina_column.gds (needs a Python with klayout in PYTHON_EXE)
     make test     # pytest, then signoff run on signoff/ocarina.toml and signoff/ocarina_column.toml, whole
     make crossings   # outside CI: shortest benches and the macro at the crossings, into doc/crossings.md
+    make flow     # the stock flow on the logic into build/flow, and its figures
+    make datasheet RUN_COMMIT=abc1234   # outside CI: the datasheet's tables and plots from the signoff run in build/signoff
 
 `signoff/ocarina_column.toml` judges the drawn column alone: Magic and KLayout DRC, netgen LVS,
 the extraction, the offset and the capacitance balance. `make test` runs it beside
@@ -187,11 +195,15 @@ its reason. `.ci/run` installs what the build uses and calls `make test`.
 | Path | Contents |
 |---|---|
 | `spice/` | one block a file; the column, replica, row decoder and top are typed out by `scripts/gen_netlists.py` |
-| `rtl/ocarina_ctrl.sv` | sequencing logic, synthesised by `scripts/synth_ctrl.tcl` into `build/ctrl` |
+| `rtl/ocarina_ctrl.sv` | sequencing logic, synthesised by `scripts/synth_ctrl.tcl` into `build/ctrl` and routed by the stock flow into `build/flow` |
+| `rtl/ocarina_model.sv` | real-number model of the macro: the logic's RTL and a periphery timed from a table of block runs |
+| `flow/ocarina_ctrl/` | the stock flow's configuration, SDC and hooks, run by `scripts/flow_ctrl.sh` (`doc/flow.md`) |
+| `benches/model.py` | the model bench: block runs, the model's table, the model in Icarus and one transistor read |
+| `benches/logic/` | the logic bench and reset test in Icarus, around the model |
 | `benches/` | ngspice testbenches; `macro_stimulus.inc` is written by `scripts/make_stimulus.py` |
 | `ocarina/` | tables, first-cut sizing, stimulus pattern and the Python measurements |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | design review, design failures, the drawn column with its picture (`make layout-picture`), the macro bench's cost and the crossings |
+| `doc/` | the datasheet with its plots (`scripts/datasheet.py`), the model, the flow, design review, design failures, the drawn column with its picture (`make layout-picture`), the macro bench's cost and the crossings |
 | `scripts/draw_column.py` | the column's layout, drawn rectangle by rectangle on the kit's layers |
 | `scripts/crossings.py` | runs the crossings and writes `doc/crossings.md` |
 | `tests/` | pytest tests, their cases and the planted faults |
