@@ -43,7 +43,8 @@ while an access is in progress, and is meant to be set once from the code found 
 
 A, D, CEN and WEN are captured by latches that are open while CLK is low and the macro is idle,
 and close on the rising edge of CLK. The latches reopen only once precharge is back on after the
-falling edge, so the inputs may change from the rising edge onward.
+falling edge, so the inputs may change from 1 ns after the rising edge (their hold time) until
+shortly before the next one.
 
 In a read (CEN low, WEN high) the rising edge turns precharge off and raises one wordline. The
 replica bitline falls with the cell current, and when it reaches the detector threshold SAE
@@ -57,18 +58,21 @@ wordline is high, from the rising edge until CLK falls. Q holds its last read va
 the cycle is a deselect: no wordline rises, precharge stays on and Q holds.
 
 ```
-            read of word 5          write of word 6         deselect
-         _________________       _________________       _________________
-CLK   __|                 |_____|                 |_____|                 |_____
-      __ _______________________ _______________________ _______________________
-A     __X_5_____________________X_6_____________________X_don't care____________
-      __                         _______________________________________________
-WEN     |_______________________|_______________________|
-      __________________________________________________ _______________________
-CEN   __________________________________________________|  (high: deselect)
-      ______________________________                    ________________________
-Q     _old__________________|X_word 5_______________________________________________
-                        |<-->| access time
+             read word 5         write word 6        deselect
+              ______              ______              ______
+CLK    ______|      |____________|      |____________|      |______
+       _____ ___________________ ___________________ _____________
+CEN    _____X_______low_________X_______low_________X_____high____
+       _____ ___________________ ___________________ _____________
+WEN    _____X_______high________X_______low_________X__don't care_
+       _____ ___________________ ___________________ _____________
+A      _____X________5__________X________6__________X__don't care_
+       _____ ___________________ ___________________ _____________
+D      _____X___don't care______X_______data________X__don't care_
+       _______________ ___________________________________________
+Q      ___old_________X___word 5, held through the write and deselect
+             |<------>|
+            access time
 ```
 
 Q changes only in a read, after the access time. It is not affected by a write, a deselect or an
