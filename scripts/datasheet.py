@@ -29,9 +29,10 @@ class DatasheetError(Exception):
 def read_figures(folder):
     """Every `name = number` line of a run's logs; a name printed twice keeps its last value."""
     figures = {}
-    logs = [folder / "run.log", folder / "post.log"]
-    if not logs[0].is_file():
-        raise DatasheetError(f"{folder}: run.log is missing")
+    # a deck writes run.log, a command bench command.log
+    logs = [folder / "run.log", folder / "command.log", folder / "post.log"]
+    if not logs[0].is_file() and not logs[1].is_file():
+        raise DatasheetError(f"{folder}: neither run.log nor command.log is there")
     for log in logs:
         if not log.is_file():
             continue

@@ -34,8 +34,16 @@ def test_figures_from_both_logs(tmp_path):
 
 def test_missing_run_log_fails(tmp_path):
     (tmp_path / "tt").mkdir()
-    with pytest.raises(DatasheetError, match="run.log is missing"):
+    with pytest.raises(DatasheetError, match="neither run.log nor command.log"):
         datasheet.read_figures(tmp_path / "tt")
+
+
+def test_figures_of_a_command_bench(tmp_path):
+    folder = tmp_path / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("access_error_pct = 0.4\nsplit_code0_mv = 286.1\n")
+    figures = datasheet.read_figures(folder)
+    assert figures == {"access_error_pct": 0.4, "split_code0_mv": 286.1}
 
 
 def test_figure_not_printed_fails(tmp_path):
