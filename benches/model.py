@@ -56,22 +56,39 @@ def deck(title, body, includes, extra=()):
     return "\n".join(lines) + "\n" + body + ".end\n"
 
 
-def run_spice(folder, name, text, raw):
+def start_spice(folder, name, text):
     path = folder / f"{name}.sp"
     path.write_text(text)
+    output = open(folder / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    return process, output, name
+
+
+def finish_spice(folder, run, raw):
+    process, output, name = run
+    returncode = process.wait()
+    output.close()
     log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     report = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} on {path.name}, see {log.name}")
+    if returncode != 0:
+        raise BenchError(f"ngspice exited with {returncode} on {name}.sp, see {log.name}")
     failure = SPICE_FAILURES.search(report)
     if failure:
-        raise BenchError(f"ngspice reported '{failure.group(0)}' on {path.name}, see {log.name}")
+        raise BenchError(f"ngspice reported '{failure.group(0)}' on {name}.sp, see {log.name}")
     try:
         return read_raw(folder / raw)
     except RawFileError as exc:
         raise BenchError(str(exc)) from None
+
+
+def finish_spice_quietly(run):
+    process, output, _ = run
+    process.wait()
+    output.close()
+
+
+def run_spice(folder, name, text, raw):
+    return finish_spice(folder, start_spice(folder, name, text), raw)
 
 
 def run_model(folder, table):
@@ -106,40 +123,48 @@ def measure():
     blocks = [header, netlist_path, kit_cells()]
     figures = {}
 
-    # replica block run
-    plan = ReplicaPlan()
-    # the written cell's nodes and the read-current cell's read side, under names the deck saves
-    probes = [
-        f"ecell_q cell_q 0 {storage_node(netlist, 'xcol', 5, 'q')} 0 1",
-        f"ecell_qb cell_qb 0 {storage_node(netlist, 'xcol', 5, 'qb')} 0 1",
-        "eread_q read_q 0 xread_cell.q 0 1",
-    ]
-    extra = seed_lines(netlist, ["xcol"]) + [".ic v(xread_cell.qb)=0.3"] + probes + [plan.text()]
-    text = deck(f"model bench, replica block run at {corner}", (BENCHES / "model_replica.inc").read_text(),
-                blocks, extra)
-    table, block = model.replica_table(run_spice(folder, "model_replica", text, "model_replica.raw"), vdd, plan)
-    figures |= block
-
-    # logic block run
-    plan = LogicPlan()
-    text = deck(f"model bench, logic block run at {corner}", (BENCHES / "model_logic.inc").read_text(),
-                blocks + [CTRL_NETLIST], [plan.text()])
-    table |= model.logic_table(run_spice(folder, "model_logic", text, "model_logic.raw"), vdd, plan)
-
-    # the model, from the table of this corner
-    table_path = folder / "model_table.txt"
-    table_path.write_text(model.table_text(table, corner))
-    figures |= model.model_figures(*run_model(folder, table_path))
-
-    # transistor read of the whole macro, its blocks placed as in the macro bench
-    plan = MacroReadPlan()
+    # The transistor read needs nothing from the block runs, so it runs beside them, each on one
+    # thread, which takes its time off the bench's wall time.
+    read_plan = MacroReadPlan()
     top = ["* the macro's blocks at the top level, from build/bench/macro_top.inc without its supply probes"]
     top += [line for line in MACRO_TOP.read_text().splitlines() if not line.startswith(("*", ".probe"))]
     columns = [f"xcol{column}" for column in range(COLUMNS)]
-    extra = top + seed_lines(netlist, columns) + [plan.text()]
+    extra = top + seed_lines(netlist, columns) + [read_plan.text()]
     text = deck(f"model bench, transistor read at {corner}", (BENCHES / "model_read.inc").read_text(),
                 blocks + [CTRL_NETLIST], extra)
-    figures |= model.macro_read(run_spice(folder, "model_read", text, "model_read.raw"), vdd, plan, figures["trip_v"])
+    read_run = start_spice(folder, "model_read", text)
+    try:
+        # replica block run
+        plan = ReplicaPlan()
+        # the written cell's nodes and the read-current cell's read side, under names the deck saves
+        probes = [
+            f"ecell_q cell_q 0 {storage_node(netlist, 'xcol', 5, 'q')} 0 1",
+            f"ecell_qb cell_qb 0 {storage_node(netlist, 'xcol', 5, 'qb')} 0 1",
+            "eread_q read_q 0 xread_cell.q 0 1",
+        ]
+        extra = seed_lines(netlist, ["xcol"]) + [".ic v(xread_cell.qb)=0.3"] + probes + [plan.text()]
+        text = deck(f"model bench, replica block run at {corner}", (BENCHES / "model_replica.inc").read_text(),
+                    blocks, extra)
+        table, block = model.replica_table(run_spice(folder, "model_replica", text, "model_replica.raw"), vdd, plan)
+        figures |= block
+
+        # logic block run
+        plan = LogicPlan()
+        text = deck(f"model bench, logic block run at {corner}", (BENCHES / "model_logic.inc").read_text(),
+                    blocks + [CTRL_NETLIST], [plan.text()])
+        table |= model.logic_table(run_spice(folder, "model_logic", text, "model_logic.raw"), vdd, plan)
+
+        # the model, from the table of this corner
+        table_path = folder / "model_table.txt"
+        table_path.write_text(model.table_text(table, corner))
+        figures |= model.model_figures(*run_model(folder, table_path))
+    except BaseException:
+        read_run[0].kill()
+        finish_spice_quietly(read_run)
+        raise
+
+    # transistor read of the whole macro
+    figures |= model.macro_read(finish_spice(folder, read_run, "model_read.raw"), vdd, read_plan, figures["trip_v"])
 
     # figures
     figures["access_error_pct"] = model.access_error_pct(figures[f"access_code{DEFAULT_CODE}_ns"],

@@ -79,8 +79,10 @@ cq15 q15 0 10f
 .save v(clk) v(wl_en) v(sae) v(xrep.rwl) v(xrep.rbl) v(wl5) v(wl10) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
 * The block runs' solver settings, so that the comparison is of the model and not of the step
-* control. The macro bench's looser settings put this read 55 ps late at tt.
+* control. The macro bench's looser settings put this read 55 ps late at tt. Device bypass moved
+* it by under 1 ps and saves a tenth of the run.
 .option method=gear trtol=1
+.options bypass=1
 
 .control
 tran 1n $&t_stop

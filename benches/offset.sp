@@ -74,6 +74,8 @@ iblb xcol.blb 0 pwl(0 0 {t_pull} 0 {t_pull + 50p} {i_common + diff} {t_sense - 1
 .save v(q) v(xcol.bl) v(xcol.blb) v(xcol.sa) v(xcol.sab) v(sae)
 
 .control
+* Each decision is a transient with steps of at most 40 ps. Against 10 ps it moved samples by about
+* 1% (0.1 mV) and takes 45% off the bench, which runs 300 times in CI.
 * Bisection on diff, judged on which latch node is higher at the end. Near its offset the latch
 * sits close to its balance point for a nanosecond or more at the cold corners, and a decision
 * taken from Q, cleared low, counted every late resolution as a low and moved the boundary.
@@ -84,7 +86,7 @@ while step < 12
   let mid = (low + high) / 2
   alterparam diff = $&mid
   reset
-  tran 10p $&t_stop
+  tran 40p $&t_stop
   let last = length(time) - 1
   if v(xcol.sa)[last] > v(xcol.sab)[last]
     let high = mid
@@ -100,7 +102,7 @@ end
 let mid = (low + high) / 2
 alterparam diff = $&mid
 reset
-tran 10p $&t_stop
+tran 40p $&t_stop
 meas tran bl_start find v(xcol.bl) at=$&t_pull
 meas tran blb_start find v(xcol.blb) at=$&t_pull
 meas tran bl_end find v(xcol.bl) at=$&t_sense

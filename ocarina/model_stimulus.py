@@ -87,10 +87,6 @@ def _bits(prefix, value, count):
     return {f"{prefix}{bit}": (value >> bit) & 1 for bit in range(count)}
 
 
-def checkerboard(word):
-    return sum(((word + bit) % 2) << bit for bit in range(BITS))
-
-
 # Replica run
 
 class ReplicaPlan:
@@ -236,22 +232,22 @@ class LogicPlan:
 # Transistor read of the whole macro
 
 class MacroReadPlan:
-    """Power-up and reset, two writes, then reads of both words, so that Q rises from its cleared
-    state and then every bit changes. The timing within a cycle is the macro bench's."""
+    """Power-up and reset, then reads of two words that the cell seeds leave at all ones and all
+    zeros, so that Q rises from its cleared state and then every bit falls. The timing within a
+    cycle is the macro bench's. Reading seeded words rather than written ones halves the run."""
 
     FIRST_EDGE_NS = 80.0
     PERIOD_NS = 50.0
     HIGH_NS = 25.0
     INPUT_DELAY_NS = 5.0
     RESET_RELEASE_NS = 60.0
-    WORDS = (5, 10)
+    WORDS = (10, 5)
 
     def __init__(self):
-        accesses = [("write", word) for word in self.WORDS] + [("read", word) for word in self.WORDS]
         self.cycles = [
-            Cycle(kind, self.FIRST_EDGE_NS + index * self.PERIOD_NS,
-                  self.FIRST_EDGE_NS + (index + 1) * self.PERIOD_NS, word=word, data=checkerboard(word))
-            for index, (kind, word) in enumerate(accesses)
+            Cycle("read", self.FIRST_EDGE_NS + index * self.PERIOD_NS,
+                  self.FIRST_EDGE_NS + (index + 1) * self.PERIOD_NS, word=word, data=seeded_word(word))
+            for index, word in enumerate(self.WORDS)
         ]
         self.stop_ns = self.cycles[-1].stop_ns
 
@@ -308,6 +304,11 @@ def storage_node(netlist, instance, row, side):
             and re.search(rf"\s{side}\s", subcircuit_body(netlist, "ocarina_bitcell"))):
         return f"{instance}.xcell{row}.{side}"
     raise NetlistError(f"cell {row} of ocarina_column has no storage node {side}")
+
+
+def seeded_word(word):
+    """The word that seed_lines leaves in a row, as Q reads it: even rows read all ones."""
+    return 0x0000 if word % 2 else 0xFFFF
 
 
 def seed_lines(netlist, instances):

@@ -1,7 +1,9 @@
 // Real-number model of the ocarina-latch macro. The sequencing logic is the RTL itself, and the
 // rest of the macro is a timed model whose stage delays and split terms come from a table of
 // block runs at one corner. A read's access time is the sum of the stage delays, and its split at
-// SAE is dV_det m / k + S (t_det - t_lead), so both follow the trim code as the transistors do.
+// SAE is dV_det m sag / k + S (t_det - t_lead), so both follow the trim code as the transistors do.
+// sag is the read current over the replica cells' mean current while RBL falls to the detector's
+// trip, which the plan took as 1 and the block runs measure at about 1.5 to 4.
 
 `timescale 1ns/1ps
 
@@ -82,6 +84,7 @@ module ocarina_periphery_model #(
     real rep_ns  [0:7];
     real det_ns  [0:7];
     real lead_ns [0:7];
+    real sag     [0:7];
 
     // Six offset sigmas at the 12 mV limit; a smaller split reads as unknown.
     localparam real SENSE_MIN_MV = 72.0;
@@ -94,7 +97,7 @@ module ocarina_periphery_model #(
     function automatic real split_at_sae_mv(input integer code);
         real k;
         k = 8 - code;
-        return 1e3 * (dv_det_v * load_ratio / k + slew_v_per_ns * (det_ns[code] - lead_ns[code]));
+        return 1e3 * (dv_det_v * load_ratio * sag[code] / k + slew_v_per_ns * (det_ns[code] - lead_ns[code]));
     endfunction
 
     // Table reading
@@ -138,11 +141,12 @@ module ocarina_periphery_model #(
             else if ($sscanf(key, "rep_ns_%d", code) == 1 && code >= 0 && code < 8) rep_ns[code] = value;
             else if ($sscanf(key, "det_ns_%d", code) == 1 && code >= 0 && code < 8) det_ns[code] = value;
             else if ($sscanf(key, "lead_ns_%d", code) == 1 && code >= 0 && code < 8) lead_ns[code] = value;
+            else if ($sscanf(key, "sag_%d", code) == 1 && code >= 0 && code < 8) sag[code] = value;
             else $fatal(1, "ocarina_model: unknown table key %s", key);
         end
         $fclose(file);
-        if (found != 10 + 3 * 8)
-            $fatal(1, "ocarina_model: table %s has %0d entries, not %0d", path, found, 10 + 3 * 8);
+        if (found != 10 + 4 * 8)
+            $fatal(1, "ocarina_model: table %s has %0d entries, not %0d", path, found, 10 + 4 * 8);
     end
 
     // Logic delays

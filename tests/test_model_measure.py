@@ -4,7 +4,7 @@ import pytest
 from ocarina.measure import MeasureError
 from ocarina.measure import model
 from ocarina import model_stimulus as stimulus
-from ocarina.model_stimulus import CODES, DEFAULT_CODE, LogicPlan, MacroReadPlan, Pins, ReplicaPlan, checkerboard
+from ocarina.model_stimulus import CODES, DEFAULT_CODE, LogicPlan, MacroReadPlan, Pins, ReplicaPlan
 
 VDD = 1.8
 EDGE = 0.02
@@ -210,7 +210,7 @@ def test_table_text_has_every_key_once():
     text = model.table_text(full_table(), "tt")
     lines = [line for line in text.splitlines() if not line.startswith("#")]
     assert [line.split()[0] for line in lines] == model.TABLE_KEYS
-    assert len(model.TABLE_KEYS) == 10 + 3 * 8
+    assert len(model.TABLE_KEYS) == 10 + 4 * 8
     assert "clk_to_wl_en_ns 0.1\n" in text
 
 
@@ -382,12 +382,14 @@ def test_replica_plan_measures_both_q_edges_at_every_code():
     assert DEFAULT_CODE in CODES
 
 
-def test_macro_read_plan_changes_every_bit_in_its_last_read():
+def test_macro_read_plan_changes_every_bit_in_both_reads():
     plan = MacroReadPlan()
     (first, before_first), (last, before_last) = plan.reads()
     assert before_first == 0
+    assert first.data == stimulus.seeded_word(10) == 0xFFFF
+    assert last.data == stimulus.seeded_word(5) == 0x0000
     assert last.data ^ before_last == 0xFFFF
-    assert first.data == checkerboard(5) == 0x5555
+    assert [cycle.kind for cycle in plan.cycles] == ["read", "read"]
 
 
 # Cell seeds on the extraction and on the schematic
@@ -420,3 +422,12 @@ def test_storage_node_refuses_a_netlist_without_the_cell():
         stimulus.storage_node(column(["xcell4 bl blb wl4 vdda vss ocarina_bitcell"]), "xcol", 5, "q")
     with pytest.raises(stimulus.NetlistError, match="no subcircuit ocarina_column"):
         stimulus.storage_node(BITCELL, "xcol", 5, "q")
+
+
+def test_replica_sag_known_answer():
+    # S 3.2 V/ns, t_rep 62 ps at k = 4, m 0.372, dV_det 0.882 V
+    assert model.replica_sag(3.2, 0.062, 4, 0.372, 0.882) == pytest.approx(2.41875, rel=1e-5)
+    # a replica cell at the read current throughout gives 1
+    assert model.replica_sag(2.0, 0.4 * 0.8 / (2.0 * 8), 8, 0.4, 0.8) == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        model.replica_sag(3.2, -0.01, 4, 0.372, 0.882)

@@ -15,6 +15,7 @@ TABLE_KEYS = (
     ["clk_to_wl_en_ns", "clk_to_pre_off_ns", "clk_to_pre_on_ns", "wl_en_to_rwl_ns", "sae_to_q_ns",
      "pre_on_to_sae_low_ns", "write_ns", "dv_det_v", "load_ratio", "slew_v_per_ns"]
     + [f"{name}_ns_{code}" for code in CODES for name in ("rep", "det", "lead")]
+    + [f"sag_{code}" for code in CODES]
 )
 
 # Icarus rounds each of the model's five stage delays to 1 ps, so its Q may differ from its own
@@ -103,6 +104,13 @@ def capacitance(waves, name, times):
     return times["charge"] / step
 
 
+def replica_sag(slew_v_per_ns, rep_ns, cells, load_ratio, dv_det_v):
+    """Read current over the replica cells' mean current: S k t_rep / (m dV_det)."""
+    if min(slew_v_per_ns, rep_ns, cells, load_ratio, dv_det_v) <= 0:
+        raise MeasureError("replica sag needs a positive slope, t_rep, cell count, load ratio and dV_det")
+    return slew_v_per_ns * cells * rep_ns / (load_ratio * dv_det_v)
+
+
 def replica_table(waves, vdd, plan):
     """Table entries and diagnostics from the replica block run."""
     waves = vectors(waves, ["clk", "wl_en", "pre_n", "sae", "q", "wl5", "wl6", "rwl", "rbl", "bl", "blb",
@@ -167,6 +175,12 @@ def replica_table(waves, vdd, plan):
     if current <= 0:
         raise MeasureError(f"the read-current cell draws {current * 1e6:.2f} uA from its bitline")
     table["slew_v_per_ns"] = current / c_bl * NS
+
+    # The replica cells draw less than the read current while RBL falls, as their wordline rises
+    # and their drain drops. sag is the read current over their mean current, C_RBL dV_det / (k t_rep).
+    for code in CODES:
+        table[f"sag_{code}"] = replica_sag(table["slew_v_per_ns"], table[f"rep_ns_{code}"], 8 - code,
+                                           table["load_ratio"], table["dv_det_v"])
     figures |= {"c_bl_ff": c_bl * 1e15, "c_rbl_ff": c_rbl * 1e15, "read_current_ua": current * 1e6}
     return table, figures
 
