@@ -9,9 +9,11 @@ corner. A read's access time is
 
 and its split at SAE is
 
-    split = dV_det m / k + S (t_det - t_lead),    k = 8 - TRIM
+    split = dV_det m sag / k + S (t_det - t_lead),    k = 8 - TRIM
 
-where t_rep, t_det and t_lead are taken at the read's own code. Nothing in the table is typed in.
+where t_rep, t_det, t_lead and sag are taken at the read's own code. The plan's equation has no
+sag: it assumes that the replica cells draw the read current all the way down to the detector's
+trip. They draw much less (see below), so the model measures by how much. Nothing in the table is typed in.
 The model bench measures every entry at each corner from block runs of the transistors, writes the
 table into its run folder, runs the model from that table, and holds the model against a
 transistor read of the whole macro.
@@ -36,6 +38,7 @@ point.
 | `dv_det_v` | supply less the detector's trip point | replica |
 | `load_ratio` | m = C_RBL / C_BL, both by a 5 uA, 1 ns charge step into the floating line | replica |
 | `slew_v_per_ns` | S = I_read / C_BL, with I_read drawn by a cell whose wordline and bitlines are held at the supply | replica |
+| `sag_C` | I_read over the replica cells' mean current while RBL falls to the trip, C_RBL dV_det / (k t_rep), at code C; that is S k t_rep / (m dV_det) | replica |
 
 The replica run holds the replica, the row decoder and one extracted column, with the other 15
 columns' gates and wiring lumped on SAE, `iso`, the two wordlines read, `pre_n` and `wr_en`, and Q
@@ -59,12 +62,14 @@ around `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the kit's standard cells, and r
 time on one ngspice thread. The replica run (`benches/model_replica.inc`) covers 350 ns and the
 logic run (`benches/model_logic.inc`) 160 ns. The transistor read (`benches/model_read.inc`) is the
 whole macro with its logic, placed as in the macro bench from `build/bench/macro_top.inc`, with the
-macro bench's input buffers, trim sources and Q loads. After power-up and reset it writes 0x5555
-into word 5 and 0xAAAA into word 10 and reads both at the macro bench's 20 MHz timing, so Q rises
-from its cleared state and then every bit changes. The transistor access is the slowest CLK to Q
-of the bits that change.
+macro bench's input buffers, trim sources and Q loads. After power-up and reset it reads word 10,
+which the cell seeds leave at all ones, and then word 5, at all zeros, at the macro bench's 20 MHz
+timing, so Q rises from its cleared state and then every bit falls. The transistor access is the
+slowest CLK to Q of the bits that change. The transistor read needs nothing from the block runs,
+so it runs beside them, each on one ngspice thread, and the bench takes about two minutes of wall
+time a corner (110 s at tt, 215 s of CPU, 2.8 GiB).
 
-Between the second and third runs the model is compiled in Icarus with the kit's functional cells
+Once the block runs are done the model is compiled in Icarus with the kit's functional cells
 and run by `benches/model_tb.sv`, which writes a pattern and its inverse into two words at each code
 and reads them back, so that the second read changes every bit of Q. CLK to Q is taken from the
 model's Q and checked against its `access_ns` output.
@@ -100,53 +105,27 @@ or the model's Q disagrees with its own `access_ns`.
 
 ## Results
 
-From `signoff sim signoff/ocarina.toml model --corner CORNER`, with the column from its
-extraction and the other blocks as schematics, run under `/usr/bin/time -v`, one run at a time. CPU
-is user time, peak is the largest resident size, which is the transistor read's. Repeated runs of
-the same code took 274 to 310 s at tt with the same figures. In the last of them the replica run
-took 86 s, the logic run and the model 17 s, and the transistor read 196 s (wall time).
+The model's access time and split at every code and corner, beside the transistors', are in
+`doc/datasheet.md`, from the signoff run that it names.
 
-| Corner | Model access, code 4 (ns) | Transistor read (ns) | Error | Smallest split step (mV) | CPU (s) | Peak (GiB) |
-|---|---|---|---|---|---|---|
-| tt | 1.242 | 1.2370 | 0.40% | 4.07 | 299 | 2.81 |
-| ss_cold | 1.927 | 1.9267 | 0.02% | 3.71 | 292 | 2.81 |
-| fs_hot | 1.565 | 1.5654 | 0.03% | 4.94 | 249 | 2.81 |
+## The replica cells' sag
 
-The stages agree to within 5 ps at each of these corners. At tt the table gives 0.222, 0.279,
-0.062, 0.240 and 0.439 ns for CLK to `wl_en`, `wl_en` to RWL, t_rep, t_det and SAE to Q, and the
-transistor read 0.222, 0.280, 0.062, 0.238 and 0.435 ns. The corners sf_cold and ff_hot were not
-run.
+With the plan's equation (sag = 1) the model's split was 0.62 to 0.75 of the transistors' at every
+code and corner, and at sf_cold it fell by 0.2 mV from code 0 to code 1, so the project row
+`model_split_step` failed there (CI run of 5f5e5ef). The replica term dV_det m / k assumed that the
+replica cells discharge RBL at the read current. At tt and code 4 that gives 82 mV, but RBL takes
+62 ps to reach the trip, while one cell at the read current would take it there in 26 ps, and
+the bitline meanwhile falls S t_rep = 198 mV. The cells turn on with the replica wordline's edge,
+and their current sags as RBL falls 0.88 V. The bench now measures that as sag, 1.5 to 4 over the
+codes and corners, and the model multiplies the replica term by it. The split step at sf_cold
+became 5.5 mV (`signoff sim signoff/ocarina.toml model --corner sf_cold`).
 
-Per code, the model's access and split beside the replica run's bitline split at SAE on the
-transistors:
-
-| Corner | | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | model access (ns) | 1.211 | 1.217 | 1.223 | 1.230 | 1.242 | 1.258 | 1.290 | 1.374 |
-| tt | model split (mV) | 286 | 291 | 304 | 316 | 350 | 388 | 475 | 714 |
-| tt | transistor split (mV) | 421 | 433 | 457 | 480 | 535 | 596 | 722 | 1046 |
-| ss_cold | model access (ns) | 1.884 | 1.891 | 1.899 | 1.910 | 1.927 | 1.952 | 2.000 | 2.131 |
-| ss_cold | model split (mV) | 270 | 274 | 287 | 299 | 333 | 373 | 464 | 715 |
-| ss_cold | transistor split (mV) | 426 | 436 | 461 | 485 | 541 | 605 | 742 | 1101 |
-| fs_hot | model access (ns) | 1.524 | 1.530 | 1.538 | 1.550 | 1.565 | 1.590 | 1.634 | 1.756 |
-| fs_hot | model split (mV) | 199 | 204 | 215 | 227 | 253 | 286 | 358 | 553 |
-| fs_hot | transistor split (mV) | 289 | 298 | 316 | 334 | 370 | 413 | 502 | 733 |
-
-The transistor splits agree within 8 mV with the replica bench's at codes 0, 4 and 7, as the
-project's README gives them under Replica timing.
-
-## The model's split runs low
-
-The model's split is 0.62 to 0.75 of the transistors' at every code and corner, and it rises with
-the code as theirs does. Two things make the difference, both seen in the tt replica run at code 4.
-First, the replica term dV_det m / k (82 mV) counts RBL falling at the cells' full current, but
-RBL falls 0.88 V, where that current sags, so the bitline gains S t_rep = 198 mV while RBL gets to
-the trip point. Second, the bitline falls faster than S = I_read / C_BL = 3.2 V/ns once the
-wordline is up, at 3.6 to 4.1 V/ns over the middle of the window and 4.9 V/ns in its last quarter,
-as SAE rises. C_BL comes from a 1 ns charge step and holds the whole sense node, which lags the
-bitline by about 60 ps through the isolation devices (Latch saw a tenth of the bitline split, in
-the design failures). The model only uses the split to call a read unknown below 72 mV, so a low
-split errs on the safe side.
+The model's split still runs below the transistors', because the bitline falls faster than
+S = I_read / C_BL once the wordline is up, at 3.6 to 4.1 V/ns over the middle of the window and
+4.9 V/ns in its last quarter at tt against 3.2 V/ns. C_BL comes from a 1 ns charge step and holds
+the whole sense node, which lags the bitline by about 60 ps through the isolation devices, so the
+bitline itself moves a lighter load at first. The model uses the split only to call a read
+unknown below 72 mV, so a low split errs on the safe side.
 
 ## Changes to the model
 
@@ -169,15 +148,17 @@ The ports, table keys and both equations are unchanged.
 
 `tests/faults/replica_enable_wrong_bit.patch` decodes the replica's four-cell group from TRIM[0]
 instead of TRIM[2], so codes 0 to 7 enable 8, 3, 6, 1, 8, 3, 6 and 1 cells. The model's k still
-follows the code, so the fault reaches the model through t_det, which shortens as more cells pull
-RBL. Applied to a copy of the project (`patch -p1`, `make build`, which does not remake the patched
-netlist, then `signoff sim signoff/ocarina.toml model --corner tt`), it gave:
+follows the code, so the fault reaches the model through t_rep and t_det, which shorten as more
+cells pull RBL. Applied to a copy of the project (`patch -p1`, `make build`, which does not remake
+the patched netlist, then `signoff sim signoff/ocarina.toml model --corner tt`) at 3964bbf, before
+the model had its sag term, it gave:
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | model split (mV) | 286 | 326 | 304 | 451 | 327 | 388 | 413 | 714 |
 | transistor split (mV) | 421 | 596 | 457 | 1046 | 421 | 596 | 457 | 1046 |
 
-`split_step_min_mv` is -123.5 mV at the step from code 3 to code 4, and the row `model_split_step`
-fails. The access error stays at 0.32%, because the transistor read sees the same k as the block
-runs.
+`split_step_min_mv` was -123.5 mV at the step from code 3 to code 4, and the row `model_split_step`
+failed. The access error stayed at 0.32%, because the transistor read sees the same k as the block
+runs. With the sag term the model's split follows the transistors' more closely, so the same
+fault drops it further at that step. signoff plants the fault at every corner in CI.
