@@ -125,30 +125,33 @@ The trim is set once per die at wafer sort. The aim is the lowest code whose spl
 the worst sense latch on that die by a guard band against the offset sigma, because a lower code
 reads faster and swings the bitlines less.
 
-1. Power the die at the lowest supply, 1.62 V, where the split is smallest for a given code (the
-   ss_cold, sf_cold and fs_hot columns of the table above).
+1. Power the die at the lowest supply, 1.62 V, where the split at a given code is smallest (the
+   ss_cold, sf_cold and fs_hot rows of the table above). Use the table's row whose process and
+   temperature are nearest the sort conditions, or fs_hot, the smallest, when they are unknown.
 2. Set TRIM to the default, 3'b100, and run a march test (March C-, with the checkerboard and its
    inverse as backgrounds) with a CLK high time of 10 ns, well above the longest access. A die that
    fails here is rejected.
-3. Step the code down, 3, 2, 1, 0, running the same march at each. Stop at the first failing
-   code. A die fails at a code when its split at SAE falls below the offset of its worst latch, so
-   the lowest passing code (the one above the first failure, or 0 if none fails) bounds that
+3. Step the code down, 3, 2, 1, 0, running the same march at each, and stop at the first code that
+   fails. A die fails at a code when its split at SAE falls below the offset of its worst latch,
+   so the lowest passing code (the one above the first failure, or 0 if none fails) bounds that
    offset on this die.
-4. From the table, take the split at the lowest passing code at the sort corner, add the guard
-   band, and choose the lowest code whose split is at least that sum. The guard band is 3 offset
-   sigmas at the 12 mV limit, 36 mV, which covers a latch whose offset moves between sort and use
-   as well as the step between neighbouring codes that the search cannot resolve. Never choose a
-   code below the default if the die failed at the default's neighbour, code 3.
+4. From the table, take the split at the lowest passing code, add the guard band, and program the
+   lowest code whose split is at least that sum. The guard band is 3 offset sigmas at the 12 mV
+   limit, 36 mV. It covers a latch whose offset sits just under the passing code's split, the
+   offset's drift between sort and use, and the noise of one read.
 5. At the chosen code and 1.62 V, run the march again at shrinking CLK high time, from 10 ns down
-   in 0.1 ns steps. The first failing CLK high time is the die's access time plus the time for SAE
-   to end the read. The die passes if the last passing CLK high time is at most the datasheet's
-   minimum CLK high time at ss_cold.
+   in 0.1 ns steps. The last passing CLK high time is the die's time from CLK to SAE, which the
+   least CLK high time for a read in the Timing section bounds. A die whose last passing time is
+   longer than that figure at ss_cold plus 20% is rejected, because its replica or cells are out
+   of the corners.
 6. Store the code in the system's non-volatile configuration and drive TRIM from it. TRIM is
-   static: it must not change while CLK is high.
+   static and must not change while CLK is high.
 
-For example, at fs_hot (the smallest split of the five corners) a die whose march first fails
-at code 1 passes at code 2, whose split in the table is the estimate of its worst latch offset
-plus the margin the search cannot see. Adding 36 mV to that split gives the code to program.
+In simulation, the split at code 0 is at least 24 offset sigmas at every corner, so a die that
+matches the models fails at no code, its lowest passing code is 0, and step 4 programs the lowest
+code whose split is 36 mV above code 0's. The downward search matters for a die whose replica
+tracks its cells worse than the models do. For example, a die that first fails at code 1 passes
+at code 2, and is programmed with the lowest code whose split is at least code 2's plus 36 mV.
 
 ## Limits of this datasheet
 
