@@ -48,12 +48,12 @@ xiso_p0 iso det_b vbench vbench sky130_fd_pr__pfet_01v8 w=7.62 l=0.15 ad=2.21 as
 xiso_p1 iso vbench vbench vbench sky130_fd_pr__pfet_01v8 w=7.62 l=0.15 ad=2.21 as=2.21 pd=15.82 ps=15.82
 xiso_n0 iso det_b iso_m 0 sky130_fd_pr__nfet_01v8 w=3.81 l=0.15 ad=1.105 as=1.105 pd=8.2 ps=8.2
 xiso_n1 iso_m vbench 0 0 sky130_fd_pr__nfet_01v8 w=3.81 l=0.15 ad=1.105 as=1.105 pd=8.2 ps=8.2
-xiso_lump vdd iso vdd vdd sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.31 as=7.31 pd=50.98 ps=50.98
+xiso_lump vdd iso vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 ad=14.6 as=14.6 pd=101.38 ps=101.38
 xsae_dout_p vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78
 xsae_tail 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xsae_dout_n 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 ad=7.31 as=7.31 pd=50.98 ps=50.98
 csae sae 0 37.9f
-ciso iso 0 15.9f
+ciso iso 0 18.9f
 
 * the column, every wordline and the write driver off
 xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n 0 0 iso sae q_clr_n q vdd vdda 0 ocarina_column

@@ -78,14 +78,14 @@ xrep rsel pre_n rd_en wr_en trim0 trim1 trim2 sae iso vdd vdda 0 ocarina_replica
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wr_en d iso sae q_clr_n q vdd vdda 0 ocarina_column
 
 * The other 15 columns load sae and wl5 in the macro. Their gates are lumped into wide devices
-* and their wiring, 2.53 fF of sae, 1.06 fF of iso and 1.21 fF of wl5 a column in the extracted
+* and their wiring, 2.53 fF of sae, 1.26 fF of iso and 1.21 fF of wl5 a column in the extracted
 * column, into capacitors, so t_det and the split see the macro's load.
-xiso_lump vdd iso vdd vdd sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.31 as=7.31 pd=50.98 ps=50.98
+xiso_lump vdd iso vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 ad=14.6 as=14.6 pd=101.38 ps=101.38
 xsae_dout_p vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78
 xsae_tail 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xsae_dout_n 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 ad=7.31 as=7.31 pd=50.98 ps=50.98
 csae sae 0 37.9f
-ciso iso 0 15.9f
+ciso iso 0 18.9f
 xwl5_low 0 wl5 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.83 as=1.83 pd=13.18 ps=13.18
 xwl5_high vdda wl5 vdda 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.83 as=1.83 pd=13.18 ps=13.18
 cwl5 wl5 0 18.2f

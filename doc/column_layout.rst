@@ -4,7 +4,7 @@ The drawn column
 ``ocarina_column`` is drawn under SKY130 logic rules by ``scripts/draw_column.py``, which places
 every device as rectangles on the kit's GDS layers and writes ``build/layout/ocarina_column.gds``
 (``make layout``). Nothing drawn or extracted is committed. The column is 3.8 um wide and
-84.1 um tall (320 um2). From the top it holds the sixteen cells, precharge and equalize, the data
+84.5 um tall (321 um2). From the top it holds the sixteen cells, precharge and equalize, the data
 inverter and write driver, the isolation pair, the sense latch and the output latch.
 
 .. image:: ocarina_column_layout.png
@@ -41,6 +41,18 @@ p-diffusion beside it, toward the n-tap, sharing the vdda contact. Each inverter
 pull-down to its pull-up and narrows from 0.18 to 0.15 um between them. The two cross-coupling
 straps are li at two heights in the gap. Only they break the mirror symmetry, and they stay
 within 0.74 um of the axis, while the bitline contacts sit at 1.11 um.
+
+Isolation
+---------
+
+The isolation devices sit under the bitline tracks, two 0.84/0.15 um fingers a side on one
+p-diffusion each. From the top the left diffusion reads bl, gate, sa, gate, bl (the right one
+blb and sab), so the two fingers share their drain on the sense node and each has its own
+bitline source. The upper bitline row is where the met2 bitline ends. The lower one is joined to
+it in li beside the diffusion, because the sa and sab buses leave the shared drain on the same
+met2 tracks. Both iso gates run across the column and are joined on the axis under the poly
+contact, where iso comes down from met3. The second finger makes the column 0.43 um taller than
+a single one, and everything from the latch down sits that much lower.
 
 Sense latch
 -----------
@@ -95,11 +107,11 @@ rules or KLayout's deck, matches 162 devices in 77 nets, and extracts C only. Th
 ====  ========
 Net   C (fF)
 ====  ========
-bl    10.95
-blb   10.98
-sa    7.14
-sab   7.12
+bl    11.20
+blb   11.23
+sa    7.30
+sab   7.27
 ====  ========
 
-The bitlines are 0.22% apart and the sense nodes 0.36%, against the project's limit of 1% on
+The bitlines are 0.22% apart and the sense nodes 0.35%, against the project's limit of 1% on
 each pair.

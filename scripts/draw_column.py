@@ -136,7 +136,8 @@ def tap_contacts(canvas, y, x0, x1):
 class Lowered:
     """A canvas on which everything below y0 is drawn dy lower, and boxes across y0 stretch.
 
-    Used for what lies below the n latch pair, which grows downward with its finger width."""
+    Used for what lies below the isolation devices and below the n latch pair, which grow downward
+    with their fingers."""
 
     def __init__(self, canvas, y0, dy):
         self.canvas = canvas
@@ -376,22 +377,36 @@ N_PAIR_ORIGIN = -17320
 N_PAIR_GROWTH = 2 * (N_FINGER - 1000)
 GATE_CONTACT_X = 340
 
+# The isolation devices were first drawn with one finger a side. The second finger adds a gate
+# and a bitline row, and everything from the p pair down moves down by that much.
+ISO_GROWTH = 430
+ISO_SPLIT_Y = -8400
+
 
 def isolation(canvas):
-    """PMOS isolation under each bitline: bl above its gate, sa or sab below, one iso poly across."""
+    """PMOS isolation under each bitline, two fingers a side: bl, gate, sa or sab, gate, bl from the
+    top, with both iso gates joined on the axis."""
     hw = HALF_WIDTH
-    canvas.box("nwell", -hw, -12965, hw, -7430)
-    canvas.box("psdm", -hw, -11645, hw, -7430)
-    canvas.pair("diff", 630, -8330, 1470, -7610)
-    canvas.box("poly", -1600, -8045, 1600, -7895)
-    for y in (-7755, -8185):
+    canvas.box("nwell", -hw, -12965 - ISO_GROWTH, hw, -7430)
+    canvas.box("psdm", -hw, -11645 - ISO_GROWTH, hw, -7430)
+    canvas.pair("diff", 630, -8760, 1470, -7610)
+    for top in (-7895, -8325):
+        canvas.box("poly", -1600, top - 150, 1600, top)
+    for y in (-7755, -8185, -8615):
         licon_row(canvas, y, 630, 1470)
         licon_row(canvas, y, -1470, -630)
-        for x in (-BITLINE_X, BITLINE_X):
-            stack(canvas, x, y, horizontal=True)
+    for x in (-BITLINE_X, BITLINE_X):
+        stack(canvas, x, -7755, horizontal=True)
+        stack(canvas, x, -8185, horizontal=True)
+
+    # outer bitline rows joined in li beside the diffusion, clear of the sa and sab bus on met2
+    for y in (-7755, -8615):
+        canvas.pair("li", 1300, y - 85, 1730, y + 85)
+    canvas.pair("li", 1560, -8700, 1730, -7670)
 
     canvas.box("licon", -85, -8055, 85, -7885)
     canvas.box("poly", -135, -8135, 135, -7805)
+    canvas.box("poly", -135, -8400, 135, -8100)
     canvas.box("npc", -185, -8155, 185, -7785)
     canvas.box("li", -85, -8135, 85, -7805)
     stack(canvas, 0, -7970)
@@ -479,6 +494,7 @@ def gate_contact(frame, x, y):
 def sense_latch(canvas):
     hw = HALF_WIDTH
     isolation(canvas)
+    canvas = Lowered(canvas, ISO_SPLIT_Y, -ISO_GROWTH)
     latch_pair(Frame(canvas, -8970), P_FINGER, "p")
     ntap_strip(canvas, -12650)
     canvas.box("li", -85, -12650, 85, -8970)
@@ -682,7 +698,7 @@ def main():
     array(canvas, 0)
     bitline_periphery(canvas)
     sense_latch(canvas)
-    output_latch(Lowered(canvas, N_PAIR_ORIGIN + 120, -N_PAIR_GROWTH))
+    output_latch(Lowered(Lowered(canvas, ISO_SPLIT_Y, -ISO_GROWTH), N_PAIR_ORIGIN + 120, -N_PAIR_GROWTH))
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
     canvas.write(arguments.output)
 

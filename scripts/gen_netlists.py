@@ -19,12 +19,12 @@ WORDLINE_PFET = 5.04
 
 # Replica bitline load on top of the 16 replica cells, precharge and detector: access drains and
 # route of the bitline's kind. With the column simulated from its extraction the replica bench
-# measures C_BL = 39.5 fF at tt by charge (c_bl_ff, read state, sense node behind the open
-# isolation devices) and C_RBL = 14.7 fF, so m = 0.37. The schematic column's estimated wiring gave
+# measures C_BL = 41.8 fF at tt by charge (c_bl_ff, read state, sense node behind the open
+# isolation devices) and C_RBL = 14.7 fF, so m = 0.35. The schematic column's estimated wiring gave
 # 21.8 fF and m = 0.67. The load was left as it was because the split targets hold at every corner
-# with it. Codes 0 and 4 at tt (201 and 334 mV) put the replica's share at 266 mV of the default
-# code's split. Keeping m at 0.67 would need about 12 fF more on rbl and scale that share to about
-# 480 mV, so the default code would reach about 550 mV, over its 500 mV target.
+# with it. Codes 0 and 4 at tt (257 and 346 mV) put the replica's share at 179 mV of the default
+# code's split. Keeping m at 0.67 would need about 13 fF more on rbl and scale that share to about
+# 340 mV, so the default code would reach about 510 mV, over its 500 mV target.
 REPLICA_EXTRA_DRAINS = 1
 REPLICA_ROUTE_UM = BITLINE_UM
 RBL_PRECHARGE = 0.84
@@ -39,12 +39,12 @@ SAE_STAGES = [(0.42, 0.84), (3.81, 7.62)]
 # COPY_FANOUT times a quarter of the sense-enable load, so the replica wordline leads it by part of
 # t_det. The copy uses the drivers' own finger widths because narrower devices sit in other model
 # bins and would not track the drivers across corners. ocarina.sizing asks for 1.55 from its table
-# t_det, which would make t_lead 0.93 of t_det. The replica bench shows that the latch's own
-# nodes lag the bitlines by about 60 ps through the isolation devices, so at that lead the latch
-# saw 20 to 26 mV at the default code while the bitlines were 230 to 320 mV apart. The copy now
-# carries no extra load, t_lead is about 0.72 of t_det, and the latch sees 78 mV or more at the
-# default code.
-COPY_FANOUT = 0.0
+# t_det, which would make t_lead 0.93 of t_det. The latch's own nodes lag the bitlines through the
+# isolation devices, so at that lead the latch saw 20 to 26 mV at the default code while the
+# bitlines were 230 to 320 mV apart. With the isolation at two fingers a side, a copy loaded to
+# 0.75 puts t_lead at 0.74 to 0.78 of t_det, the default code's split at 247 to 424 mV and the
+# latch's at 93 mV or more.
+COPY_FANOUT = 0.75
 # sae gates of one column, nfet and pfet: the tail and the output latch's set and reset gates
 SAE_GATES_PER_COLUMN = (3.68, 0.84)
 
@@ -228,9 +228,10 @@ def rowdec():
         lines += inverter(f"xpb{code}_copy2", f"pb{code}", f"pb{code}_b", *SAE_STAGES[1])
         loads = [(f"xpb{code}_a_load", f"pb{code}_a", (4 * ROW_NAND[0] - SAE_STAGES[0][0], 4 * ROW_NAND[1] - SAE_STAGES[0][1])),
                  (f"xpb{code}_load", f"pb{code}", (COPY_FANOUT * gates_n - 4 * ROW_NAND[0], COPY_FANOUT * gates_p - 4 * ROW_NAND[1]))]
-        for name, node, (width_n, width_p) in loads:
-            if width_n > 0:
-                lines += [gate_load(f"{name}_n", node, NFET, round(width_n, 2)), gate_load(f"{name}_p", node, PFET, round(width_p, 2))]
+        for name, node, widths in loads:
+            for suffix, model, width in zip(("n", "p"), (NFET, PFET), widths):
+                if round(width, 2) > 0:
+                    lines.append(gate_load(f"{name}_{suffix}", node, model, round(width, 2)))
         lines.append(wire(f"cpb{code}_a", f"pb{code}_a", ROWS * CELL_HEIGHT_UM))
         if COPY_FANOUT:
             lines.append(capacitor(f"cpb{code}_copy", f"pb{code}", COPY_FANOUT * COLUMNS * COLUMN_SAE_FF / SAE_FINGERS))

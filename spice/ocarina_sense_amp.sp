@@ -2,9 +2,12 @@
 
 .subckt ocarina_sense_amp bl blb iso sae sa sab vdd vss
 * isolation, open while iso is low so sa and sab track the bitlines; iso is high with sae and
-* through every write, so a written bitline never pulls a latch node down
-xiso_l bl  iso sa  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xiso_r blb iso sab vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* through every write, so a written bitline never pulls a latch node down; two 0.84 um fingers a
+* side share the sa or sab drain, each finger its own instance for its own mismatch draw
+xiso_l0 bl  iso sa  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.118 pd=2.26 ps=1.12
+xiso_l1 bl  iso sa  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.118 pd=2.26 ps=1.12
+xiso_r0 blb iso sab vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.118 pd=2.26 ps=1.12
+xiso_r1 blb iso sab vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.118 pd=2.26 ps=1.12
 
 * latch pull-ups, L=0.3 for matching
 xlp_l sa  sab vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
