@@ -281,17 +281,37 @@ Default-code split over the plan's 500 mV
 -----------------------------------------
 
 With the wordline rising earlier against SAE so that the latch resolves at least 60 mV, the
-replica bench on the extracted column gives a bitline split at the default code of 534 to 671 mV
+replica bench on the extracted column gave a bitline split at the default code of 534 to 671 mV
 at tt, ss_cold, ff_hot and sf_cold (369 mV at fs_hot), over the plan's design target of 500 mV,
-which the project row ``replica_split_default`` now holds and the pending list carries. The
-cause is the isolation devices' resistance: at 0.84 um each they leave the latch nodes about
-60 ps behind the bitlines, so the split that the latch resolves is a sixth of the bitline's at
-sf_cold (109 of 671 mV). A schematic probe with the isolation devices doubled to 1.68 um
-(``signoff sim signoff/ocarina.toml replica --corner sf_cold --schematic``, 0.84 um against 1.68
-um) raised the latch split at code 0 from 0.185 to 0.247 of the bitline's (239 of 1290 mV against
-280 of 1134 mV; the schematic's bitline is lighter than the extraction's, so only the ratio
-carries over). The fix is that wider isolation, drawn as two fingers a side, which lengthens the
-column, and then a later wordline against SAE; it is not built yet.
+which the project row ``replica_split_default`` holds. The cause was the isolation devices'
+resistance: at 0.84 um each they left the latch nodes about 60 ps behind the bitlines, so the
+split that the latch resolved was a sixth of the bitline's at sf_cold (109 of 671 mV). A
+schematic probe with the isolation devices doubled to 1.68 um (``signoff sim
+signoff/ocarina.toml replica --corner sf_cold --schematic``, 0.84 um against 1.68 um) raised the
+latch split at code 0 from 0.185 to 0.247 of the bitline's (239 of 1290 mV against 280 of
+1134 mV; the schematic's bitline is lighter than the extraction's, so only the ratio carries
+over).
+
+Each isolation device is now two 0.84 um fingers sharing the sa or sab drain, with the bitline on
+both outer sources, which makes the column 0.43 um taller. With only that change the extracted
+column gave 541 mV on the bitlines and 155 mV at the latch at the default code at sf_cold, a
+share of 0.29 against 0.16 before. The wordline's copy of the second SAE driver stage then got a
+load again (``COPY_FANOUT`` 0.75 in ``scripts/gen_netlists.py``), so that the wordline rises
+later against SAE. t_lead is now 0.74 to 0.78 of t_det at code 0, and the default code gives
+247 to 424 mV on the bitlines and 93 to 117 mV at the latch at the five corners (the README's
+Replica timing has every figure). A load of 0.5 left sf_cold at 476 mV (fs_hot 267 mV), too near
+the limit. The bitline grew by about 2 fF (40.5 to 43.5 fF by charge at the five corners,
+against 38.2 to 41.5 fF), and each column's iso wiring from 1.06 to 1.26 fF, so the lumped iso loads of the other 15 columns in the benches were
+set again from the new extraction. Every figure here is from ``signoff sim signoff/ocarina.toml
+replica --corner CORNER`` on the extracted column, the last set at commit 161f696.
+
+The column's own configuration (``signoff run -j 2 signoff/ocarina_column.toml``) passes with
+the wider isolation: offset sigma 8.9 to 9.1 mV, nominal offset 0.13 to 0.22 mV, C(bl) against
+C(blb) 0.22% and C(sa) against C(sab) 0.35%. The macro bench at tt (``signoff sim
+signoff/ocarina.toml macro --corner tt``) reads 512 bits with 1.30 ns of access and a 379 mV
+split, but its supply current rose from 68.1 to 75.6 uA, mostly in the columns (2.90 to
+3.33 pJ a cycle) and the replica (1.01 to 1.14 pJ), whose iso nand now drives twice the gate
+width. How the columns' share divides between the iso gates and the sense nodes was not probed.
 
 Isolation closing after the tail turns on
 -----------------------------------------

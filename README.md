@@ -129,44 +129,44 @@ The split at SAE is split = dV_det m / k + S (t_det - t_lead), with k = 8 - TRIM
 cells, m the replica bitline's whole capacitance against a read bitline's, dV_det how far RBL
 falls before the detector trips, S the bitline's slope and t_lead how far RWL leads the
 wordline. Both capacitances are measured by charge in the replica bench. On the extracted column
-a read bitline is 38 to 42 fF and RBL 14 to 16 fF, so m = 0.37 to 0.38, and the detector trips
+a read bitline is 40 to 44 fF and RBL 14 to 16 fF, so m = 0.35 to 0.36, and the detector trips
 650 to 930 mV below the supply.
 
-The latch's own nodes lag the bitlines by about 60 ps through the isolation devices, so t_lead is
-held to about 0.68 of t_det, and the replica bench also reports the split between the latch
-nodes where SAE reaches 30% of the supply and the tail begins to conduct. For read 10 after a
-supply ramp (t_lead from RWL to the wordline, t_rep from RWL to RBL at the trip point, t_det from
-there to SAE, all at 50%):
+The latch's own nodes lag the bitlines through the isolation devices, two 0.84/0.15 um fingers a
+side, so t_lead is held to about 0.76 of t_det, and the replica bench also reports the split
+between the latch nodes where SAE reaches 30% of the supply and the tail begins to conduct. For
+read 10 after a supply ramp (t_lead from RWL to the wordline, t_rep from RWL to RBL at the trip
+point, t_det from there to SAE, all at 50%):
 
 | Corner | Code | t_lead (ps) | t_rep (ps) | t_det (ps) | Bitline split (mV) | Latch split (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0 | 154 | 41 | 231 | 422 | 73 |
-| tt | 4 | 156 | 62 | 240 | 535 | 120 |
-| tt | 7 | 160 | 154 | 280 | 1046 | 372 |
-| ss_cold | 0 | 231 | 69 | 340 | 422 | 68 |
-| ss_cold | 4 | 235 | 96 | 355 | 534 | 111 |
-| ss_cold | 7 | 241 | 224 | 432 | 1097 | 322 |
-| ff_hot | 0 | 118 | 27 | 181 | 446 | 79 |
-| ff_hot | 4 | 120 | 44 | 186 | 557 | 129 |
-| ff_hot | 7 | 123 | 118 | 210 | 1037 | 395 |
-| sf_cold | 0 | 166 | 48 | 260 | 535 | 71 |
-| sf_cold | 4 | 169 | 71 | 269 | 671 | 109 |
-| sf_cold | 7 | 176 | 168 | 313 | 1265 | 283 |
-| fs_hot | 0 | 209 | 59 | 304 | 289 | 58 |
-| fs_hot | 4 | 212 | 85 | 320 | 369 | 101 |
-| fs_hot | 7 | 215 | 206 | 389 | 734 | 339 |
+| tt | 0 | 176 | 41 | 230 | 257 | 60 |
+| tt | 4 | 178 | 62 | 239 | 346 | 112 |
+| tt | 7 | 182 | 154 | 280 | 783 | 401 |
+| ss_cold | 0 | 263 | 69 | 340 | 251 | 57 |
+| ss_cold | 4 | 266 | 96 | 355 | 347 | 108 |
+| ss_cold | 7 | 273 | 224 | 433 | 861 | 367 |
+| ff_hot | 0 | 135 | 27 | 181 | 273 | 66 |
+| ff_hot | 4 | 137 | 44 | 186 | 361 | 117 |
+| ff_hot | 7 | 141 | 118 | 209 | 756 | 412 |
+| sf_cold | 0 | 193 | 48 | 260 | 315 | 61 |
+| sf_cold | 4 | 197 | 71 | 268 | 424 | 104 |
+| sf_cold | 7 | 204 | 169 | 313 | 1004 | 329 |
+| fs_hot | 0 | 236 | 59 | 303 | 179 | 47 |
+| fs_hot | 4 | 238 | 85 | 319 | 247 | 93 |
+| fs_hot | 7 | 243 | 206 | 389 | 560 | 347 |
 
 | Corner | C_BL (fF) | C_RBL (fF) | m | Smallest split step (mV) | t_det - t_lead, codes 0 and 7 (ps) | Drift (ps) |
 |---|---|---|---|---|---|---|
-| tt | 39.5 | 14.7 | 0.37 | 10.5 | 76.7 | 3.5 |
-| ss_cold | 41.1 | 15.1 | 0.37 | 11.2 | 109.3 | 4.9 |
-| ff_hot | 38.2 | 14.5 | 0.38 | 10.9 | 62.3 | 1.5 |
-| sf_cold | 38.4 | 14.0 | 0.37 | 7.2 | 94.3 | 4.1 |
-| fs_hot | 41.5 | 15.7 | 0.38 | 8.9 | 94.7 | 2.3 |
+| tt | 41.8 | 14.7 | 0.35 | 8.6 | 54.7 | 3.3 |
+| ss_cold | 43.1 | 15.1 | 0.35 | 8.0 | 76.9 | 4.8 |
+| ff_hot | 40.5 | 14.5 | 0.36 | 8.2 | 45.1 | 1.5 |
+| sf_cold | 40.7 | 14.0 | 0.35 | 6.9 | 66.5 | 3.4 |
+| fs_hot | 43.5 | 15.7 | 0.36 | 7.8 | 67.3 | 2.4 |
 
 Drift is the largest shift of SAE between read 1 and read 10 after the supply ramp, and between
 the read after a code change and the settled read at that code. These figures come from
-`signoff sim signoff/ocarina.toml replica --corner CORNER` at this revision.
+`signoff sim signoff/ocarina.toml replica --corner CORNER` at commit 161f696.
 
 ## Building and signing off
 
