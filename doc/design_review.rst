@@ -125,11 +125,11 @@ it. Where nothing covers it yet, the column says so, and the item stands in ``si
      - high
      - Sized by split = dV_det m / k + S (t_det - t_lead): RBL carries 0.37 to 0.38 of the
        extracted bitline, and a wordline's rising edge waits for a copy of the SAE driver stages,
-       so that RWL leads it by about 0.68 of t_det.
+       so that RWL leads it by 0.74 to 0.78 of t_det at code 0.
      - replica bench at every corner: split per code; project rows ``replica_split_step``,
        ``replica_lead_margin``, ``replica_split_code0``, ``latch_split_default`` and
-       ``replica_split_default``; macro bench ``bitline_split_mv``. ``replica_split_default`` is
-       missed at every corner but fs_hot (534 to 671 mV against 500 mV) and is on the pending list.
+       ``replica_split_default`` (247 to 424 mV at the default code since the isolation devices
+       were doubled); macro bench ``bitline_split_mv``.
    * - R10
      - Disabled and load replica cells floated, so the first read after power-up or a code change
        moved SAE (69 ps in the first cut).
@@ -195,8 +195,9 @@ it. Where nothing covers it yet, the column says so, and the item stands in ``si
        lead of 0.9 t_det the latch saw 20 to 26 mV at the default code while the bitlines were
        230 to 330 mV apart.
      - high
-     - The lead stages carry no extra load (t_lead about 0.68 t_det), and isolation is driven
-       apart from SAE, rising with it from the driver's middle stage.
+     - Each isolation device is two fingers, which halves the lag, and the lead copy carries 0.75
+       of its stage's share of the SAE load (t_lead 0.74 to 0.78 of t_det at code 0). Isolation is
+       driven apart from SAE, rising with it from the driver's middle stage.
      - replica bench ``latch_split_code{c}_mv`` at every code and corner; project row
        ``latch_split_default``.
    * - R19

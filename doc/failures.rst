@@ -405,3 +405,15 @@ model raises ``wl_en_to_rwl_ns + lead_ns`` after ``wl_en`` and lowers ``wl_en_to
 it, and leaves out ``wr_en``, which the logic gates with ``pre_n``. The model bench's testbench
 now reads every word right at every code (``signoff sim signoff/ocarina.toml model --corner tt``,
 ``read_errors`` 0).
+
+Isolation edge slower with the wider isolation
+----------------------------------------------
+
+Doubling the isolation gates doubled ``iso``'s load on the replica's isolation nand, which was not
+resized. A probe on a copy of the tt replica deck (default code, read 10) measured ``iso`` at
+0.19 V when SAE reaches 30% of the supply (0.30 V before), 50% 59 ps after SAE (26 ps before)
+and 90% 161 ps after SAE's 30% (108 ps before). The isolation devices therefore conduct harder as
+the tail turns on. The latch split at the default code (93 mV or more) and the offset sigma (9.1 mV
+or less) still meet their rows. The fix is the one named under "Isolation closing after the tail
+turns on", a nand sized against its doubled load or ``iso`` taken a stage ahead of SAE, with the
+lead retuned and every replica corner run again; it is not built.
