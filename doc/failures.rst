@@ -417,3 +417,16 @@ the tail turns on. The latch split at the default code (93 mV or more) and the o
 or less) still meet their rows. The fix is the one named under "Isolation closing after the tail
 turns on", a nand sized against its doubled load or ``iso`` taken a stage ahead of SAE, with the
 lead retuned and every replica corner run again; it is not built.
+
+CI over its 30 minutes with the model bench
+-------------------------------------------
+
+The first clean-clone CI run with the model, logic and flow benches took 43 minutes (CI run of
+5f5e5ef: 1536 s of simulation rows, then 894 s of planted faults). The model bench took about
+6.4 minutes a corner under CI's load, two thirds of it in the transistor read of the whole
+macro, and the planted replica fault reruns it at every corner two at a time. The transistor
+read now reads two words that the cell seeds set rather than writing two first, with device
+bypass on (the read moved by under 1 ps), and it runs beside the block runs rather than after
+them, so the bench takes 110 s of wall time at tt instead of 300 s. The offset bench's transients
+now step at up to 40 ps rather than 10 ps, which moved each sample's offset by about 1% (0.1 mV;
+three samples of the same run compared) and takes 45% off the 300 offset runs of a CI run.
