@@ -225,7 +225,19 @@ def transistor_block(spec, rows, commit):
         "The columns' branch holds the precharge, write drivers, sense and output latches, and the "
         "array's the cells.",
         markdown_table(["Corner", "Array", "Columns", "Replica", "Row decoder", "Logic", "Total"], energy),
+        standby_text(spec, commit),
     ])
+
+
+def standby_text(spec, commit):
+    standby = bench_figures(spec, "standby", "ff_hot")
+    array = figure(standby, "standby_leakage_na", "ff_hot")
+    cells = figure(standby, "cell_leakage_na", "ff_hot")
+    macro = figure(standby, "macro_standby_na", "ff_hot")
+    return (f"Deselected with CLK low at ff_hot (1.98 V, 85 C), the macro draws {macro / 1e3:.1f} uA, of "
+            f"which the array (the 16 columns and the replica) draws {array:.0f} nA and the cells alone "
+            f"{cells:.0f} nA (standby bench, signoff run of {commit}). The specification's stretch row "
+            "asks for 400 nA of array leakage, which this design does not meet.")
 
 
 def cell_block(spec, rows, commit):
@@ -258,17 +270,24 @@ def cell_block(spec, rows, commit):
 
 def model_block(spec, commit):
     rows = []
+    split_rows = []
     for corner in CORNERS:
         model = bench_figures(spec, "model", corner)
+        replica = bench_figures(spec, "replica", corner)
         rows.append([corner, f"{figure(model, f'access_code{DEFAULT_CODE}_ns', corner):.3f}",
                      f"{figure(model, 'transistor_access_ns', corner):.3f}",
-                     f"{figure(model, 'access_error_pct', corner):.1f}",
-                     f"{figure(model, f'split_code{DEFAULT_CODE}_mv', corner):.0f}"])
+                     f"{figure(model, 'access_error_pct', corner):.1f}"])
+        split_rows.append([corner] + [
+            f"{figure(model, f'split_code{code}_mv', corner):.0f} / {figure(replica, f'split_code{code}_mv', corner):.0f}"
+            for code in CODES])
     return "\n\n".join([
-        f"At the default code (model bench, signoff run of {commit}; the transistor read is the whole "
-        "macro with the extracted column, one read of a word that changes Q):",
-        markdown_table(["Corner", "Model access (ns)", "Transistor access (ns)", "Error (%)",
-                        "Model split (mV)"], rows),
+        f"Read access at the default code (model bench, signoff run of {commit}). The transistor read "
+        "is the whole macro with the extracted column, two reads that change every bit of Q, and the "
+        "access is the slower of them:",
+        markdown_table(["Corner", "Model (ns)", "Transistors (ns)", "Error (%)"], rows),
+        "Bitline split at SAE for each code, the model's against the replica bench's transistors "
+        f"(mV, model / transistors, the same signoff run of {commit}):",
+        markdown_table(["Corner"] + [f"Code {code}" for code in CODES], split_rows),
     ])
 
 

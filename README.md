@@ -75,60 +75,60 @@ read, so SAE can't fire however long CLK stays high.
 ## Results
 
 The figures below come from the `signoff run` that `make test` starts in `.ci/run`, on a clean
-clone of commit 91871a5 (`signoff run -j 6 signoff/ocarina.toml` beside `signoff run -j 2
-signoff/ocarina_column.toml`, 28 minutes of wall time on 8 cores), at the default code, except
-the two offset rows, which come from `signoff sim signoff/ocarina_column.toml offset --corner
-CORNER` after the offset bench took the replica's own SAE and isolation drivers, and standby,
-from `signoff sim signoff/ocarina.toml standby --corner ff_hot` after the standby bench came to
-clear the output latches by reset and to read the array from the macro's own columns and replica. In
-every bench that holds a column the column is its C-only extraction from the drawn layout
-(**extracted**); the row decoder, replica, other periphery and the logic (as the synthesised kit
-netlist) are schematics. signoff's own status says "on the schematic" for these rows because not
-every block is drawn. The cell-only benches (SNM, write trip) are on the bit cell's **schematic**.
-Nothing here is from a model yet.
+clone of commit 13c00f8 (`signoff run -j 6 signoff/ocarina.toml` beside `signoff run -j 2
+signoff/ocarina_column.toml`, 26.4 minutes of wall time on 8 cores), at the default code. Both
+configurations ended SIGNOFF PASS. In every bench that holds a column the column is its C-only
+extraction from the drawn layout (**extracted**). The row decoder, replica and other periphery
+are schematics, and the logic is the stock flow's routed netlist with its extracted wire loads.
+signoff's own status says "on the schematic" for these rows because not every block is drawn. The
+cell-only benches (SNM, write trip) are on the bit cell's **schematic**, and the model's rows
+compare the **model** with a transistor read. `doc/datasheet.md` has every corner's figures.
 
 | Row | Limit | tt | Worst corner | Netlist |
 |---|---|---|---|---|
 | Function (bits correct of 512) | 512 | 512 | 512 at every corner | extracted column |
-| Read access, CLK to Q | at most 4.0 ns (stretch 3.0) | 1.29 ns | 1.99 ns (ss_cold) | extracted column |
-| Bitline split at SAE, macro | at least 100 mV | 565 mV | 378 mV (fs_hot) | extracted column |
-| Sense offset sigma, 30 seeds | at most 12 mV | 9.5 mV | 9.7 mV (ff_hot) | extracted column |
-| Sense offset without mismatch (project row) | within 2 mV | 0.05 mV | 0.14 mV (ss_cold) | extracted column |
-| C(bl) against C(blb), C(sa) against C(sab) (project rows) | at most 1% | 0.22%, 0.37% | the same at every corner | extraction |
+| Read access, CLK to Q | at most 4.0 ns (stretch 3.0) | 1.30 ns | 2.05 ns (ss_cold) | extracted column |
+| Bitline split at SAE, macro | at least 100 mV | 379 mV | 251 mV (fs_hot) | extracted column |
+| Sense offset sigma, 30 seeds | at most 12 mV | 8.97 mV | 9.05 mV (ff_hot); 9.11 mV in the column's own configuration | extracted column |
+| Sense offset without mismatch (project row) | within 2 mV | 0.23 mV | 0.23 mV (sf_cold) | extracted column |
+| C(bl) against C(blb), C(sa) against C(sab) (project rows) | at most 1% | 0.22%, 0.35% | the same at every corner | extraction |
 | Read SNM, -20 and 85 C | at least 140 mV | 409 mV (85 C) | 326 mV (sf_cold, 85 C) | schematic cell |
 | Write trip, -20 and 85 C | at least 300 mV | 579 mV (85 C) | 357 mV (fs_hot, 85 C) | schematic cell |
-| Supply current, 20 MHz alternating | at most 80 uA at tt | 68.1 uA | 110.7 uA at ff_hot (not held to the row) | extracted column |
-| Precharge off before WL or write driver (project row) | at least 50 ps | 321 ps | 260 ps (ff_hot) | extracted column |
-| Precharge on after WL and write driver (project row) | at least 50 ps | 966 ps | 693 ps (ff_hot) | extracted column |
-| Held write, SAE peak and Q change over 100 us (project rows) | at most 180 mV | 0.43 mV, 0.001 mV | 0.67 mV, 0.04 mV (ff_hot) | extracted column |
-| Replica split step, lead margin, code-0 split (project rows) | at least 1 mV, 1 ps, 92 mV | 10.5 mV, 77 ps, 422 mV | 7.2 mV (sf_cold), 62 ps (ff_hot), 289 mV (fs_hot) | extracted column |
-| Latch split at the default code (project row) | at least 60 mV | 120 mV | 101 mV (fs_hot) | extracted column |
-| Bitline split at the default code (project row, plan's design target) | 150 to 500 mV | 535 mV, **missed** | 671 mV (sf_cold), **missed**; on the pending list | extracted column |
-| Array standby leakage at ff_hot, after reset (stretch) | at most 400 nA | | 5376 nA, **missed** (replica 2883 nA, column periphery 1549 nA, cells 1003 nA; whole macro 10.1 uA) | extracted column |
-| Model against transistors | within 15% | not built | | |
+| Supply current, 20 MHz alternating | at most 80 uA at tt | 75.6 uA | 139.3 uA at ff_hot (not held to the row) | extracted column |
+| Precharge off before WL or write driver (project row) | at least 50 ps | 318 ps | 265 ps (ff_hot) | extracted column |
+| Precharge on after WL and write driver (project row) | at least 50 ps | 1077 ps | 840 ps (ff_hot) | extracted column |
+| Held write, SAE peak and Q change over 100 us (project rows) | at most 180 mV | 0.31 mV, 0.01 mV | 0.50 mV, 0.06 mV (ff_hot) | extracted column |
+| Replica split step, lead margin, code-0 split (project rows) | at least 1 mV, 1 ps, 92 mV | 8.6 mV, 55 ps, 257 mV | 6.9 mV (sf_cold), 45 ps (ff_hot), 179 mV (fs_hot) | extracted column |
+| Latch split at the default code (project row) | at least 60 mV | 112 mV | 93 mV (fs_hot) | extracted column |
+| Bitline split at the default code (project row) | 150 to 500 mV | 346 mV | 247 and 424 mV (fs_hot, sf_cold) | extracted column |
+| Model against transistors, access at the default code | within 15% | 0.03% | 0.09% (fs_hot) | model against extracted column |
+| Model split step (project row) | at least 1 mV | 7.2 mV | 5.2 mV (sf_cold) | model |
+| Logic bench, reset test (Icarus) | 0 failures, 0 unknown outputs | 0, 0 (1397 checks in 13 cases, 41 outputs) | | RTL in the model |
+| Stock flow: setup and hold slack, violations, delay cells | at least 0 ns, 0 ns; 0; 3 | 0.698 ns, 0.653 ns; 0; 3 | slow and fast Liberty with 5% derate | routed logic |
+| Array standby leakage at ff_hot, after reset (stretch) | at most 400 nA | | 5376 nA, **missed** (the cells 1003 nA; whole macro 10.1 uA) | extracted column |
 
-The worst read at tt breaks down into CLK to `wl_en` 0.23 ns, `wl_en` to the wordline 0.48 ns,
-RWL to RBL at the detector's trip 0.06 ns, RBL to SAE 0.25 ns and SAE to Q 0.44 ns, with RWL
-0.16 ns ahead of the wordline. A cycle at tt takes 6.13 pJ: array 0.13, column periphery 2.90,
-replica 1.01, row decoder 0.62 and logic 1.47 pJ. The macro bench's CPU time and memory, before and
-after the deck's solver settings, are in `doc/macro_cost.md`; the crossings in
-`doc/crossings.md`.
+The worst read at tt breaks down into CLK to `wl_en` 0.24 ns, `wl_en` to the wordline 0.49 ns,
+RWL to RBL at the detector's trip 0.06 ns, RBL to SAE 0.25 ns and SAE to Q 0.43 ns. A cycle at tt
+takes 6.80 pJ: array 0.11, column periphery 3.33, replica 1.14, row decoder 0.67 and logic
+1.55 pJ. Doubling the isolation devices raised the supply current at tt from 68.1 to 75.6 uA,
+mostly in the columns and in the replica's isolation driver. The macro bench's CPU time and memory
+are in `doc/macro_cost.md`, the crossings in `doc/crossings.md`, the model in `doc/model.md` and
+the flow in `doc/flow.md`.
 
 The offset sigma is an estimate from 30 samples, so it carries about 13% of its own value as a
-standard error, and it moves by as much when the deck's devices change, because that changes the
-draws that reach the latch: the same circuit gave 10.5 to 10.9 mV with the SAE and `iso` edges
-from kit buffers and 9.3 to 9.7 mV with the replica's drivers written out finger by finger. At
-9.7 mV the one-sided 95% bound on the sigma is about 12.4 mV, so 30 samples do not show the 12 mV
-limit met with that confidence. `iso` rises after SAE in the macro, so the isolation devices
-still conduct as the tail turns on (see "Isolation closing after the tail turns on" in
-`doc/failures.rst`).
+standard error. At 9.11 mV the one-sided 95% bound on the sigma is about 11.7 mV, under the 12 mV
+limit. `iso` rises after SAE in the macro, and more slowly since the isolation devices were
+doubled, so the isolation devices still conduct as the tail turns on (see "Isolation closing after
+the tail turns on" and "Isolation edge slower with the wider isolation" in `doc/failures.rst`).
 
 ## Replica timing
 
 The split at SAE is split = dV_det m / k + S (t_det - t_lead), with k = 8 - TRIM enabled replica
 cells, m the replica bitline's whole capacitance against a read bitline's, dV_det how far RBL
 falls before the detector trips, S the bitline's slope and t_lead how far RWL leads the
-wordline. Both capacitances are measured by charge in the replica bench. On the extracted column
+wordline. The replica cells draw less than the read current while RBL falls, so the first term
+is low by a factor that the model bench measures as sag (`doc/model.md`). Both capacitances are
+measured by charge in the replica bench. On the extracted column
 a read bitline is 40 to 44 fF and RBL 14 to 16 fF, so m = 0.35 to 0.36, and the detector trips
 650 to 930 mV below the supply.
 

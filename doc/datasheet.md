@@ -81,31 +81,111 @@ idle clock. Reset clears Q to 0 and stops any access in progress.
 ## Timing
 
 <!-- begin generated timing: scripts/datasheet.py, do not edit by hand -->
+A read needs CLK high until SAE has risen, from CLK through `wl_en`, the replica wordline, the replica's discharge and the detector. A shorter high time loses the read, and Q keeps its old value. A write needs CLK high until the cell has flipped. CLK low must bring precharge back through the logic's delay chain and restore the replica bitline, so that SAE is low before the next rising edge. The figures below are sums of the model's table, which the model bench measured from block runs at each corner (signoff run of 13c00f8), with no margin. Every transistor bench of the whole macro runs at 20 MHz with 25 ns high and 25 ns low, which is the timing verified on the whole macro. Allow at least 1 ns over these figures, and more for a clock with jitter.
+
+| Corner | CLK high, read, code 4 (ns) | CLK high, read, code 7 (ns) | CLK high, write (ns) | CLK low (ns) |
+|---|---|---|---|---|
+| tt | 0.81 | 0.95 | 0.79 | 2.08 |
+| ss_cold | 1.26 | 1.46 | 1.22 | 2.52 |
+| ff_hot | 0.63 | 0.72 | 0.62 | 1.52 |
+| sf_cold | 1.02 | 1.16 | 0.98 | 3.15 |
+| fs_hot | 1.05 | 1.24 | 1.06 | 2.46 |
+
+The inputs A, D, CEN and WEN must be held for 1 ns after CLK rises. The input latches close on that edge, and the stock flow's static timing of the logic (`doc/flow.md`) assumes that hold at the pins.
 <!-- end generated timing -->
 
 ## Read path and energy
 
 <!-- begin generated transistors: scripts/datasheet.py, do not edit by hand -->
+The whole macro on transistors with the extracted column (macro bench, signoff run of 13c00f8), at the default code and 20 MHz. The read access is the worst of the 32 reads of the pattern, from CLK to Q at half the supply, and the split is the worst column's bitline split at SAE. The stage delays are those of that read. The supply current is the average over 32 alternating reads and writes of the checkerboard, and the specification holds it at tt only.
+
+| Corner | Read access (ns) | CLK to wl_en | wl_en to WL | RWL to RBL trip | RBL trip to SAE | SAE to Q | Split (mV) | Supply current (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.30 | 0.24 | 0.49 | 0.06 | 0.25 | 0.43 | 379 | 75.6 |
+| ss_cold | 2.05 | 0.40 | 0.75 | 0.10 | 0.38 | 0.71 | 377 | 61.9 |
+| ff_hot | 1.00 | 0.19 | 0.38 | 0.05 | 0.19 | 0.33 | 402 | 139.3 |
+| sf_cold | 1.70 | 0.32 | 0.62 | 0.05 | 0.30 | 0.62 | 478 | 60.4 |
+| fs_hot | 1.63 | 0.30 | 0.61 | 0.09 | 0.31 | 0.56 | 251 | 91.3 |
+
+Energy a cycle by supply branch, averaged over the same alternating reads and writes (pJ). The columns' branch holds the precharge, write drivers, sense and output latches, and the array's the cells.
+
+| Corner | Array | Columns | Replica | Row decoder | Logic | Total |
+|---|---|---|---|---|---|---|
+| tt | 0.11 | 3.33 | 1.14 | 0.67 | 1.55 | 6.80 |
+| ss_cold | 0.09 | 2.35 | 0.87 | 0.52 | 1.18 | 5.01 |
+| ff_hot | 0.27 | 8.23 | 1.75 | 1.35 | 2.19 | 13.79 |
+| sf_cold | 0.04 | 2.28 | 0.86 | 0.51 | 1.20 | 4.89 |
+| fs_hot | 0.23 | 4.32 | 0.96 | 0.62 | 1.27 | 7.40 |
+
+Deselected with CLK low at ff_hot (1.98 V, 85 C), the macro draws 10.1 uA, of which the array (the 16 columns and the replica) draws 5376 nA and the cells alone 1003 nA (standby bench, signoff run of 13c00f8). The specification's stretch row asks for 400 nA of array leakage, which this design does not meet.
 <!-- end generated transistors -->
 
 ## Bit cell and sense amplifier
 
 <!-- begin generated cell: scripts/datasheet.py, do not edit by hand -->
+Read static noise margin and write trip of the bit cell's schematic at -20 and 85 C at each corner, without local mismatch (snm and write benches, signoff run of 13c00f8). The write trip is the highest level of the low bitline at which the cell flips.
+
+| Corner | Read SNM, -20 C (mV) | Read SNM, 85 C (mV) | Write trip, -20 C (mV) | Write trip, 85 C (mV) |
+|---|---|---|---|---|
+| tt | 443 | 409 | 623 | 579 |
+| ss_cold | 418 | 407 | 497 | 463 |
+| ff_hot | 447 | 399 | 747 | 698 |
+| sf_cold | 345 | 326 | 672 | 639 |
+| fs_hot | 453 | 435 | 393 | 357 |
+
+Sense-amplifier offset of the extracted column, with the bitlines pulled apart by charge and a bisection on that split (offset bench, signoff run of 13c00f8). Sigma is over the fixed-seed mismatch samples, with n - 1; the nominal offset is the same bench without mismatch. The trim does not act on the offset.
+
+| Corner | Sigma (mV) | Mean (mV) | Samples | Without mismatch (mV) |
+|---|---|---|---|---|
+| tt | 8.97 | -0.41 | 30 | 0.23 |
+| ss_cold | 8.90 | -0.46 | 30 | 0.22 |
+| ff_hot | 9.05 | -0.50 | 30 | 0.14 |
+| sf_cold | 8.78 | -0.42 | 30 | 0.23 |
+| fs_hot | 8.94 | -0.54 | 30 | 0.13 |
 <!-- end generated cell -->
+
+![Offset distribution at the corner of the largest sigma](datasheet_offset.png)
+
+![Butterfly curves at the corner and temperature of the least read SNM](datasheet_butterfly.png)
 
 ## The model against the transistors
 
-The model adds the stage delays of its table: CLK to `wl_en` in the synthesised logic, `wl_en` to
-the replica wordline, the replica's discharge to the detector threshold with k = 8 - TRIM cells,
-the detector and SAE driver, and SAE to Q. Its split at SAE is dV_det m / k + S (t_det - t_lead),
-with dV_det the replica bitline's fall to the detector threshold, m the replica bitline's
-capacitance over a read bitline's, S the bitline's slope with one cell reading, t_det the
-detector and driver delay and t_lead the replica wordline's lead over the wordline. Every term is
-measured afresh at each corner by the model bench, whose block runs are the replica path with one
-column at all eight codes and the logic's CLK to `wl_en` path. The same bench reads one word of
-the whole macro on transistors at the default code and compares the access times.
+The model (`rtl/ocarina_model.sv`, described in `doc/model.md`) adds the stage delays of its
+table: CLK to `wl_en` in the routed logic, `wl_en` to the replica wordline, the replica's
+discharge to the detector threshold with k = 8 - TRIM cells, the detector and SAE driver, and SAE
+to Q. Its split at SAE is dV_det m sag / k + S (t_det - t_lead), with dV_det the replica
+bitline's fall to the detector threshold, m the replica bitline's capacitance over a read
+bitline's, sag the read current over the replica cells' mean current during that fall, S the
+bitline's slope with one cell reading, t_det the detector and driver delay and t_lead the replica
+wordline's lead over the wordline. Every term is measured afresh at each corner by the model
+bench, whose block runs are the replica path with one column at all eight codes and the logic's
+CLK to `wl_en` path. The same bench reads the whole macro on transistors at the default code and
+compares the access times. The model is meant for system simulation: it gives the access time of
+every code and corner, returns an unknown Q when a read is cut short or its split is under
+72 mV. Its split is within 20% of the transistors': above them at the low codes (by up to 19%
+at fs_hot, code 0) and at the default code (3 to 13%), below them at code 7 at the cold corners
+(by up to 15% at sf_cold). The trim procedure below uses the transistors' split.
 
 <!-- begin generated model: scripts/datasheet.py, do not edit by hand -->
+Read access at the default code (model bench, signoff run of 13c00f8). The transistor read is the whole macro with the extracted column, two reads that change every bit of Q, and the access is the slower of them:
+
+| Corner | Model (ns) | Transistors (ns) | Error (%) |
+|---|---|---|---|
+| tt | 1.243 | 1.243 | 0.0 |
+| ss_cold | 1.940 | 1.941 | 0.1 |
+| ff_hot | 0.935 | 0.935 | 0.0 |
+| sf_cold | 1.642 | 1.643 | 0.1 |
+| fs_hot | 1.570 | 1.571 | 0.1 |
+
+Bitline split at SAE for each code, the model's against the replica bench's transistors (mV, model / transistors, the same signoff run of 13c00f8):
+
+| Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 291 / 257 | 299 / 265 | 316 / 284 | 334 / 303 | 374 / 346 | 419 / 394 | 515 / 497 | 765 / 783 |
+| ss_cold | 294 / 251 | 300 / 259 | 317 / 280 | 334 / 300 | 374 / 347 | 419 / 397 | 515 / 515 | 774 / 861 |
+| ff_hot | 299 / 273 | 307 / 282 | 325 / 300 | 343 / 318 | 384 / 361 | 430 / 406 | 525 / 503 | 771 / 756 |
+| sf_cold | 351 / 315 | 356 / 322 | 375 / 345 | 390 / 364 | 436 / 424 | 481 / 484 | 586 / 627 | 850 / 1004 |
+| fs_hot | 213 / 179 | 221 / 187 | 234 / 201 | 249 / 216 | 280 / 247 | 316 / 283 | 392 / 358 | 595 / 560 |
 <!-- end generated model -->
 
 ## Trim code
@@ -117,7 +197,30 @@ gives the bitline split at SAE for every code at each corner, from the replica b
 transistors.
 
 <!-- begin generated trim: scripts/datasheet.py, do not edit by hand -->
+Bitline split at SAE (mV), replica bench on transistors with the extracted column, read 10 after the supply ramp (signoff run of 13c00f8):
+
+| Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 257 | 265 | 284 | 303 | 346 | 394 | 497 | 783 |
+| ss_cold | 251 | 259 | 280 | 300 | 347 | 397 | 515 | 861 |
+| ff_hot | 273 | 282 | 300 | 318 | 361 | 406 | 503 | 756 |
+| sf_cold | 315 | 322 | 345 | 364 | 424 | 484 | 627 | 1004 |
+| fs_hot | 179 | 187 | 201 | 216 | 247 | 283 | 358 | 560 |
+
+Read access (ns) for each code, from the model (model bench, signoff run of 13c00f8):
+
+| Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.21 | 1.22 | 1.22 | 1.23 | 1.24 | 1.26 | 1.29 | 1.38 |
+| ss_cold | 1.90 | 1.90 | 1.91 | 1.92 | 1.94 | 1.97 | 2.01 | 2.14 |
+| ff_hot | 0.91 | 0.92 | 0.92 | 0.93 | 0.94 | 0.95 | 0.97 | 1.03 |
+| sf_cold | 1.61 | 1.61 | 1.62 | 1.63 | 1.64 | 1.66 | 1.69 | 1.78 |
+| fs_hot | 1.53 | 1.53 | 1.54 | 1.55 | 1.57 | 1.59 | 1.64 | 1.76 |
 <!-- end generated trim -->
+
+![Bitline split at SAE against the trim code](datasheet_split_code.png)
+
+![Read access against the trim code](datasheet_access_code.png)
 
 ## Production trim procedure
 
@@ -147,15 +250,29 @@ reads faster and swings the bitlines less.
 6. Store the code in the system's non-volatile configuration and drive TRIM from it. TRIM is
    static and must not change while CLK is high.
 
-In simulation, the split at code 0 is at least 24 offset sigmas at every corner, so a die that
+In simulation, the split at code 0 is at least 15 offset sigmas at the 12 mV limit at every
+corner (179 mV at fs_hot), so a die that
 matches the models fails at no code, its lowest passing code is 0, and step 4 programs the lowest
 code whose split is 36 mV above code 0's. The downward search matters for a die whose replica
 tracks its cells worse than the models do. For example, a die that first fails at code 1 passes
 at code 2, and is programmed with the lowest code whose split is at least code 2's plus 36 mV.
 
+## Layout
+
+The column is drawn under the kit's logic rules, 3.8 um wide and 84.5 um tall, and every figure
+above that names the extracted column simulated its C-only extraction (`doc/column_layout.rst`).
+The logic is placed and routed by the stock flow on its own (44.3 by 44.3 um, `doc/flow.md`).
+The row decoder and replica are not drawn, and nothing is assembled into a macro layout yet, so
+the macro's area is not given here.
+
+![The drawn column, bottom part](ocarina_column_layout.png)
+
 ## Limits of this datasheet
 
-Input setup and hold times are not characterised. The transistor benches change A, D, CEN and WEN
-5 ns after the falling edge of CLK, 20 ns before the next rising edge, at 20 MHz with 25 ns high
-and low times. Standby current and the crossings of the supply and temperature ranges are in
-`README.md` and `doc/crossings.md`.
+Input setup time is not characterised, and the input hold of 1 ns is the stock flow's assumption
+at the logic's pins, not a transistor result. The transistor benches change A, D, CEN and WEN 5 ns
+after the falling edge of CLK, 20 ns before the next rising edge, at 20 MHz with 25 ns high and
+low times. The least CLK high and low times above come from the model's table and were not run on
+the whole macro. The supply current is held to the specification at tt only; at ff_hot the macro
+draws 139 uA at 20 MHz. The runs at the crossings of the supply and temperature ranges are in
+`doc/crossings.md`.

@@ -120,12 +120,16 @@ and their current sags as RBL falls 0.88 V. The bench now measures that as sag, 
 codes and corners, and the model multiplies the replica term by it. The split step at sf_cold
 became 5.5 mV (`signoff sim signoff/ocarina.toml model --corner sf_cold`).
 
-The model's split still runs below the transistors', because the bitline falls faster than
-S = I_read / C_BL once the wordline is up, at 3.6 to 4.1 V/ns over the middle of the window and
-4.9 V/ns in its last quarter at tt against 3.2 V/ns. C_BL comes from a 1 ns charge step and holds
-the whole sense node, which lags the bitline by about 60 ps through the isolation devices, so the
-bitline itself moves a lighter load at first. The model uses the split only to call a read
-unknown below 72 mV, so a low split errs on the safe side.
+With the sag term the model's split follows the transistors' at every code within about 20%.
+In the CI run of 13c00f8, after the isolation devices were doubled and the wordline's lead was
+set again, it was above the transistors' at the low codes (by up to 19% at fs_hot, code 0) and at
+the default code (3 to 13%), and below them at code 7 at the cold corners (by up to 15% at
+sf_cold). Two approximations remain. S = I_read / C_BL takes the cell's current with its bitline
+at the supply and the whole bitline capacitance, while in a read the current falls with the
+bitline and the sense node behind the isolation devices joins the bitline's load with a lag. And
+t_det - t_lead counts the bitline as falling at S from the wordline's 50% point. The model uses
+the split only to call a read unknown below 72 mV, and the split of every code at every corner is
+above 170 mV on the transistors, so neither changes a read's outcome.
 
 ## Changes to the model
 
