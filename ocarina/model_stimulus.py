@@ -83,6 +83,20 @@ def _stop_line(stop_ns):
     return f".csparam t_stop={stop_ns * 1e-9:.6g}"
 
 
+def clock_cycles(pins, cycles, inputs, reset_release_ns, high_ns, input_delay_ns):
+    """Reset released with the first access's inputs set, then each cycle's clock pulse, the next
+    access's inputs set input_delay_ns after the falling edge, and a deselect after the last."""
+    pins.set(reset_release_ns - 5.0, **inputs(cycles[0]))
+    pins.set(reset_release_ns, rst_n=1)
+    for index, cycle in enumerate(cycles):
+        pins.set(cycle.start_ns, clk=1)
+        pins.set(cycle.start_ns + high_ns, clk=0)
+        following = cycles[index + 1] if index + 1 < len(cycles) else None
+        levels = inputs(following) if following else {"cen": 1}
+        pins.set(cycle.start_ns + high_ns + input_delay_ns, **levels)
+    return pins
+
+
 def _bits(prefix, value, count):
     return {f"{prefix}{bit}": (value >> bit) & 1 for bit in range(count)}
 
@@ -211,15 +225,8 @@ class LogicPlan:
 
     def pins(self):
         pins = Pins({"clk": 0, "rst_n": 0, "cen": 1, "wen": 1, "a0": 0, "a1": 0, "a2": 0, "a3": 0})
-        pins.set(self.RESET_RELEASE_NS - 5.0, **self._inputs(self.cycles[0]))
-        pins.set(self.RESET_RELEASE_NS, rst_n=1)
-        for index, cycle in enumerate(self.cycles):
-            pins.set(cycle.start_ns, clk=1)
-            pins.set(cycle.start_ns + self.HIGH_NS, clk=0)
-            following = self.cycles[index + 1] if index + 1 < len(self.cycles) else None
-            levels = self._inputs(following) if following else {"cen": 1}
-            pins.set(cycle.start_ns + self.HIGH_NS + self.INPUT_DELAY_NS, **levels)
-        return pins
+        return clock_cycles(pins, self.cycles, self._inputs, self.RESET_RELEASE_NS, self.HIGH_NS,
+                            self.INPUT_DELAY_NS)
 
     @staticmethod
     def _inputs(cycle):
@@ -264,15 +271,8 @@ class MacroReadPlan:
     def pins(self):
         names = ["clk", "rst_n", "cen", "wen"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
         pins = Pins({name: 0 for name in names} | {"cen": 1, "wen": 1})
-        pins.set(self.RESET_RELEASE_NS - 5.0, **self._inputs(self.cycles[0]))
-        pins.set(self.RESET_RELEASE_NS, rst_n=1)
-        for index, cycle in enumerate(self.cycles):
-            pins.set(cycle.start_ns, clk=1)
-            pins.set(cycle.start_ns + self.HIGH_NS, clk=0)
-            following = self.cycles[index + 1] if index + 1 < len(self.cycles) else None
-            levels = self._inputs(following) if following else {"cen": 1}
-            pins.set(cycle.start_ns + self.HIGH_NS + self.INPUT_DELAY_NS, **levels)
-        return pins
+        return clock_cycles(pins, self.cycles, self._inputs, self.RESET_RELEASE_NS, self.HIGH_NS,
+                            self.INPUT_DELAY_NS)
 
     @staticmethod
     def _inputs(cycle):
