@@ -166,6 +166,11 @@ every code and corner, returns an unknown Q when a read is cut short or its spli
 at fs_hot, code 0) and at the default code (3 to 13%), below them at code 7 at the cold corners
 (by up to 15% at sf_cold). The trim procedure below uses the transistors' split.
 
+The transistor read here is 3 to 7% faster than the macro bench's read access in the table above.
+The macro bench takes the worst of 32 reads and integrates with looser settings to stay within
+its CPU budget, which put the same read 4.4% late at tt (`doc/model.md`), so the macro bench's
+figure is the one to design against.
+
 <!-- begin generated model: scripts/datasheet.py, do not edit by hand -->
 Read access at the default code (model bench, signoff run of 13c00f8). The transistor read is the whole macro with the extracted column, two reads that change every bit of Q, and the access is the slower of them:
 
