@@ -372,6 +372,10 @@ def report(rows, base=ROOT / OUT, path=ROOT / REPORT, pending=ROOT / "signoff" /
         text += [f"- {line[0]}, {line[1]}, {line[2]}: {line[5].removeprefix('**FAILS**: ')}"
                  + ("; the row is on the pending list with its reason" if line[2] in listed else "")
                  for line in failing] + [""]
+    stretch = [line for line in lines if line[5].startswith("**misses the stretch row**")]
+    if stretch:
+        text += ["Stretch rows missed, which gate nothing:", ""]
+        text += [f"- {line[0]}, {line[1]}, {line[2]}: {line[3]} against {line[4]}" for line in stretch] + [""]
     text += table
     path.write_text("\n".join(text) + "\n")
     return failures

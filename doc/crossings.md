@@ -10,609 +10,608 @@ run printed it. A run that gave no table or no figures fails as a whole.
 A row that the specification states at fewer corners is printed only where the nearest corner
 is not one of them, and a missed stretch row gates nothing.
 
-4 row results fail:
+Every row is met at every crossing.
 
-- ff, -20 C, 1.98 V, replica, replica_split_default: missed on the schematic; the row is on the pending list with its reason
-- sf, 85 C, 1.62 V, replica, replica_split_default: missed on the schematic; the row is on the pending list with its reason
-- ff, 85 C, 1.98 V, extracted wire capacitance high, replica, replica_split_default: missed on the schematic; the row is on the pending list with its reason
-- ss, -20 C, 1.62 V, extracted wire capacitance low, replica, replica_split_default: missed on the schematic; the row is on the pending list with its reason
+Stretch rows missed, which gate nothing:
+
+- ff, 85 C, 1.62 V, standby, standby_leakage: 2832.6 nA against at most 400
 
 | Crossing | Bench | Row or figure | Value | Limit | Status | Command |
 |---|---|---|---|---|---|---|
 | ss, 85 C, 1.62 V | macro | function_typical | 512 bits | at least 512 | printed only, the row holds at tt (signoff: met on the schematic) | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
 | ss, 85 C, 1.62 V | macro | function | 512 bits | at least 512 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
-| ss, 85 C, 1.62 V | macro | read_access | 1.9753 ns | at most 4 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
-| ss, 85 C, 1.62 V | macro | bitline_split | 483.41 mV | at least 100 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
-| ss, 85 C, 1.62 V | macro | supply_current | 62.786 uA | at most 80 | printed only, the row holds at tt (signoff: met on the schematic) | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
-| ss, 85 C, 1.62 V | macro | read_access_stretch | 1.9753 ns | at most 3 | met on the schematic (stretch) | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
-| ss, 85 C, 1.62 V | macro | precharge_lead | 487.75 ps | at least 50 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
-| ss, 85 C, 1.62 V | macro | precharge_trail | 1002.2 ps | at least 50 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
-| ss, 85 C, 1.62 V | macro | vdd_current | -6.1623e-05 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
-| ss, 85 C, 1.62 V | macro | vdda_current | -1.163e-06 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
-| ss, 85 C, 1.62 V | macro | read_access_cycle | 18 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
-| ss, 85 C, 1.62 V | macro | bitline_split_max_mv | 530.14 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
-| ss, 85 C, 1.62 V | macro | t_clk_wlen_ns | 0.3561 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
-| ss, 85 C, 1.62 V | macro | t_wlen_wl_ns | 0.6738 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
-| ss, 85 C, 1.62 V | macro | t_rwl_lead_ns | 0.2364 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
-| ss, 85 C, 1.62 V | macro | t_rwl_rbl_ns | 0.1016 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
-| ss, 85 C, 1.62 V | macro | t_rbl_sae_ns | 0.3753 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
-| ss, 85 C, 1.62 V | macro | t_sae_q_ns | 0.7048 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
-| ss, 85 C, 1.62 V | macro | precharge_margin_ps | 487.75 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
-| ss, 85 C, 1.62 V | macro | energy_array_pj | 0.0941 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
-| ss, 85 C, 1.62 V | macro | energy_columns_pj | 2.4165 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
-| ss, 85 C, 1.62 V | macro | energy_replica_pj | 0.8211 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
-| ss, 85 C, 1.62 V | macro | energy_rowdec_pj | 0.5017 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
-| ss, 85 C, 1.62 V | macro | energy_logic_pj | 1.252 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
-| ss, 85 C, 1.62 V | macro | energy_total_pj | 5.0856 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
-| ss, 85 C, 1.62 V | standby | standby_leakage | 48.299 nA | at most 400 | printed only, the row holds at ff_hot (signoff: met on the schematic (stretch)) | `signoff sim signoff/ocarina.toml standby --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/standby` |
+| ss, 85 C, 1.62 V | macro | read_access | 2.0249 ns | at most 4 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
+| ss, 85 C, 1.62 V | macro | bitline_split | 357.97 mV | at least 100 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
+| ss, 85 C, 1.62 V | macro | supply_current | 67.382 uA | at most 80 | printed only, the row holds at tt (signoff: met on the schematic) | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
+| ss, 85 C, 1.62 V | macro | read_access_stretch | 2.0249 ns | at most 3 | met on the schematic (stretch) | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
+| ss, 85 C, 1.62 V | macro | precharge_lead | 470.48 ps | at least 50 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
+| ss, 85 C, 1.62 V | macro | precharge_trail | 1013.3 ps | at least 50 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
+| ss, 85 C, 1.62 V | macro | vdd_current | -6.6019e-05 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
+| ss, 85 C, 1.62 V | macro | vdda_current | -1.3631e-06 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
+| ss, 85 C, 1.62 V | macro | read_access_cycle | 49 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
+| ss, 85 C, 1.62 V | macro | bitline_split_max_mv | 367.42 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
+| ss, 85 C, 1.62 V | macro | t_clk_wlen_ns | 0.3807 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
+| ss, 85 C, 1.62 V | macro | t_wlen_wl_ns | 0.7193 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
+| ss, 85 C, 1.62 V | macro | t_rwl_lead_ns | 0.2554 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
+| ss, 85 C, 1.62 V | macro | t_rwl_rbl_ns | 0.105 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
+| ss, 85 C, 1.62 V | macro | t_rbl_sae_ns | 0.3738 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
+| ss, 85 C, 1.62 V | macro | t_sae_q_ns | 0.7015 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
+| ss, 85 C, 1.62 V | macro | precharge_margin_ps | 470.48 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
+| ss, 85 C, 1.62 V | macro | energy_array_pj | 0.1104 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
+| ss, 85 C, 1.62 V | macro | energy_columns_pj | 2.6008 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
+| ss, 85 C, 1.62 V | macro | energy_replica_pj | 0.9019 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
+| ss, 85 C, 1.62 V | macro | energy_rowdec_pj | 0.5351 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
+| ss, 85 C, 1.62 V | macro | energy_logic_pj | 1.3096 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
+| ss, 85 C, 1.62 V | macro | energy_total_pj | 5.4578 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/macro` |
+| ss, 85 C, 1.62 V | standby | standby_leakage | 48.34 nA | at most 400 | printed only, the row holds at ff_hot (signoff: met on the schematic (stretch)) | `signoff sim signoff/ocarina.toml standby --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/standby` |
 | ss, 85 C, 1.62 V | standby | cell_leakage_na | 15.859 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/standby` |
-| ss, 85 C, 1.62 V | standby | macro_vdd_na | 1228.8 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/standby` |
+| ss, 85 C, 1.62 V | standby | macro_vdd_na | 1229 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/standby` |
 | ss, 85 C, 1.62 V | standby | macro_vdda_na | 15.859 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/standby` |
-| ss, 85 C, 1.62 V | standby | macro_standby_na | 1244.6 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/standby` |
-| ss, 85 C, 1.62 V | replica | replica_split_step | 10.552 mV | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | replica_lead_margin | 110.74 ps | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | replica_split_default | 430.97 mV | at least 150, at most 500 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | replica_split_code0 | 335.95 mV | at least 92 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | latch_split_default | 105.77 mV | at least 60 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | trip_c0 | 0.87424 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | sae_c0_r1 | 1.1503e-09 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | sae_c0_r10 | 1.1474e-09 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | sae_c0_r11 | 1.1518e-09 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | lead_c0 | 2.3816e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | rep_c0 | 6.6317e-11 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | det_c0 | 3.489e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | split_c0 | 0.33595 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | latch_c0 | 0.060785 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | dv_det_code0_mv | 745.76 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | t_lead_code0_ps | 238.16 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | t_rep_code0_ps | 66.317 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | t_det_code0_ps | 348.9 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | latch_split_code0_mv | 60.785 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | trip_c1 | 0.87419 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | sae_c1_r1 | 1.1551e-09 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | sae_c1_r10 | 1.1519e-09 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | sae_c1_r11 | 1.1612e-09 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | lead_c1 | 2.4084e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | rep_c1 | 7.0986e-11 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | det_c1 | 3.5145e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | split_c1 | 0.34651 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | latch_c1 | 0.0657 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | dv_det_code1_mv | 745.81 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | t_lead_code1_ps | 240.84 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | t_rep_code1_ps | 70.986 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | t_det_code1_ps | 351.45 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | split_code1_mv | 346.51 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | replica | latch_split_code1_mv | 65.7 and 102 more |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
-| ss, 85 C, 1.62 V | hold | write_hold_sae | 0.35534 mV | at most 180 | met on the schematic | `signoff sim signoff/ocarina.toml hold --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/hold` |
-| ss, 85 C, 1.62 V | hold | write_hold_q | 0.00085104 mV | at most 180 | met on the schematic | `signoff sim signoff/ocarina.toml hold --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/hold` |
+| ss, 85 C, 1.62 V | standby | macro_standby_na | 1244.9 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/standby` |
+| ss, 85 C, 1.62 V | replica | replica_split_step | 7.56 mV | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | replica_lead_margin | 79.612 ps | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | replica_split_default | 283.94 mV | at least 150, at most 500 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | replica_split_code0 | 207.19 mV | at least 92 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | latch_split_default | 101.04 mV | at least 60 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | trip_c0 | 0.87422 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | sae_c0_r1 | 1.1499e-09 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | sae_c0_r10 | 1.1471e-09 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | sae_c0_r11 | 1.1515e-09 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | lead_c0 | 2.6902e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | rep_c0 | 6.6315e-11 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | det_c0 | 3.4863e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | split_c0 | 0.20719 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | latch_c0 | 0.051874 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | dv_det_code0_mv | 745.78 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | t_lead_code0_ps | 269.02 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | t_rep_code0_ps | 66.315 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | t_det_code0_ps | 348.63 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | latch_split_code0_mv | 51.874 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | trip_c1 | 0.87426 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | sae_c1_r1 | 1.1546e-09 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | sae_c1_r10 | 1.1516e-09 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | sae_c1_r11 | 1.1607e-09 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | lead_c1 | 2.7176e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | rep_c1 | 7.1016e-11 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | det_c1 | 3.5105e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | split_c1 | 0.21475 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | latch_c1 | 0.056289 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | dv_det_code1_mv | 745.74 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | t_lead_code1_ps | 271.76 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | t_rep_code1_ps | 71.016 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | t_det_code1_ps | 351.05 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | split_code1_mv | 214.75 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | replica | latch_split_code1_mv | 56.289 and 102 more |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/replica` |
+| ss, 85 C, 1.62 V | hold | write_hold_sae | 0.26586 mV | at most 180 | met on the schematic | `signoff sim signoff/ocarina.toml hold --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/hold` |
+| ss, 85 C, 1.62 V | hold | write_hold_q | 0.0039727 mV | at most 180 | met on the schematic | `signoff sim signoff/ocarina.toml hold --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/hold` |
 | ss, 85 C, 1.62 V | hold | q_held | 1.62 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/hold` |
 | ss, 85 C, 1.62 V | hold | q_min | 1.62 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/hold` |
 | ss, 85 C, 1.62 V | hold | q_max | 1.62 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/hold` |
 | ss, 85 C, 1.62 V | hold | hold_q_level_mv | 1620 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/hold` |
-| ss, 85 C, 1.62 V | hold | sae_peak | 0.00035534 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/hold` |
+| ss, 85 C, 1.62 V | hold | sae_peak | 0.00026586 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/hold` |
 | ss, 85 C, 1.62 V | hold | rbl_start | 1.62 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/hold` |
 | ss, 85 C, 1.62 V | hold | rbl_min | 1.6198 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/hold` |
 | ss, 85 C, 1.62 V | hold | hold_rbl_min_mv | 1619.8 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/hold` |
-| ss, 85 C, 1.62 V | hold | hold_rbl_droop_mv | 0.20001 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/hold` |
-| ss, 85 C, 1.62 V | offset | sa_offset_sigma | 9.4991 mV | at most 12 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
-| ss, 85 C, 1.62 V | offset | sa_offset_nominal | 0.046772 mV | at least -2, at most 2 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
-| ss, 85 C, 1.62 V | offset | bl_start | 1.6429..1.6437(sigma 0.000198) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
-| ss, 85 C, 1.62 V | offset | blb_start | 1.6428..1.6436(sigma 0.000205) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
-| ss, 85 C, 1.62 V | offset | bl_end | 1.5385..1.5534(sigma 0.00397) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
-| ss, 85 C, 1.62 V | offset | blb_end | 1.5412..1.5568(sigma 0.00404) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
-| ss, 85 C, 1.62 V | offset | common_drop_mv | 95.723..95.858(sigma 0.0298) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
-| ss, 85 C, 1.62 V | offset | bl_start | 1.6433 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
-| ss, 85 C, 1.62 V | offset | blb_start | 1.6433 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
-| ss, 85 C, 1.62 V | offset | bl_end | 1.5476 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
-| ss, 85 C, 1.62 V | offset | blb_end | 1.5475 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
-| ss, 85 C, 1.62 V | offset | common_drop_mv | 95.789 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
+| ss, 85 C, 1.62 V | hold | hold_rbl_droop_mv | 0.19991 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/hold` |
+| ss, 85 C, 1.62 V | offset | sa_offset_sigma | 8.8937 mV | at most 12 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
+| ss, 85 C, 1.62 V | offset | sa_offset_nominal | 0.13067 mV | at least -2, at most 2 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
+| ss, 85 C, 1.62 V | offset | bl_start | 1.6416..1.6426(sigma 0.000242) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
+| ss, 85 C, 1.62 V | offset | blb_start | 1.6417..1.6426(sigma 0.000228) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
+| ss, 85 C, 1.62 V | offset | bl_end | 1.5434..1.5595(sigma 0.00375) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
+| ss, 85 C, 1.62 V | offset | blb_end | 1.5456..1.5616(sigma 0.00376) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
+| ss, 85 C, 1.62 V | offset | common_drop_mv | 89.132..89.247(sigma 0.0289) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
+| ss, 85 C, 1.62 V | offset | bl_start | 1.6419 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
+| ss, 85 C, 1.62 V | offset | blb_start | 1.6419 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
+| ss, 85 C, 1.62 V | offset | bl_end | 1.5528 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
+| ss, 85 C, 1.62 V | offset | blb_end | 1.5526 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
+| ss, 85 C, 1.62 V | offset | common_drop_mv | 89.203 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/offset` |
 | ss, 85 C, 1.62 V | snm | read_snm | 407.19 mV | at least 140 | met on the schematic | `signoff sim signoff/ocarina.toml snm --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/snm` |
 | ss, 85 C, 1.62 V | snm | snm_lobe_a_mv | 407.19 |  | figure only | `signoff sim signoff/ocarina.toml snm --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/snm` |
 | ss, 85 C, 1.62 V | snm | snm_lobe_b_mv | 407.19 |  | figure only | `signoff sim signoff/ocarina.toml snm --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/snm` |
 | ss, 85 C, 1.62 V | write | write_trip | 462.63 mV | at least 300 | met on the schematic | `signoff sim signoff/ocarina.toml write --corner ss_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_hot_low/write` |
 | ff, 85 C, 1.62 V | macro | function_typical | 512 bits | at least 512 | printed only, the row holds at tt (signoff: met on the schematic) | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
 | ff, 85 C, 1.62 V | macro | function | 512 bits | at least 512 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
-| ff, 85 C, 1.62 V | macro | read_access | 1.344 ns | at most 4 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
-| ff, 85 C, 1.62 V | macro | bitline_split | 534.75 mV | at least 100 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
-| ff, 85 C, 1.62 V | macro | supply_current | 72.878 uA | at most 80 | printed only, the row holds at tt (signoff: met on the schematic) | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
-| ff, 85 C, 1.62 V | macro | read_access_stretch | 1.344 ns | at most 3 | met on the schematic (stretch) | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
-| ff, 85 C, 1.62 V | macro | precharge_lead | 340.39 ps | at least 50 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
-| ff, 85 C, 1.62 V | macro | precharge_trail | 1103 ps | at least 50 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
-| ff, 85 C, 1.62 V | macro | vdd_current | -7.0746e-05 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
-| ff, 85 C, 1.62 V | macro | vdda_current | -2.1323e-06 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
+| ff, 85 C, 1.62 V | macro | read_access | 1.3239 ns | at most 4 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
+| ff, 85 C, 1.62 V | macro | bitline_split | 293.47 mV | at least 100 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
+| ff, 85 C, 1.62 V | macro | supply_current | 86.832 uA | at most 80 | printed only, the row holds at tt (signoff: missed on the schematic) | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
+| ff, 85 C, 1.62 V | macro | read_access_stretch | 1.3239 ns | at most 3 | met on the schematic (stretch) | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
+| ff, 85 C, 1.62 V | macro | precharge_lead | 336.77 ps | at least 50 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
+| ff, 85 C, 1.62 V | macro | precharge_trail | 1157.2 ps | at least 50 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
+| ff, 85 C, 1.62 V | macro | vdd_current | -8.4643e-05 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
+| ff, 85 C, 1.62 V | macro | vdda_current | -2.1889e-06 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
 | ff, 85 C, 1.62 V | macro | read_access_cycle | 62 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
-| ff, 85 C, 1.62 V | macro | bitline_split_max_mv | 548.6 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
-| ff, 85 C, 1.62 V | macro | t_clk_wlen_ns | 0.2388 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
-| ff, 85 C, 1.62 V | macro | t_wlen_wl_ns | 0.4733 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
-| ff, 85 C, 1.62 V | macro | t_rwl_lead_ns | 0.1437 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
-| ff, 85 C, 1.62 V | macro | t_rwl_rbl_ns | 0.0648 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
-| ff, 85 C, 1.62 V | macro | t_rbl_sae_ns | 0.244 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
-| ff, 85 C, 1.62 V | macro | t_sae_q_ns | 0.4668 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
-| ff, 85 C, 1.62 V | macro | precharge_margin_ps | 340.39 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
-| ff, 85 C, 1.62 V | macro | energy_array_pj | 0.1691 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
-| ff, 85 C, 1.62 V | macro | energy_columns_pj | 2.8231 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
-| ff, 85 C, 1.62 V | macro | energy_replica_pj | 0.9579 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
-| ff, 85 C, 1.62 V | macro | energy_rowdec_pj | 0.7027 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
-| ff, 85 C, 1.62 V | macro | energy_logic_pj | 1.2501 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
-| ff, 85 C, 1.62 V | macro | energy_total_pj | 5.903 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
+| ff, 85 C, 1.62 V | macro | bitline_split_max_mv | 303.23 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
+| ff, 85 C, 1.62 V | macro | t_clk_wlen_ns | 0.245 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
+| ff, 85 C, 1.62 V | macro | t_wlen_wl_ns | 0.5055 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
+| ff, 85 C, 1.62 V | macro | t_rwl_lead_ns | 0.1924 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
+| ff, 85 C, 1.62 V | macro | t_rwl_rbl_ns | 0.0668 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
+| ff, 85 C, 1.62 V | macro | t_rbl_sae_ns | 0.2414 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
+| ff, 85 C, 1.62 V | macro | t_sae_q_ns | 0.4576 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
+| ff, 85 C, 1.62 V | macro | precharge_margin_ps | 336.77 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
+| ff, 85 C, 1.62 V | macro | energy_array_pj | 0.1738 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
+| ff, 85 C, 1.62 V | macro | energy_columns_pj | 3.7717 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
+| ff, 85 C, 1.62 V | macro | energy_replica_pj | 1.0266 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
+| ff, 85 C, 1.62 V | macro | energy_rowdec_pj | 0.7423 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
+| ff, 85 C, 1.62 V | macro | energy_logic_pj | 1.3189 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
+| ff, 85 C, 1.62 V | macro | energy_total_pj | 7.0333 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/macro` |
 | ff, 85 C, 1.62 V | standby | standby_leakage | 2832.6 nA | at most 400 | **misses the stretch row**: missed on the schematic (stretch) | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/standby` |
 | ff, 85 C, 1.62 V | standby | cell_leakage_na | 727.51 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/standby` |
 | ff, 85 C, 1.62 V | standby | macro_vdd_na | 4345.7 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/standby` |
 | ff, 85 C, 1.62 V | standby | macro_vdda_na | 727.51 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/standby` |
 | ff, 85 C, 1.62 V | standby | macro_standby_na | 5073.2 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/standby` |
-| ff, 85 C, 1.62 V | replica | replica_split_step | 9.996 mV | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | replica_lead_margin | 78.695 ps | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | replica_split_default | 463.99 mV | at least 150, at most 500 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | replica_split_code0 | 366.18 mV | at least 92 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | latch_split_default | 106.57 mV | at least 60 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | trip_c0 | 0.87343 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | sae_c0_r1 | 7.733e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | sae_c0_r10 | 7.7071e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | sae_c0_r11 | 7.7319e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | lead_c0 | 1.4905e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | rep_c0 | 4.0757e-11 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | det_c0 | 2.2774e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | split_c0 | 0.36618 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | latch_c0 | 0.064264 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | dv_det_code0_mv | 746.57 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | t_lead_code0_ps | 149.05 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | t_rep_code0_ps | 40.757 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | t_det_code0_ps | 227.74 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | latch_split_code0_mv | 64.264 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | trip_c1 | 0.87343 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | sae_c1_r1 | 7.7606e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | sae_c1_r10 | 7.7327e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | sae_c1_r11 | 7.791e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | lead_c1 | 1.5109e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | rep_c1 | 4.3883e-11 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | det_c1 | 2.2929e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | split_c1 | 0.37617 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | latch_c1 | 0.068124 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | dv_det_code1_mv | 746.57 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | t_lead_code1_ps | 151.09 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | t_rep_code1_ps | 43.883 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | t_det_code1_ps | 229.29 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | split_code1_mv | 376.17 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | replica | latch_split_code1_mv | 68.124 and 102 more |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
-| ff, 85 C, 1.62 V | hold | write_hold_sae | 0.46653 mV | at most 180 | met on the schematic | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/hold` |
-| ff, 85 C, 1.62 V | hold | write_hold_q | 0.023301 mV | at most 180 | met on the schematic | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/hold` |
+| ff, 85 C, 1.62 V | replica | replica_split_step | 7.095 mV | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | replica_lead_margin | 55.995 ps | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | replica_split_default | 297.6 mV | at least 150, at most 500 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | replica_split_code0 | 222.43 mV | at least 92 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | latch_split_default | 96.431 mV | at least 60 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | trip_c0 | 0.87337 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | sae_c0_r1 | 7.7294e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | sae_c0_r10 | 7.7048e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | sae_c0_r11 | 7.7277e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | lead_c0 | 1.7145e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | rep_c0 | 4.0819e-11 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | det_c0 | 2.2744e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | split_c0 | 0.22243 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | latch_c0 | 0.052396 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | dv_det_code0_mv | 746.63 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | t_lead_code0_ps | 171.45 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | t_rep_code0_ps | 40.819 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | t_det_code0_ps | 227.44 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | latch_split_code0_mv | 52.396 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | trip_c1 | 0.87337 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | sae_c1_r1 | 7.7559e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | sae_c1_r10 | 7.7298e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | sae_c1_r11 | 7.7874e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | lead_c1 | 1.7355e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | rep_c1 | 4.4115e-11 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | det_c1 | 2.2876e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | split_c1 | 0.22952 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | latch_c1 | 0.056122 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | dv_det_code1_mv | 746.63 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | t_lead_code1_ps | 173.55 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | t_rep_code1_ps | 44.115 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | t_det_code1_ps | 228.76 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | split_code1_mv | 229.52 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | replica | latch_split_code1_mv | 56.122 and 102 more |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/replica` |
+| ff, 85 C, 1.62 V | hold | write_hold_sae | 0.34889 mV | at most 180 | met on the schematic | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/hold` |
+| ff, 85 C, 1.62 V | hold | write_hold_q | 0.035854 mV | at most 180 | met on the schematic | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/hold` |
 | ff, 85 C, 1.62 V | hold | q_held | 1.62 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/hold` |
 | ff, 85 C, 1.62 V | hold | q_min | 1.62 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/hold` |
 | ff, 85 C, 1.62 V | hold | q_max | 1.62 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/hold` |
 | ff, 85 C, 1.62 V | hold | hold_q_level_mv | 1620 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/hold` |
-| ff, 85 C, 1.62 V | hold | sae_peak | 0.00046653 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/hold` |
+| ff, 85 C, 1.62 V | hold | sae_peak | 0.00034889 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/hold` |
 | ff, 85 C, 1.62 V | hold | rbl_start | 1.62 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/hold` |
 | ff, 85 C, 1.62 V | hold | rbl_min | 1.6199 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/hold` |
 | ff, 85 C, 1.62 V | hold | hold_rbl_min_mv | 1619.8 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/hold` |
-| ff, 85 C, 1.62 V | hold | hold_rbl_droop_mv | 0.14578 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/hold` |
-| ff, 85 C, 1.62 V | offset | sa_offset_sigma | 9.5425 mV | at most 12 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
-| ff, 85 C, 1.62 V | offset | sa_offset_nominal | -0.049516 mV | at least -2, at most 2 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
-| ff, 85 C, 1.62 V | offset | bl_start | 1.6465..1.6473(sigma 0.000188) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
-| ff, 85 C, 1.62 V | offset | blb_start | 1.6464..1.6472(sigma 0.000197) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
-| ff, 85 C, 1.62 V | offset | bl_end | 1.5367..1.551(sigma 0.00387) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
-| ff, 85 C, 1.62 V | offset | blb_end | 1.5395..1.5545(sigma 0.00396) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
-| ff, 85 C, 1.62 V | offset | common_drop_mv | 101.36..101.44(sigma 0.0187) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
-| ff, 85 C, 1.62 V | offset | bl_start | 1.6469 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
-| ff, 85 C, 1.62 V | offset | blb_start | 1.6469 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
-| ff, 85 C, 1.62 V | offset | bl_end | 1.5455 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
-| ff, 85 C, 1.62 V | offset | blb_end | 1.5455 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
-| ff, 85 C, 1.62 V | offset | common_drop_mv | 101.41 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
+| ff, 85 C, 1.62 V | hold | hold_rbl_droop_mv | 0.14562 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/hold` |
+| ff, 85 C, 1.62 V | offset | sa_offset_sigma | 8.9507 mV | at most 12 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
+| ff, 85 C, 1.62 V | offset | sa_offset_nominal | 0.13887 mV | at least -2, at most 2 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
+| ff, 85 C, 1.62 V | offset | bl_start | 1.6447..1.6454(sigma 0.000163) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
+| ff, 85 C, 1.62 V | offset | blb_start | 1.6447..1.6453(sigma 0.000169) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
+| ff, 85 C, 1.62 V | offset | bl_end | 1.541..1.557(sigma 0.00371) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
+| ff, 85 C, 1.62 V | offset | blb_end | 1.5433..1.5589(sigma 0.00369) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
+| ff, 85 C, 1.62 V | offset | common_drop_mv | 94.754..94.881(sigma 0.0288) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
+| ff, 85 C, 1.62 V | offset | bl_start | 1.645 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
+| ff, 85 C, 1.62 V | offset | blb_start | 1.6449 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
+| ff, 85 C, 1.62 V | offset | bl_end | 1.5502 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
+| ff, 85 C, 1.62 V | offset | blb_end | 1.5501 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
+| ff, 85 C, 1.62 V | offset | common_drop_mv | 94.805 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/offset` |
 | ff, 85 C, 1.62 V | snm | read_snm | 365.4 mV | at least 140 | met on the schematic | `signoff sim signoff/ocarina.toml snm --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/snm` |
 | ff, 85 C, 1.62 V | snm | snm_lobe_a_mv | 365.4 |  | figure only | `signoff sim signoff/ocarina.toml snm --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/snm` |
 | ff, 85 C, 1.62 V | snm | snm_lobe_b_mv | 365.4 |  | figure only | `signoff sim signoff/ocarina.toml snm --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/snm` |
 | ff, 85 C, 1.62 V | write | write_trip | 523.65 mV | at least 300 | met on the schematic | `signoff sim signoff/ocarina.toml write --corner ff_hot -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ff_hot_low/write` |
 | ff, -20 C, 1.98 V | macro | function_typical | 512 bits | at least 512 | printed only, the row holds at tt (signoff: met on the schematic) | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
 | ff, -20 C, 1.98 V | macro | function | 512 bits | at least 512 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
-| ff, -20 C, 1.98 V | macro | read_access | 0.9214 ns | at most 4 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
-| ff, -20 C, 1.98 V | macro | bitline_split | 812.66 mV | at least 100 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
-| ff, -20 C, 1.98 V | macro | supply_current | 76.731 uA | at most 80 | printed only, the row holds at tt (signoff: met on the schematic) | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
-| ff, -20 C, 1.98 V | macro | read_access_stretch | 0.9214 ns | at most 3 | met on the schematic (stretch) | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
-| ff, -20 C, 1.98 V | macro | precharge_lead | 246.15 ps | at least 50 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
-| ff, -20 C, 1.98 V | macro | precharge_trail | 608.79 ps | at least 50 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
-| ff, -20 C, 1.98 V | macro | vdd_current | -7.549e-05 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
-| ff, -20 C, 1.98 V | macro | vdda_current | -1.241e-06 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
-| ff, -20 C, 1.98 V | macro | read_access_cycle | 24 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
-| ff, -20 C, 1.98 V | macro | bitline_split_max_mv | 834.79 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
-| ff, -20 C, 1.98 V | macro | t_clk_wlen_ns | 0.1702 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
-| ff, -20 C, 1.98 V | macro | t_wlen_wl_ns | 0.3269 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
-| ff, -20 C, 1.98 V | macro | t_rwl_lead_ns | 0.0957 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
-| ff, -20 C, 1.98 V | macro | t_rwl_rbl_ns | 0.0369 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
-| ff, -20 C, 1.98 V | macro | t_rbl_sae_ns | 0.1816 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
-| ff, -20 C, 1.98 V | macro | t_sae_q_ns | 0.3015 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
-| ff, -20 C, 1.98 V | macro | precharge_margin_ps | 246.15 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
-| ff, -20 C, 1.98 V | macro | energy_array_pj | 0.123 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
-| ff, -20 C, 1.98 V | macro | energy_columns_pj | 3.6215 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
-| ff, -20 C, 1.98 V | macro | energy_replica_pj | 1.3204 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
-| ff, -20 C, 1.98 V | macro | energy_rowdec_pj | 0.7542 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
-| ff, -20 C, 1.98 V | macro | energy_logic_pj | 1.7772 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
-| ff, -20 C, 1.98 V | macro | energy_total_pj | 7.5962 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
-| ff, -20 C, 1.98 V | standby | standby_leakage | 25.275 nA | at most 400 | met on the schematic (stretch) | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/standby` |
+| ff, -20 C, 1.98 V | macro | read_access | 0.9164 ns | at most 4 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
+| ff, -20 C, 1.98 V | macro | bitline_split | 446.7 mV | at least 100 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
+| ff, -20 C, 1.98 V | macro | supply_current | 94.909 uA | at most 80 | printed only, the row holds at tt (signoff: missed on the schematic) | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
+| ff, -20 C, 1.98 V | macro | read_access_stretch | 0.9164 ns | at most 3 | met on the schematic (stretch) | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
+| ff, -20 C, 1.98 V | macro | precharge_lead | 239.89 ps | at least 50 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
+| ff, -20 C, 1.98 V | macro | precharge_trail | 615.93 ps | at least 50 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
+| ff, -20 C, 1.98 V | macro | vdd_current | -9.3353e-05 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
+| ff, -20 C, 1.98 V | macro | vdda_current | -1.5554e-06 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
+| ff, -20 C, 1.98 V | macro | read_access_cycle | 16 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
+| ff, -20 C, 1.98 V | macro | bitline_split_max_mv | 487.81 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
+| ff, -20 C, 1.98 V | macro | t_clk_wlen_ns | 0.1834 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
+| ff, -20 C, 1.98 V | macro | t_wlen_wl_ns | 0.3343 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
+| ff, -20 C, 1.98 V | macro | t_rwl_lead_ns | 0.1274 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
+| ff, -20 C, 1.98 V | macro | t_rwl_rbl_ns | 0.0402 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
+| ff, -20 C, 1.98 V | macro | t_rbl_sae_ns | 0.1802 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
+| ff, -20 C, 1.98 V | macro | t_sae_q_ns | 0.3057 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
+| ff, -20 C, 1.98 V | macro | precharge_margin_ps | 239.89 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
+| ff, -20 C, 1.98 V | macro | energy_array_pj | 0.1539 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
+| ff, -20 C, 1.98 V | macro | energy_columns_pj | 5.0719 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
+| ff, -20 C, 1.98 V | macro | energy_replica_pj | 1.3836 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
+| ff, -20 C, 1.98 V | macro | energy_rowdec_pj | 0.825 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
+| ff, -20 C, 1.98 V | macro | energy_logic_pj | 1.9613 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
+| ff, -20 C, 1.98 V | macro | energy_total_pj | 9.3958 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/macro` |
+| ff, -20 C, 1.98 V | standby | standby_leakage | 25.274 nA | at most 400 | met on the schematic (stretch) | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/standby` |
 | ff, -20 C, 1.98 V | standby | cell_leakage_na | 3.9489 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/standby` |
 | ff, -20 C, 1.98 V | standby | macro_vdd_na | 42.186 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/standby` |
 | ff, -20 C, 1.98 V | standby | macro_vdda_na | 3.9489 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/standby` |
-| ff, -20 C, 1.98 V | standby | macro_standby_na | 46.134 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/standby` |
-| ff, -20 C, 1.98 V | replica | replica_split_step | 9.017 mV | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | replica_lead_margin | 58.111 ps | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | replica_split_default | 646.15 mV | at least 150, at most 500 | **FAILS**: missed on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | replica_split_code0 | 516.84 mV | at least 92 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | latch_split_default | 131.72 mV | at least 60 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | trip_c0 | 0.97698 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | sae_c0_r1 | 5.4327e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | sae_c0_r10 | 5.4178e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | sae_c0_r11 | 5.4304e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | lead_c0 | 1.0896e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | rep_c0 | 2.603e-11 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | det_c0 | 1.6708e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | split_c0 | 0.51684 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | latch_c0 | 0.083279 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | standby | macro_standby_na | 46.135 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/standby` |
+| ff, -20 C, 1.98 V | replica | replica_split_step | 7.695 mV | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | replica_lead_margin | 41.971 ps | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | replica_split_default | 411.4 mV | at least 150, at most 500 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | replica_split_code0 | 313.13 mV | at least 92 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | latch_split_default | 122.52 mV | at least 60 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | trip_c0 | 0.97696 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | sae_c0_r1 | 5.4333e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | sae_c0_r10 | 5.4175e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | sae_c0_r11 | 5.4297e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | lead_c0 | 1.251e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | rep_c0 | 2.6011e-11 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | det_c0 | 1.6707e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | split_c0 | 0.31313 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | latch_c0 | 0.069405 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
 | ff, -20 C, 1.98 V | replica | dv_det_code0_mv | 1003 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | t_lead_code0_ps | 108.96 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | t_rep_code0_ps | 26.03 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | t_det_code0_ps | 167.08 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | latch_split_code0_mv | 83.279 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | trip_c1 | 0.97698 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | sae_c1_r1 | 5.448e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | sae_c1_r10 | 5.4321e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | sae_c1_r11 | 5.4704e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | lead_c1 | 1.108e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | rep_c1 | 2.8371e-11 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | det_c1 | 1.6787e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | split_c1 | 0.52585 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | latch_c1 | 0.086408 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | t_lead_code0_ps | 125.1 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | t_rep_code0_ps | 26.011 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | t_det_code0_ps | 167.07 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | latch_split_code0_mv | 69.405 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | trip_c1 | 0.97703 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | sae_c1_r1 | 5.4469e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | sae_c1_r10 | 5.4313e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | sae_c1_r11 | 5.4688e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | lead_c1 | 1.2678e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | rep_c1 | 2.8392e-11 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | det_c1 | 1.6776e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | split_c1 | 0.32082 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | latch_c1 | 0.073097 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
 | ff, -20 C, 1.98 V | replica | dv_det_code1_mv | 1003 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | t_lead_code1_ps | 110.8 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | t_rep_code1_ps | 28.371 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | t_det_code1_ps | 167.87 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | split_code1_mv | 525.85 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | replica | latch_split_code1_mv | 86.408 and 102 more |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
-| ff, -20 C, 1.98 V | hold | write_hold_sae | 0.49559 mV | at most 180 | met on the schematic | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/hold` |
-| ff, -20 C, 1.98 V | hold | write_hold_q | 0.012137 mV | at most 180 | met on the schematic | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/hold` |
+| ff, -20 C, 1.98 V | replica | t_lead_code1_ps | 126.78 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | t_rep_code1_ps | 28.392 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | t_det_code1_ps | 167.76 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | split_code1_mv | 320.82 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | replica | latch_split_code1_mv | 73.097 and 102 more |  | figure only | `signoff sim signoff/ocarina.toml replica --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/replica` |
+| ff, -20 C, 1.98 V | hold | write_hold_sae | 0.36016 mV | at most 180 | met on the schematic | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/hold` |
+| ff, -20 C, 1.98 V | hold | write_hold_q | 0.023533 mV | at most 180 | met on the schematic | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/hold` |
 | ff, -20 C, 1.98 V | hold | q_held | 1.98 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/hold` |
 | ff, -20 C, 1.98 V | hold | q_min | 1.98 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/hold` |
 | ff, -20 C, 1.98 V | hold | q_max | 1.98 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/hold` |
 | ff, -20 C, 1.98 V | hold | hold_q_level_mv | 1980 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/hold` |
-| ff, -20 C, 1.98 V | hold | sae_peak | 0.00049559 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/hold` |
+| ff, -20 C, 1.98 V | hold | sae_peak | 0.00036016 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/hold` |
 | ff, -20 C, 1.98 V | hold | rbl_start | 1.98 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/hold` |
 | ff, -20 C, 1.98 V | hold | rbl_min | 1.9798 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/hold` |
 | ff, -20 C, 1.98 V | hold | hold_rbl_min_mv | 1979.8 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/hold` |
-| ff, -20 C, 1.98 V | hold | hold_rbl_droop_mv | 0.18185 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/hold` |
-| ff, -20 C, 1.98 V | offset | sa_offset_sigma | 9.5544 mV | at most 12 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
-| ff, -20 C, 1.98 V | offset | sa_offset_nominal | -0.050444 mV | at least -2, at most 2 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
-| ff, -20 C, 1.98 V | offset | bl_start | 2.0117..2.0126(sigma 0.000213) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
-| ff, -20 C, 1.98 V | offset | blb_start | 2.0116..2.0125(sigma 0.00022) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
-| ff, -20 C, 1.98 V | offset | bl_end | 1.9001..1.9144(sigma 0.00385) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
-| ff, -20 C, 1.98 V | offset | blb_end | 1.9029..1.9179(sigma 0.00394) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
-| ff, -20 C, 1.98 V | offset | common_drop_mv | 103.27..103.34(sigma 0.0179) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
-| ff, -20 C, 1.98 V | offset | bl_start | 2.0122 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
-| ff, -20 C, 1.98 V | offset | blb_start | 2.0121 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
-| ff, -20 C, 1.98 V | offset | bl_end | 1.9089 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
-| ff, -20 C, 1.98 V | offset | blb_end | 1.9088 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
-| ff, -20 C, 1.98 V | offset | common_drop_mv | 103.31 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
+| ff, -20 C, 1.98 V | hold | hold_rbl_droop_mv | 0.18176 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/hold` |
+| ff, -20 C, 1.98 V | offset | sa_offset_sigma | 8.9744 mV | at most 12 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
+| ff, -20 C, 1.98 V | offset | sa_offset_nominal | 0.23673 mV | at least -2, at most 2 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
+| ff, -20 C, 1.98 V | offset | bl_start | 2.0095..2.0105(sigma 0.000231) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
+| ff, -20 C, 1.98 V | offset | blb_start | 2.0094..2.0105(sigma 0.000217) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
+| ff, -20 C, 1.98 V | offset | bl_end | 1.9037..1.9194(sigma 0.0037) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
+| ff, -20 C, 1.98 V | offset | blb_end | 1.9057..1.9217(sigma 0.0037) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
+| ff, -20 C, 1.98 V | offset | common_drop_mv | 96.892..96.983(sigma 0.0224) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
+| ff, -20 C, 1.98 V | offset | bl_start | 2.0099 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
+| ff, -20 C, 1.98 V | offset | blb_start | 2.0099 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
+| ff, -20 C, 1.98 V | offset | bl_end | 1.913 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
+| ff, -20 C, 1.98 V | offset | blb_end | 1.9128 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
+| ff, -20 C, 1.98 V | offset | common_drop_mv | 96.964 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/offset` |
 | ff, -20 C, 1.98 V | snm | read_snm | 447.49 mV | at least 140 | met on the schematic | `signoff sim signoff/ocarina.toml snm --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/snm` |
 | ff, -20 C, 1.98 V | snm | snm_lobe_a_mv | 447.49 |  | figure only | `signoff sim signoff/ocarina.toml snm --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/snm` |
 | ff, -20 C, 1.98 V | snm | snm_lobe_b_mv | 447.49 |  | figure only | `signoff sim signoff/ocarina.toml snm --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/snm` |
 | ff, -20 C, 1.98 V | write | write_trip | 746.64 mV | at least 300 | met on the schematic | `signoff sim signoff/ocarina.toml write --corner ff_hot -j 1 --at temp=-20 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_cold_high/write` |
 | sf, 85 C, 1.62 V | macro | function_typical | 512 bits | at least 512 | printed only, the row holds at tt (signoff: met on the schematic) | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
 | sf, 85 C, 1.62 V | macro | function | 512 bits | at least 512 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
-| sf, 85 C, 1.62 V | macro | read_access | 1.5951 ns | at most 4 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
-| sf, 85 C, 1.62 V | macro | bitline_split | 646.21 mV | at least 100 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
-| sf, 85 C, 1.62 V | macro | supply_current | 60.422 uA | at most 80 | printed only, the row holds at tt (signoff: met on the schematic) | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
-| sf, 85 C, 1.62 V | macro | read_access_stretch | 1.5951 ns | at most 3 | met on the schematic (stretch) | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
-| sf, 85 C, 1.62 V | macro | precharge_lead | 414.08 ps | at least 50 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
-| sf, 85 C, 1.62 V | macro | precharge_trail | 1409.4 ps | at least 50 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
-| sf, 85 C, 1.62 V | macro | vdd_current | -5.921e-05 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
-| sf, 85 C, 1.62 V | macro | vdda_current | -1.2122e-06 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
-| sf, 85 C, 1.62 V | macro | read_access_cycle | 40 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
-| sf, 85 C, 1.62 V | macro | bitline_split_max_mv | 664.22 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
-| sf, 85 C, 1.62 V | macro | t_clk_wlen_ns | 0.2761 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
-| sf, 85 C, 1.62 V | macro | t_wlen_wl_ns | 0.5503 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
-| sf, 85 C, 1.62 V | macro | t_rwl_lead_ns | 0.1553 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
-| sf, 85 C, 1.62 V | macro | t_rwl_rbl_ns | 0.0652 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
+| sf, 85 C, 1.62 V | macro | read_access | 1.6005 ns | at most 4 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
+| sf, 85 C, 1.62 V | macro | bitline_split | 348.08 mV | at least 100 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
+| sf, 85 C, 1.62 V | macro | supply_current | 64.102 uA | at most 80 | printed only, the row holds at tt (signoff: met on the schematic) | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
+| sf, 85 C, 1.62 V | macro | read_access_stretch | 1.6005 ns | at most 3 | met on the schematic (stretch) | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
+| sf, 85 C, 1.62 V | macro | precharge_lead | 392.69 ps | at least 50 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
+| sf, 85 C, 1.62 V | macro | precharge_trail | 1448.3 ps | at least 50 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
+| sf, 85 C, 1.62 V | macro | vdd_current | -6.3056e-05 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
+| sf, 85 C, 1.62 V | macro | vdda_current | -1.0455e-06 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
+| sf, 85 C, 1.62 V | macro | read_access_cycle | 49 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
+| sf, 85 C, 1.62 V | macro | bitline_split_max_mv | 360.71 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
+| sf, 85 C, 1.62 V | macro | t_clk_wlen_ns | 0.2841 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
+| sf, 85 C, 1.62 V | macro | t_wlen_wl_ns | 0.5904 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
+| sf, 85 C, 1.62 V | macro | t_rwl_lead_ns | 0.2024 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
+| sf, 85 C, 1.62 V | macro | t_rwl_rbl_ns | 0.0611 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
 | sf, 85 C, 1.62 V | macro | t_rbl_sae_ns | 0.2848 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
-| sf, 85 C, 1.62 V | macro | t_sae_q_ns | 0.5741 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
-| sf, 85 C, 1.62 V | macro | precharge_margin_ps | 414.08 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
-| sf, 85 C, 1.62 V | macro | energy_array_pj | 0.0982 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
-| sf, 85 C, 1.62 V | macro | energy_columns_pj | 2.2716 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
-| sf, 85 C, 1.62 V | macro | energy_replica_pj | 0.8398 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
-| sf, 85 C, 1.62 V | macro | energy_rowdec_pj | 0.4994 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
-| sf, 85 C, 1.62 V | macro | energy_logic_pj | 1.1851 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
-| sf, 85 C, 1.62 V | macro | energy_total_pj | 4.8941 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
-| sf, 85 C, 1.62 V | standby | standby_leakage | 78.735 nA | at most 400 | printed only, the row holds at ff_hot (signoff: met on the schematic (stretch)) | `signoff sim signoff/ocarina.toml standby --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/standby` |
+| sf, 85 C, 1.62 V | macro | t_sae_q_ns | 0.5824 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
+| sf, 85 C, 1.62 V | macro | precharge_margin_ps | 392.69 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
+| sf, 85 C, 1.62 V | macro | energy_array_pj | 0.0847 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
+| sf, 85 C, 1.62 V | macro | energy_columns_pj | 2.3914 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
+| sf, 85 C, 1.62 V | macro | energy_replica_pj | 0.9117 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
+| sf, 85 C, 1.62 V | macro | energy_rowdec_pj | 0.5439 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
+| sf, 85 C, 1.62 V | macro | energy_logic_pj | 1.2604 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
+| sf, 85 C, 1.62 V | macro | energy_total_pj | 5.1921 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/macro` |
+| sf, 85 C, 1.62 V | standby | standby_leakage | 78.843 nA | at most 400 | printed only, the row holds at ff_hot (signoff: met on the schematic (stretch)) | `signoff sim signoff/ocarina.toml standby --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/standby` |
 | sf, 85 C, 1.62 V | standby | cell_leakage_na | 7.9891 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/standby` |
-| sf, 85 C, 1.62 V | standby | macro_vdd_na | 145.25 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/standby` |
+| sf, 85 C, 1.62 V | standby | macro_vdd_na | 146.57 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/standby` |
 | sf, 85 C, 1.62 V | standby | macro_vdda_na | 7.9891 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/standby` |
-| sf, 85 C, 1.62 V | standby | macro_standby_na | 153.24 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/standby` |
-| sf, 85 C, 1.62 V | replica | replica_split_step | 11.187 mV | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | replica_lead_margin | 91.417 ps | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | replica_split_default | 534.34 mV | at least 150, at most 500 | **FAILS**: missed on the schematic | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | replica_split_code0 | 418.76 mV | at least 92 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | latch_split_default | 109.08 mV | at least 60 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | standby | macro_standby_na | 154.56 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/standby` |
+| sf, 85 C, 1.62 V | replica | replica_split_step | 7.884 mV | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | replica_lead_margin | 65.526 ps | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | replica_split_default | 338.95 mV | at least 150, at most 500 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | replica_split_code0 | 251.3 mV | at least 92 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | latch_split_default | 102.01 mV | at least 60 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
 | sf, 85 C, 1.62 V | replica | trip_c0 | 0.76978 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | sae_c0_r1 | 8.9301e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | sae_c0_r10 | 8.9055e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | sae_c0_r11 | 8.9321e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | lead_c0 | 1.6721e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | rep_c0 | 4.5327e-11 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | det_c0 | 2.5863e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | split_c0 | 0.41876 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | latch_c0 | 0.066281 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | sae_c0_r1 | 8.9274e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | sae_c0_r10 | 8.9036e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | sae_c0_r11 | 8.9278e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | lead_c0 | 1.9294e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | rep_c0 | 4.5305e-11 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | det_c0 | 2.5847e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | split_c0 | 0.2513 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | latch_c0 | 0.056156 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
 | sf, 85 C, 1.62 V | replica | dv_det_code0_mv | 850.22 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | t_lead_code0_ps | 167.21 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | t_rep_code0_ps | 45.327 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | t_det_code0_ps | 258.63 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | latch_split_code0_mv | 66.281 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | t_lead_code0_ps | 192.94 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | t_rep_code0_ps | 45.305 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | t_det_code0_ps | 258.47 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | latch_split_code0_mv | 56.156 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
 | sf, 85 C, 1.62 V | replica | trip_c1 | 0.76978 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | sae_c1_r1 | 8.958e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | sae_c1_r10 | 8.9341e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | sae_c1_r11 | 8.9997e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | lead_c1 | 1.698e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | rep_c1 | 4.9106e-11 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | det_c1 | 2.6035e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | split_c1 | 0.42995 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | latch_c1 | 0.069856 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | sae_c1_r1 | 8.9552e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | sae_c1_r10 | 8.93e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | sae_c1_r11 | 8.9967e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | lead_c1 | 1.9543e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | rep_c1 | 4.9267e-11 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | det_c1 | 2.5978e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | split_c1 | 0.25918 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | latch_c1 | 0.059864 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
 | sf, 85 C, 1.62 V | replica | dv_det_code1_mv | 850.22 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | t_lead_code1_ps | 169.8 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | t_rep_code1_ps | 49.106 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | t_det_code1_ps | 260.35 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | split_code1_mv | 429.95 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | replica | latch_split_code1_mv | 69.856 and 102 more |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
-| sf, 85 C, 1.62 V | hold | write_hold_sae | 0.4196 mV | at most 180 | met on the schematic | `signoff sim signoff/ocarina.toml hold --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/hold` |
-| sf, 85 C, 1.62 V | hold | write_hold_q | 0.00068295 mV | at most 180 | met on the schematic | `signoff sim signoff/ocarina.toml hold --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/hold` |
+| sf, 85 C, 1.62 V | replica | t_lead_code1_ps | 195.43 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | t_rep_code1_ps | 49.267 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | t_det_code1_ps | 259.78 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | split_code1_mv | 259.18 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | replica | latch_split_code1_mv | 59.864 and 102 more |  | figure only | `signoff sim signoff/ocarina.toml replica --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/replica` |
+| sf, 85 C, 1.62 V | hold | write_hold_sae | 0.30276 mV | at most 180 | met on the schematic | `signoff sim signoff/ocarina.toml hold --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/hold` |
+| sf, 85 C, 1.62 V | hold | write_hold_q | 0.0010199 mV | at most 180 | met on the schematic | `signoff sim signoff/ocarina.toml hold --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/hold` |
 | sf, 85 C, 1.62 V | hold | q_held | 1.62 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/hold` |
 | sf, 85 C, 1.62 V | hold | q_min | 1.62 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/hold` |
 | sf, 85 C, 1.62 V | hold | q_max | 1.62 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/hold` |
 | sf, 85 C, 1.62 V | hold | hold_q_level_mv | 1620 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/hold` |
-| sf, 85 C, 1.62 V | hold | sae_peak | 0.0004196 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/hold` |
+| sf, 85 C, 1.62 V | hold | sae_peak | 0.00030276 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/hold` |
 | sf, 85 C, 1.62 V | hold | rbl_start | 1.62 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/hold` |
 | sf, 85 C, 1.62 V | hold | rbl_min | 1.6199 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/hold` |
 | sf, 85 C, 1.62 V | hold | hold_rbl_min_mv | 1619.9 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/hold` |
-| sf, 85 C, 1.62 V | hold | hold_rbl_droop_mv | 0.13674 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/hold` |
-| sf, 85 C, 1.62 V | offset | sa_offset_sigma | 9.4819 mV | at most 12 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
-| sf, 85 C, 1.62 V | offset | sa_offset_nominal | 0.049901 mV | at least -2, at most 2 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
-| sf, 85 C, 1.62 V | offset | bl_start | 1.6433..1.6442(sigma 0.00021) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
-| sf, 85 C, 1.62 V | offset | blb_start | 1.6432..1.644(sigma 0.000217) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
-| sf, 85 C, 1.62 V | offset | bl_end | 1.5327..1.5473(sigma 0.00389) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
-| sf, 85 C, 1.62 V | offset | blb_end | 1.5354..1.5507(sigma 0.00397) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
-| sf, 85 C, 1.62 V | offset | common_drop_mv | 102.13..102.26(sigma 0.0308) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
-| sf, 85 C, 1.62 V | offset | bl_start | 1.6438 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
-| sf, 85 C, 1.62 V | offset | blb_start | 1.6437 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
-| sf, 85 C, 1.62 V | offset | bl_end | 1.5416 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
-| sf, 85 C, 1.62 V | offset | blb_end | 1.5415 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
-| sf, 85 C, 1.62 V | offset | common_drop_mv | 102.2 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
+| sf, 85 C, 1.62 V | hold | hold_rbl_droop_mv | 0.13662 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/hold` |
+| sf, 85 C, 1.62 V | offset | sa_offset_sigma | 8.851 mV | at most 12 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
+| sf, 85 C, 1.62 V | offset | sa_offset_nominal | 0.13903 mV | at least -2, at most 2 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
+| sf, 85 C, 1.62 V | offset | bl_start | 1.6418..1.6426(sigma 0.000183) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
+| sf, 85 C, 1.62 V | offset | blb_start | 1.6418..1.6425(sigma 0.000195) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
+| sf, 85 C, 1.62 V | offset | bl_end | 1.538..1.554(sigma 0.00369) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
+| sf, 85 C, 1.62 V | offset | blb_end | 1.5404..1.556(sigma 0.00368) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
+| sf, 85 C, 1.62 V | offset | common_drop_mv | 94.85..94.981(sigma 0.0303) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
+| sf, 85 C, 1.62 V | offset | bl_start | 1.6422 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
+| sf, 85 C, 1.62 V | offset | blb_start | 1.6421 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
+| sf, 85 C, 1.62 V | offset | bl_end | 1.5473 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
+| sf, 85 C, 1.62 V | offset | blb_end | 1.5471 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
+| sf, 85 C, 1.62 V | offset | common_drop_mv | 94.912 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/offset` |
 | sf, 85 C, 1.62 V | snm | read_snm | 326.45 mV | at least 140 | met on the schematic | `signoff sim signoff/ocarina.toml snm --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/snm` |
 | sf, 85 C, 1.62 V | snm | snm_lobe_a_mv | 326.45 |  | figure only | `signoff sim signoff/ocarina.toml snm --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/snm` |
 | sf, 85 C, 1.62 V | snm | snm_lobe_b_mv | 326.45 |  | figure only | `signoff sim signoff/ocarina.toml snm --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/snm` |
 | sf, 85 C, 1.62 V | write | write_trip | 638.62 mV | at least 300 | met on the schematic | `signoff sim signoff/ocarina.toml write --corner sf_cold -j 1 --at temp=85 --at vdd=1.62 --at vdda=1.62 --out build/crossings/sf_hot/write` |
 | fs, -20 C, 1.62 V | macro | function_typical | 512 bits | at least 512 | printed only, the row holds at tt (signoff: met on the schematic) | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
 | fs, -20 C, 1.62 V | macro | function | 512 bits | at least 512 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
-| fs, -20 C, 1.62 V | macro | read_access | 1.594 ns | at most 4 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
-| fs, -20 C, 1.62 V | macro | bitline_split | 469.11 mV | at least 100 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
-| fs, -20 C, 1.62 V | macro | supply_current | 60.63 uA | at most 80 | printed only, the row holds at tt (signoff: met on the schematic) | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
-| fs, -20 C, 1.62 V | macro | read_access_stretch | 1.594 ns | at most 3 | met on the schematic (stretch) | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
-| fs, -20 C, 1.62 V | macro | precharge_lead | 399.56 ps | at least 50 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
-| fs, -20 C, 1.62 V | macro | precharge_trail | 1153.9 ps | at least 50 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
-| fs, -20 C, 1.62 V | macro | vdd_current | -5.935e-05 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
-| fs, -20 C, 1.62 V | macro | vdda_current | -1.2801e-06 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
-| fs, -20 C, 1.62 V | macro | read_access_cycle | 18 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
-| fs, -20 C, 1.62 V | macro | bitline_split_max_mv | 488.53 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
-| fs, -20 C, 1.62 V | macro | t_clk_wlen_ns | 0.2783 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
-| fs, -20 C, 1.62 V | macro | t_wlen_wl_ns | 0.5986 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
-| fs, -20 C, 1.62 V | macro | t_rwl_lead_ns | 0.2275 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
-| fs, -20 C, 1.62 V | macro | t_rwl_rbl_ns | 0.097 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
-| fs, -20 C, 1.62 V | macro | t_rbl_sae_ns | 0.3207 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
-| fs, -20 C, 1.62 V | macro | t_sae_q_ns | 0.5268 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
-| fs, -20 C, 1.62 V | macro | precharge_margin_ps | 399.56 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
-| fs, -20 C, 1.62 V | macro | energy_array_pj | 0.1038 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
-| fs, -20 C, 1.62 V | macro | energy_columns_pj | 2.4025 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
-| fs, -20 C, 1.62 V | macro | energy_replica_pj | 0.7957 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
-| fs, -20 C, 1.62 V | macro | energy_rowdec_pj | 0.4817 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
-| fs, -20 C, 1.62 V | macro | energy_logic_pj | 1.1272 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
-| fs, -20 C, 1.62 V | macro | energy_total_pj | 4.9109 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
-| fs, -20 C, 1.62 V | standby | standby_leakage | 9.0845 nA | at most 400 | printed only, the row holds at ff_hot (signoff: met on the schematic (stretch)) | `signoff sim signoff/ocarina.toml standby --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/standby` |
+| fs, -20 C, 1.62 V | macro | read_access | 1.5924 ns | at most 4 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
+| fs, -20 C, 1.62 V | macro | bitline_split | 322.46 mV | at least 100 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
+| fs, -20 C, 1.62 V | macro | supply_current | 67.347 uA | at most 80 | printed only, the row holds at tt (signoff: met on the schematic) | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
+| fs, -20 C, 1.62 V | macro | read_access_stretch | 1.5924 ns | at most 3 | met on the schematic (stretch) | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
+| fs, -20 C, 1.62 V | macro | precharge_lead | 383.37 ps | at least 50 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
+| fs, -20 C, 1.62 V | macro | precharge_trail | 1311.5 ps | at least 50 | met on the schematic | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
+| fs, -20 C, 1.62 V | macro | vdd_current | -6.5729e-05 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
+| fs, -20 C, 1.62 V | macro | vdda_current | -1.6181e-06 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
+| fs, -20 C, 1.62 V | macro | read_access_cycle | 52 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
+| fs, -20 C, 1.62 V | macro | bitline_split_max_mv | 331.51 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
+| fs, -20 C, 1.62 V | macro | t_clk_wlen_ns | 0.3007 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
+| fs, -20 C, 1.62 V | macro | t_wlen_wl_ns | 0.6114 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
+| fs, -20 C, 1.62 V | macro | t_rwl_lead_ns | 0.2477 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
+| fs, -20 C, 1.62 V | macro | t_rwl_rbl_ns | 0.0879 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
+| fs, -20 C, 1.62 V | macro | t_rbl_sae_ns | 0.3206 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
+| fs, -20 C, 1.62 V | macro | t_sae_q_ns | 0.5195 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
+| fs, -20 C, 1.62 V | macro | precharge_margin_ps | 383.37 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
+| fs, -20 C, 1.62 V | macro | energy_array_pj | 0.1311 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
+| fs, -20 C, 1.62 V | macro | energy_columns_pj | 2.7036 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
+| fs, -20 C, 1.62 V | macro | energy_replica_pj | 0.8804 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
+| fs, -20 C, 1.62 V | macro | energy_rowdec_pj | 0.5208 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
+| fs, -20 C, 1.62 V | macro | energy_logic_pj | 1.2192 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
+| fs, -20 C, 1.62 V | macro | energy_total_pj | 5.455 |  | figure only | `signoff sim signoff/ocarina.toml macro --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/macro` |
+| fs, -20 C, 1.62 V | standby | standby_leakage | 9.0607 nA | at most 400 | printed only, the row holds at ff_hot (signoff: met on the schematic (stretch)) | `signoff sim signoff/ocarina.toml standby --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/standby` |
 | fs, -20 C, 1.62 V | standby | cell_leakage_na | 5.0943 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/standby` |
-| fs, -20 C, 1.62 V | standby | macro_vdd_na | 6.3686 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/standby` |
+| fs, -20 C, 1.62 V | standby | macro_vdd_na | 6.253 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/standby` |
 | fs, -20 C, 1.62 V | standby | macro_vdda_na | 5.0943 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/standby` |
-| fs, -20 C, 1.62 V | standby | macro_standby_na | 11.463 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/standby` |
-| fs, -20 C, 1.62 V | replica | replica_split_step | 10.194 mV | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | replica_lead_margin | 91.322 ps | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | replica_split_default | 443.4 mV | at least 150, at most 500 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | replica_split_code0 | 346.4 mV | at least 92 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | latch_split_default | 111.86 mV | at least 60 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | trip_c0 | 0.89318 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | sae_c0_r1 | 9.4673e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | sae_c0_r10 | 9.4515e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | sae_c0_r11 | 9.4862e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | lead_c0 | 2.0308e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | rep_c0 | 5.933e-11 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | det_c0 | 2.944e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | split_c0 | 0.3464 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | latch_c0 | 0.065615 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | dv_det_code0_mv | 726.82 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | t_lead_code0_ps | 203.08 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | t_rep_code0_ps | 59.33 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | t_det_code0_ps | 294.4 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | latch_split_code0_mv | 65.615 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | trip_c1 | 0.89318 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | sae_c1_r1 | 9.5034e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | sae_c1_r10 | 9.4878e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | sae_c1_r11 | 9.5655e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | lead_c1 | 2.0534e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | rep_c1 | 6.3133e-11 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | det_c1 | 2.9653e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | split_c1 | 0.35659 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | latch_c1 | 0.070466 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | dv_det_code1_mv | 726.82 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | t_lead_code1_ps | 205.34 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | t_rep_code1_ps | 63.133 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | t_det_code1_ps | 296.53 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | split_code1_mv | 356.59 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | replica | latch_split_code1_mv | 70.466 and 102 more |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
-| fs, -20 C, 1.62 V | hold | write_hold_sae | 0.31421 mV | at most 180 | met on the schematic | `signoff sim signoff/ocarina.toml hold --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/hold` |
-| fs, -20 C, 1.62 V | hold | write_hold_q | 0.0068062 mV | at most 180 | met on the schematic | `signoff sim signoff/ocarina.toml hold --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/hold` |
+| fs, -20 C, 1.62 V | standby | macro_standby_na | 11.347 |  | figure only | `signoff sim signoff/ocarina.toml standby --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/standby` |
+| fs, -20 C, 1.62 V | replica | replica_split_step | 7.739 mV | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | replica_lead_margin | 64.835 ps | at least 1 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | replica_split_default | 291.52 mV | at least 150, at most 500 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | replica_split_code0 | 211.91 mV | at least 92 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | latch_split_default | 105.19 mV | at least 60 | met on the schematic | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | trip_c0 | 0.89311 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | sae_c0_r1 | 9.4663e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | sae_c0_r10 | 9.4484e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | sae_c0_r11 | 9.4807e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | lead_c0 | 2.2926e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | rep_c0 | 5.9335e-11 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | det_c0 | 2.941e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | split_c0 | 0.21191 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | latch_c0 | 0.054508 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | dv_det_code0_mv | 726.89 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | t_lead_code0_ps | 229.26 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | t_rep_code0_ps | 59.335 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | t_det_code0_ps | 294.1 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | latch_split_code0_mv | 54.508 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | trip_c1 | 0.89307 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | sae_c1_r1 | 9.5001e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | sae_c1_r10 | 9.4819e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | sae_c1_r11 | 9.5584e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | lead_c1 | 2.3143e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | rep_c1 | 6.3131e-11 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | det_c1 | 2.9594e-10 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | split_c1 | 0.21965 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | latch_c1 | 0.058972 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | dv_det_code1_mv | 726.93 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | t_lead_code1_ps | 231.44 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | t_rep_code1_ps | 63.131 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | t_det_code1_ps | 295.94 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | split_code1_mv | 219.65 |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | replica | latch_split_code1_mv | 58.972 and 102 more |  | figure only | `signoff sim signoff/ocarina.toml replica --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/replica` |
+| fs, -20 C, 1.62 V | hold | write_hold_sae | 0.2317 mV | at most 180 | met on the schematic | `signoff sim signoff/ocarina.toml hold --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/hold` |
+| fs, -20 C, 1.62 V | hold | write_hold_q | 0.012438 mV | at most 180 | met on the schematic | `signoff sim signoff/ocarina.toml hold --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/hold` |
 | fs, -20 C, 1.62 V | hold | q_held | 1.62 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/hold` |
 | fs, -20 C, 1.62 V | hold | q_min | 1.62 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/hold` |
 | fs, -20 C, 1.62 V | hold | q_max | 1.62 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/hold` |
 | fs, -20 C, 1.62 V | hold | hold_q_level_mv | 1620 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/hold` |
-| fs, -20 C, 1.62 V | hold | sae_peak | 0.00031421 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/hold` |
+| fs, -20 C, 1.62 V | hold | sae_peak | 0.0002317 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/hold` |
 | fs, -20 C, 1.62 V | hold | rbl_start | 1.62 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/hold` |
 | fs, -20 C, 1.62 V | hold | rbl_min | 1.6198 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/hold` |
 | fs, -20 C, 1.62 V | hold | hold_rbl_min_mv | 1619.8 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/hold` |
-| fs, -20 C, 1.62 V | hold | hold_rbl_droop_mv | 0.16542 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/hold` |
-| fs, -20 C, 1.62 V | offset | sa_offset_sigma | 9.4416 mV | at most 12 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
-| fs, -20 C, 1.62 V | offset | sa_offset_nominal | 0.14017 mV | at least -2, at most 2 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
-| fs, -20 C, 1.62 V | offset | bl_start | 1.6437..1.6446(sigma 0.000211) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
-| fs, -20 C, 1.62 V | offset | blb_start | 1.6436..1.6444(sigma 0.000222) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
-| fs, -20 C, 1.62 V | offset | bl_end | 1.5396..1.5543(sigma 0.00391) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
-| fs, -20 C, 1.62 V | offset | blb_end | 1.5422..1.5575(sigma 0.00399) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
-| fs, -20 C, 1.62 V | offset | common_drop_mv | 95.642..95.721(sigma 0.0206) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
-| fs, -20 C, 1.62 V | offset | bl_start | 1.6442 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
-| fs, -20 C, 1.62 V | offset | blb_start | 1.6441 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
-| fs, -20 C, 1.62 V | offset | bl_end | 1.5485 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
-| fs, -20 C, 1.62 V | offset | blb_end | 1.5484 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
-| fs, -20 C, 1.62 V | offset | common_drop_mv | 95.688 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
+| fs, -20 C, 1.62 V | hold | hold_rbl_droop_mv | 0.16545 |  | figure only | `signoff sim signoff/ocarina.toml hold --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/hold` |
+| fs, -20 C, 1.62 V | offset | sa_offset_sigma | 8.9949 mV | at most 12 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
+| fs, -20 C, 1.62 V | offset | sa_offset_nominal | 0.21957 mV | at least -2, at most 2 | met on the schematic | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
+| fs, -20 C, 1.62 V | offset | bl_start | 1.6425..1.6434(sigma 0.000233) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
+| fs, -20 C, 1.62 V | offset | blb_start | 1.6424..1.6435(sigma 0.000242) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
+| fs, -20 C, 1.62 V | offset | bl_end | 1.544..1.5597(sigma 0.00377) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
+| fs, -20 C, 1.62 V | offset | blb_end | 1.5454..1.5621(sigma 0.00379) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
+| fs, -20 C, 1.62 V | offset | common_drop_mv | 89.825..89.953(sigma 0.0291) |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
+| fs, -20 C, 1.62 V | offset | bl_start | 1.6432 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
+| fs, -20 C, 1.62 V | offset | blb_start | 1.6432 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
+| fs, -20 C, 1.62 V | offset | bl_end | 1.5534 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
+| fs, -20 C, 1.62 V | offset | blb_end | 1.5532 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
+| fs, -20 C, 1.62 V | offset | common_drop_mv | 89.934 |  | figure only | `signoff sim signoff/ocarina.toml offset --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/offset` |
 | fs, -20 C, 1.62 V | snm | read_snm | 453.16 mV | at least 140 | met on the schematic | `signoff sim signoff/ocarina.toml snm --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/snm` |
 | fs, -20 C, 1.62 V | snm | snm_lobe_a_mv | 453.16 |  | figure only | `signoff sim signoff/ocarina.toml snm --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/snm` |
 | fs, -20 C, 1.62 V | snm | snm_lobe_b_mv | 453.16 |  | figure only | `signoff sim signoff/ocarina.toml snm --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/snm` |
 | fs, -20 C, 1.62 V | write | write_trip | 392.62 mV | at least 300 | met on the schematic | `signoff sim signoff/ocarina.toml write --corner fs_hot -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/fs_cold/write` |
 | ff, 85 C, 1.98 V, extracted wire capacitance high | macro | function_typical | 512 bits | at least 512 | printed only, the row holds at tt (signoff: met on the schematic) | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
 | ff, 85 C, 1.98 V, extracted wire capacitance high | macro | function | 512 bits | at least 512 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | read_access | 1.0078 ns | at most 4 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | bitline_split | 625.08 mV | at least 100 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | supply_current | 112.93 uA | at most 80 | printed only, the row holds at tt (signoff: missed on the schematic) | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | read_access_stretch | 1.0078 ns | at most 3 | met on the schematic (stretch) | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | precharge_lead | 262.92 ps | at least 50 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | precharge_trail | 693.1 ps | at least 50 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | vdd_current | -0.00010949 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | vdda_current | -3.4434e-06 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | read_access_cycle | 62 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | bitline_split_max_mv | 638.53 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | t_clk_wlen_ns | 0.1823 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | t_wlen_wl_ns | 0.3515 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | t_rwl_lead_ns | 0.1061 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | t_rwl_rbl_ns | 0.0439 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | t_rbl_sae_ns | 0.1952 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | t_sae_q_ns | 0.3409 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | precharge_margin_ps | 262.92 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | energy_array_pj | 0.3352 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | energy_columns_pj | 5.8083 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | energy_replica_pj | 1.7343 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | energy_rowdec_pj | 1.3124 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | energy_logic_pj | 1.9901 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | energy_total_pj | 11.18 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | replica_split_step | 9.911 mV | at least 1 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | replica_lead_margin | 62.225 ps | at least 1 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | replica_split_default | 508.88 mV | at least 150, at most 500 | **FAILS**: missed on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | replica_split_code0 | 406.6 mV | at least 92 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | latch_split_default | 112.85 mV | at least 60 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | read_access | 1.0162 ns | at most 4 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | bitline_split | 353.03 mV | at least 100 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | supply_current | 138.36 uA | at most 80 | printed only, the row holds at tt (signoff: missed on the schematic) | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | read_access_stretch | 1.0162 ns | at most 3 | met on the schematic (stretch) | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | precharge_lead | 268.42 ps | at least 50 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | precharge_trail | 827.33 ps | at least 50 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | vdd_current | -0.00013569 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | vdda_current | -2.6665e-06 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | read_access_cycle | 59 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | bitline_split_max_mv | 369.48 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | t_clk_wlen_ns | 0.1916 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | t_wlen_wl_ns | 0.3834 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | t_rwl_lead_ns | 0.1442 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | t_rwl_rbl_ns | 0.0477 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | t_rbl_sae_ns | 0.1957 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | t_sae_q_ns | 0.3419 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | precharge_margin_ps | 268.42 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | energy_array_pj | 0.2582 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | energy_columns_pj | 8.0583 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | energy_replica_pj | 1.8046 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | energy_rowdec_pj | 1.3711 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | energy_logic_pj | 2.2052 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | macro | energy_total_pj | 13.697 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml macro --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/macro` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | replica_split_step | 7.643 mV | at least 1 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | replica_lead_margin | 45.003 ps | at least 1 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | replica_split_default | 333.03 mV | at least 150, at most 500 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | replica_split_code0 | 252.36 mV | at least 92 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | latch_split_default | 104.41 mV | at least 60 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
 | ff, 85 C, 1.98 V, extracted wire capacitance high | replica | trip_c0 | 1.0559 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | sae_c0_r1 | 5.8397e-10 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | sae_c0_r10 | 5.8282e-10 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | sae_c0_r11 | 5.8471e-10 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | lead_c0 | 1.1854e-10 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | rep_c0 | 2.7306e-11 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | det_c0 | 1.8076e-10 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | split_c0 | 0.4066 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | latch_c0 | 0.069157 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | dv_det_code0_mv | 924.1 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | t_lead_code0_ps | 118.54 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | t_rep_code0_ps | 27.306 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | t_det_code0_ps | 180.76 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | latch_split_code0_mv | 69.157 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | sae_c0_r1 | 5.8388e-10 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | sae_c0_r10 | 5.8274e-10 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | sae_c0_r11 | 5.8446e-10 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | lead_c0 | 1.357e-10 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | rep_c0 | 2.7285e-11 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | det_c0 | 1.8071e-10 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | split_c0 | 0.25236 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | latch_c0 | 0.05777 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | dv_det_code0_mv | 924.09 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | t_lead_code0_ps | 135.7 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | t_rep_code0_ps | 27.285 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | t_det_code0_ps | 180.71 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | latch_split_code0_mv | 57.77 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
 | ff, 85 C, 1.98 V, extracted wire capacitance high | replica | trip_c1 | 1.0559 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | sae_c1_r1 | 5.8593e-10 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | sae_c1_r10 | 5.8484e-10 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | sae_c1_r11 | 5.8927e-10 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | lead_c1 | 1.2028e-10 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | rep_c1 | 2.9945e-11 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | det_c1 | 1.818e-10 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | split_c1 | 0.41651 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | latch_c1 | 0.072692 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | dv_det_code1_mv | 924.08 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | t_lead_code1_ps | 120.28 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | t_rep_code1_ps | 29.945 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | t_det_code1_ps | 181.8 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | split_code1_mv | 416.51 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | latch_split_code1_mv | 72.692 and 102 more |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | sa_offset_sigma | 9.7197 mV | at most 12 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | sa_offset_nominal | -0.046163 mV | at least -2, at most 2 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | bl_start | 2.013..2.0138(sigma 0.000173) |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | blb_start | 2.0129..2.0136(sigma 0.000174) |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | bl_end | 1.9099..1.9244(sigma 0.0039) |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | blb_end | 1.913..1.9279(sigma 0.00398) |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | common_drop_mv | 94.51..94.567(sigma 0.0147) |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | bl_start | 2.0134 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | blb_start | 2.0133 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | bl_end | 1.9188 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | blb_end | 1.9188 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
-| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | common_drop_mv | 94.541 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | sae_c1_r1 | 5.8582e-10 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | sae_c1_r10 | 5.8459e-10 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | sae_c1_r11 | 5.8891e-10 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | lead_c1 | 1.3725e-10 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | rep_c1 | 2.9965e-11 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | det_c1 | 1.8152e-10 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | split_c1 | 0.26 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | latch_c1 | 0.061658 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | dv_det_code1_mv | 924.09 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | t_lead_code1_ps | 137.25 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | t_rep_code1_ps | 29.965 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | t_det_code1_ps | 181.52 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | split_code1_mv | 260 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | replica | latch_split_code1_mv | 61.658 and 102 more |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml replica --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/replica` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | sa_offset_sigma | 9.1081 mV | at most 12 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | sa_offset_nominal | 0.13012 mV | at least -2, at most 2 | met on the schematic | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | bl_start | 2.0108..2.0115(sigma 0.000158) |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | blb_start | 2.0108..2.0115(sigma 0.000154) |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | bl_end | 1.9129..1.929(sigma 0.00374) |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | blb_end | 1.9154..1.931(sigma 0.00372) |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | common_drop_mv | 88.749..88.898(sigma 0.0338) |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | bl_start | 2.0111 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | blb_start | 2.011 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | bl_end | 1.9223 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | blb_end | 1.9221 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
+| ff, 85 C, 1.98 V, extracted wire capacitance high | offset | common_drop_mv | 88.831 |  | figure only | `signoff sim build/crossings/ff_wire_high/ocarina.toml offset --corner ff_hot -j 1 --at temp=85 --at vdd=1.98 --at vdda=1.98 --out build/crossings/ff_wire_high/offset` |
 | ss, -20 C, 1.62 V, extracted wire capacitance low | macro | function_typical | 512 bits | at least 512 | printed only, the row holds at tt (signoff: met on the schematic) | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
 | ss, -20 C, 1.62 V, extracted wire capacitance low | macro | function | 512 bits | at least 512 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | read_access | 1.9921 ns | at most 4 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | bitline_split | 617.6 mV | at least 100 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | supply_current | 56.308 uA | at most 80 | printed only, the row holds at tt (signoff: met on the schematic) | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | read_access_stretch | 1.9921 ns | at most 3 | met on the schematic (stretch) | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | precharge_lead | 504.01 ps | at least 50 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | precharge_trail | 836.53 ps | at least 50 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | vdd_current | -5.5253e-05 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | vdda_current | -1.0551e-06 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | read_access_cycle | 59 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | bitline_split_max_mv | 740.63 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | t_clk_wlen_ns | 0.3726 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | t_wlen_wl_ns | 0.677 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | t_rwl_lead_ns | 0.23 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | t_rwl_rbl_ns | 0.095 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | t_rbl_sae_ns | 0.3813 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | t_sae_q_ns | 0.6963 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | precharge_margin_ps | 504.01 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | energy_array_pj | 0.0855 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | energy_columns_pj | 2.1539 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | energy_replica_pj | 0.7584 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | energy_rowdec_pj | 0.4658 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | energy_logic_pj | 1.0973 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | energy_total_pj | 4.5608 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | replica_split_step | 13.611 mV | at least 1 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | replica_lead_margin | 109.61 ps | at least 1 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | replica_split_default | 592.99 mV | at least 150, at most 500 | **FAILS**: missed on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | replica_split_code0 | 468.49 mV | at least 92 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | latch_split_default | 124.96 mV | at least 60 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | read_access | 2.015 ns | at most 4 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | bitline_split | 432.75 mV | at least 100 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | supply_current | 58.351 uA | at most 80 | printed only, the row holds at tt (signoff: met on the schematic) | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | read_access_stretch | 2.015 ns | at most 3 | met on the schematic (stretch) | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | precharge_lead | 518.27 ps | at least 50 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | precharge_trail | 938.52 ps | at least 50 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | vdd_current | -5.7671e-05 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | vdda_current | -6.7975e-07 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | read_access_cycle | 34 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | bitline_split_max_mv | 449.94 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | t_clk_wlen_ns | 0.3981 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | t_wlen_wl_ns | 0.75 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | t_rwl_lead_ns | 0.2861 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | t_rwl_rbl_ns | 0.0973 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | t_rbl_sae_ns | 0.3765 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | t_sae_q_ns | 0.6793 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | precharge_margin_ps | 518.27 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | energy_array_pj | 0.0551 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | energy_columns_pj | 2.1603 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | energy_replica_pj | 0.844 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | energy_rowdec_pj | 0.5056 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | energy_logic_pj | 1.1613 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | macro | energy_total_pj | 4.7263 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml macro --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/macro` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | replica_split_step | 8.415 mV | at least 1 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | replica_lead_margin | 77.156 ps | at least 1 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | replica_split_default | 382.51 mV | at least 150, at most 500 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | replica_split_code0 | 275.79 mV | at least 92 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | latch_split_default | 121.83 mV | at least 60 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
 | ss, -20 C, 1.62 V, extracted wire capacitance low | replica | trip_c0 | 0.78308 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | sae_c0_r1 | 1.1545e-09 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | sae_c0_r10 | 1.1505e-09 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | sae_c0_r11 | 1.1541e-09 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | lead_c0 | 2.3028e-10 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | rep_c0 | 6.8597e-11 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | det_c0 | 3.3989e-10 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | split_c0 | 0.46849 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | latch_c0 | 0.078045 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | sae_c0_r1 | 1.1542e-09 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | sae_c0_r10 | 1.1501e-09 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | sae_c0_r11 | 1.1531e-09 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | lead_c0 | 2.6231e-10 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | rep_c0 | 6.8618e-11 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | det_c0 | 3.3946e-10 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | split_c0 | 0.27579 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | latch_c0 | 0.065358 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
 | ss, -20 C, 1.62 V, extracted wire capacitance low | replica | dv_det_code0_mv | 836.92 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | t_lead_code0_ps | 230.28 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | t_rep_code0_ps | 68.597 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | t_det_code0_ps | 339.89 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | latch_split_code0_mv | 78.045 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | trip_c1 | 0.78317 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | sae_c1_r1 | 1.1584e-09 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | sae_c1_r10 | 1.1543e-09 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | sae_c1_r11 | 1.1623e-09 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | lead_c1 | 2.3345e-10 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | rep_c1 | 7.2968e-11 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | det_c1 | 3.4251e-10 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | split_c1 | 0.4821 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | latch_c1 | 0.082824 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | dv_det_code1_mv | 836.83 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | t_lead_code1_ps | 233.45 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | t_rep_code1_ps | 72.968 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | t_det_code1_ps | 342.51 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | split_code1_mv | 482.1 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | latch_split_code1_mv | 82.824 and 102 more |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | sa_offset_sigma | 9.2771 mV | at most 12 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | sa_offset_nominal | 0.15333 mV | at least -2, at most 2 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | bl_start | 1.6409..1.6418(sigma 0.000228) |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | blb_start | 1.6408..1.6417(sigma 0.000234) |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | bl_end | 1.5278..1.5426(sigma 0.0039) |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | blb_end | 1.5303..1.5458(sigma 0.00398) |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | common_drop_mv | 104.57..104.78(sigma 0.0481) |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | bl_start | 1.6414 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | blb_start | 1.6413 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | bl_end | 1.5368 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | blb_end | 1.5366 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
-| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | common_drop_mv | 104.67 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | t_lead_code0_ps | 262.31 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | t_rep_code0_ps | 68.618 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | t_det_code0_ps | 339.46 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | latch_split_code0_mv | 65.358 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | trip_c1 | 0.783 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | sae_c1_r1 | 1.1577e-09 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | sae_c1_r10 | 1.1532e-09 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | sae_c1_r11 | 1.1615e-09 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | lead_c1 | 2.6538e-10 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | rep_c1 | 7.2956e-11 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | det_c1 | 3.4142e-10 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | split_c1 | 0.28421 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | latch_c1 | 0.069657 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | dv_det_code1_mv | 837 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | t_lead_code1_ps | 265.38 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | t_rep_code1_ps | 72.956 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | t_det_code1_ps | 341.42 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | split_code1_mv | 284.21 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | replica | latch_split_code1_mv | 69.657 and 102 more |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml replica --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/replica` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | sa_offset_sigma | 8.7927 mV | at most 12 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | sa_offset_nominal | 0.23738 mV | at least -2, at most 2 | met on the schematic | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | bl_start | 1.6397..1.641(sigma 0.000325) |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | blb_start | 1.6396..1.641(sigma 0.0003) |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | bl_end | 1.5338..1.5494(sigma 0.00374) |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | blb_end | 1.5355..1.5518(sigma 0.00375) |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | common_drop_mv | 97.165..97.26(sigma 0.0244) |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | bl_start | 1.6402 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | blb_start | 1.6401 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | bl_end | 1.543 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | blb_end | 1.5428 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
+| ss, -20 C, 1.62 V, extracted wire capacitance low | offset | common_drop_mv | 97.229 |  | figure only | `signoff sim build/crossings/ss_wire_low/ocarina.toml offset --corner ss_cold -j 1 --at temp=-20 --at vdd=1.62 --at vdda=1.62 --out build/crossings/ss_wire_low/offset` |
