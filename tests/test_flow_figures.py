@@ -169,6 +169,61 @@ endmodule
 """
 
 
+# A small SPEF written here for the wire-load tests: two inputs, one output and one inner net with
+# a coupling capacitor, in picofarads.
+SMALL_SPEF = r"""*SPEF "ieee 1481-1999"
+*DESIGN "top"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 a[0]
+*2 a[1]
+*3 y
+*4 inner\[0\]\.net
+*5 gate\[0\]\.nand
+
+*PORTS
+*1 I
+*2 I
+*3 O
+
+*D_NET *1 0.0005
+*CONN
+*P *1 I
+*CAP
+1 *1 0.0005
+*END
+
+*D_NET *2 0.0012
+*CONN
+*P *2 I
+*I *5:A I *D sky130_fd_sc_hd__nand2_1
+*CAP
+1 *2 0.0012
+*END
+
+*D_NET *3 0.002
+*CONN
+*P *3 O
+*CAP
+1 *3 0.002
+*END
+
+*D_NET *4 0.0007
+*CONN
+*I *5:Y O *D sky130_fd_sc_hd__nand2_1
+*CAP
+1 *4 0.0004
+2 *4 *1 0.0003
+*END
+"""
+
+
 def convert(tmp_path, spef_text, verilog=SMALL, extra=("--open", "sky130_fd_sc_hd__conb_1:HI",
                                                      "--open", "sky130_fd_sc_hd__conb_1:LO")):
     cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -183,7 +238,7 @@ def convert(tmp_path, spef_text, verilog=SMALL, extra=("--open", "sky130_fd_sc_h
 
 
 def test_wire_caps_from_spef(tmp_path):
-    result, output = convert(tmp_path, (CASES / "flow_small.spef").read_text())
+    result, output = convert(tmp_path, SMALL_SPEF)
     assert result.returncode == 0, result.stderr
     lines = output.read_text().splitlines()
     caps = {line.split()[1]: float(line.split()[3]) for line in lines if line.startswith("cwire_")}
@@ -193,7 +248,7 @@ def test_wire_caps_from_spef(tmp_path):
 
 
 def test_wire_caps_in_femtofarads(tmp_path):
-    text = (CASES / "flow_small.spef").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    text = SMALL_SPEF.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
     result, output = convert(tmp_path, text)
     assert result.returncode == 0, result.stderr
     assert "cwire_Y Y VSS 2.0000e-18" in output.read_text().splitlines()
@@ -207,7 +262,7 @@ def test_wire_caps_in_femtofarads(tmp_path):
     (("*D_NET *1 0.0005", "*D_NET *2 0.0005"), "twice"),
 ], ids=["unmapped", "unknown_net", "no_unit", "garbled", "twice"])
 def test_wire_caps_reject(tmp_path, edit, message):
-    text = (CASES / "flow_small.spef").read_text().replace(*edit)
+    text = SMALL_SPEF.replace(*edit)
     result, output = convert(tmp_path, text)
     assert result.returncode != 0
     assert message.replace("\\", "") in result.stderr
@@ -215,7 +270,7 @@ def test_wire_caps_reject(tmp_path, edit, message):
 
 
 def test_wire_caps_cover_every_node(tmp_path):
-    text = (CASES / "flow_small.spef").read_text()
+    text = SMALL_SPEF
     text = text[:text.index("*D_NET *4")]
     result, output = convert(tmp_path, text)
     assert result.returncode != 0
@@ -223,6 +278,6 @@ def test_wire_caps_cover_every_node(tmp_path):
 
 
 def test_open_pin_must_be_listed(tmp_path):
-    result, output = convert(tmp_path, (CASES / "flow_small.spef").read_text(), extra=())
+    result, output = convert(tmp_path, SMALL_SPEF, extra=())
     assert result.returncode != 0
     assert "instance tie: pin HI" in result.stderr
