@@ -430,3 +430,15 @@ bypass on (the read moved by under 1 ps), and it runs beside the block runs rath
 them, so the bench takes 110 s of wall time at tt instead of 300 s. The offset bench's transients
 now step at up to 40 ps rather than 10 ps, which moved each sample's offset by about 1% (0.1 mV;
 three samples of the same run compared) and takes 45% off the 300 offset runs of a CI run.
+
+Model's split step negative at sf_cold
+--------------------------------------
+
+In the CI run of 5f5e5ef the project row ``model_split_step`` failed at sf_cold: the model's split
+fell by 0.24 mV from code 0 to code 1, while the transistors' rose by 8.7 mV. The model's replica
+term dV_det m / k assumed that the replica cells discharge RBL at the read current, which gave
+about a third of the time that RBL takes to reach the trip, so the term's step between codes was
+smaller than the few picoseconds by which t_lead moves between codes. The model bench now
+measures that shortfall as sag, the read current over the replica cells' mean current during the
+fall (1.5 to 4), and the model multiplies the replica term by it. The split step is 5.2 to
+8.3 mV at the five corners (CI run of 13c00f8), and the planted replica fault still fails the row.

@@ -216,7 +216,6 @@ module ocarina_periphery_model #(
     // SAE rises when the replica bitline has fallen to the detector's trip and the detector and
     // driver have switched. It falls once precharge has restored the replica bitline.
     integer read_count = 0;
-    real    rwl_at_ns;
 
     initial sae = 1'b0;
 
