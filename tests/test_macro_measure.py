@@ -41,6 +41,7 @@ class Timing:
     drive_off: float = 25.2
     precharge_on: float = 25.3
     sense_off: float = 26.0
+    word_line_stop: float = 0.4
 
 
 class Wave:
@@ -68,16 +69,18 @@ class Wave:
 
 
 def macro_waves(vdd=1.8, timing=Timing(), changes=None, slopes=None, stuck=(), strays=(),
-                sae_inverted=False, currents=None):
+                sae_inverted=False, currents=None, droops=None):
     """Every bench vector over the whole pattern, in volts and seconds.
 
     changes maps a cycle index to Timing fields that differ in that cycle, slopes maps
     (cycle index, column) to a read slope, stuck lists (cycle index, bit) pairs whose
-    Q keeps its old level in that read, and strays lists (cycle index, vector, rise, fall)
-    pulses on lines that the cycle does not drive.
+    Q keeps its old level in that read, strays lists (cycle index, vector, rise, fall)
+    pulses on lines that the cycle does not drive, and droops maps (cycle index, column)
+    to (volts, start, stop), a dip of the bitline that a write leaves undriven.
     """
     changes = changes or {}
     slopes = slopes or {}
+    droops = droops or {}
     waves = {name: Wave(0.0) for name in VECTORS}
     for name in ["rbl"] + [f"bl{bit}" for bit in range(pattern.BITS)] + [f"blb{bit}" for bit in range(pattern.BITS)]:
         waves[name] = Wave(vdd)
@@ -113,10 +116,15 @@ def macro_waves(vdd=1.8, timing=Timing(), changes=None, slopes=None, stuck=(), s
                 pulled = waves[f"blb{bit}" if (cycle.data >> bit) & 1 else f"bl{bit}"]
                 pulled.ramp(edge + own.drive, edge + own.drive + 0.5, 0.0)
                 restore(pulled, edge + own.precharge_on)
+                if (cycle.index, bit) in droops:
+                    volts, start, stop = droops[cycle.index, bit]
+                    left = waves[f"bl{bit}" if (cycle.data >> bit) & 1 else f"blb{bit}"]
+                    left.ramp(edge + start, edge + (start + stop) / 2, vdd - volts)
+                    left.ramp(edge + (start + stop) / 2, edge + stop, vdd)
             continue
 
         # read: wordlines drop 0.4 ns after sense enable
-        off = edge + own.sense + 0.4
+        off = edge + own.sense + own.word_line_stop
         waves["wl_en"].step(edge + own.enable, vdd)
         waves["wl_en"].step(edge + own.sense + 0.2, 0.0)
         for line, rise in ((waves["rwl"], own.replica_line), (word_line, own.word_line)):
@@ -242,6 +250,70 @@ def test_nominal_pattern_by_hand(tmp_path, monkeypatch, vdd):
     assert figures["precharge_lead_margin_ps"] == pytest.approx(300.0, abs=0.01)
     assert figures["precharge_trail_margin_ps"] == pytest.approx(100.0, abs=0.01)
     assert figures["precharge_margin_ps"] == pytest.approx(100.0, abs=0.01)
+
+
+def test_swing_and_droop_by_hand(tmp_path, monkeypatch):
+    figures = run_measure(tmp_path, macro_waves(), monkeypatch)
+
+    # 0.25 V/ns from the wordline's rise at 1.0 ns to its fall at 2.0 ns
+    assert figures["read_swing_mv"] == pytest.approx(250.0, abs=0.01)
+    assert figures["wl_fall_after_sae_ps"] == pytest.approx(400.0, abs=0.01)
+    assert figures["write_droop_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [(0.5, 0.3), (0.3, 0.5)])
+def test_larger_swing_of_two_reads(tmp_path, monkeypatch, order):
+    slopes = dict(zip(((READS[2], 4), (READS[27], 11)), order))
+    figures = run_measure(tmp_path, macro_waves(slopes=slopes), monkeypatch)
+    assert figures["read_swing_mv"] == pytest.approx(500.0, abs=0.01)
+
+
+def test_swing_stops_at_the_rail(tmp_path, monkeypatch):
+    figures = run_measure(tmp_path, macro_waves(slopes={(READS[5], 0): 3.0}), monkeypatch)
+    assert figures["read_swing_mv"] == pytest.approx(1800.0, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [(0.1, 0.7), (0.7, 0.1)])
+def test_latest_wordline_fall_of_two_reads(tmp_path, monkeypatch, order):
+    changes = {read: {"word_line_stop": stop} for read, stop in zip((READS[1], READS[30]), order)}
+    figures = run_measure(tmp_path, macro_waves(changes=changes), monkeypatch)
+    assert figures["wl_fall_after_sae_ps"] == pytest.approx(700.0, abs=0.01)
+
+
+def test_wordline_falling_ahead_of_sae(tmp_path, monkeypatch):
+    timing = Timing(word_line_stop=-0.15, sense=1.8)
+    figures = run_measure(tmp_path, macro_waves(timing=timing), monkeypatch)
+    assert figures["wl_fall_after_sae_ps"] == pytest.approx(-150.0, abs=0.01)
+
+    # 0.25 V/ns from 1.0 to 1.65 ns
+    assert figures["read_swing_mv"] == pytest.approx(162.5, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [(0.04, 0.09), (0.09, 0.04)])
+def test_larger_droop_of_two_writes(tmp_path, monkeypatch, order):
+    places = ((WRITES[3], 6), (WRITES[22], 13))
+    droops = {place: (volts, 1.0, 3.0) for place, volts in zip(places, order)}
+    figures = run_measure(tmp_path, macro_waves(droops=droops), monkeypatch)
+    assert figures["write_droop_mv"] == pytest.approx(90.0, abs=0.01)
+
+
+def test_droop_counts_only_while_wr_en_is_high(tmp_path, monkeypatch):
+    # wr_en falls through vdd/2 at 25.2 ns, where the first dip starts and the second is deepest
+    droops = {(WRITES[7], 3): (0.3, 25.2, 26.2)}
+    figures = run_measure(tmp_path, macro_waves(droops=droops), monkeypatch)
+    assert figures["write_droop_mv"] == pytest.approx(0.0, abs=0.01)
+    droops = {(WRITES[7], 3): (0.3, 24.7, 25.7)}
+    figures = run_measure(tmp_path, macro_waves(droops=droops), monkeypatch)
+    assert figures["write_droop_mv"] == pytest.approx(300.0, abs=0.01)
+
+
+def test_write_without_wr_en_fall_fails(tmp_path, monkeypatch):
+    vectors = macro_waves()
+    edge = pattern.rising_edge_ns(WRITES[4]) * 1e-9
+    inside = (vectors["time"] > edge + 1e-9) & (vectors["time"] < edge + 45e-9)
+    vectors["wr_en"][inside] = 1.8
+    with pytest.raises(MeasureError):
+        run_measure(tmp_path, vectors, monkeypatch)
 
 
 def test_ngspice_names_in_ascii(tmp_path, monkeypatch):

@@ -1,4 +1,5 @@
-"""Function, read timing, bitline split, precharge margins and energy per supply branch from the macro bench."""
+"""Function, read timing, bitline split and swing, write droop, precharge margins and energy per supply branch
+from the macro bench."""
 
 import re
 
@@ -182,7 +183,7 @@ def measure_waves(waves, vdd):
 
     lead = min(leads)
     trail = min(trails)
-    return {
+    return swing_and_droop(waves, vdd, reads) | {
         "bits_correct": int(bits_correct),
         "read_access_ns": access / NS,
         "read_access_cycle": int(index),
@@ -197,6 +198,49 @@ def measure_waves(waves, vdd):
         "precharge_lead_margin_ps": lead / 1e-12,
         "precharge_trail_margin_ps": trail / 1e-12,
         "precharge_margin_ps": min(lead, trail) / 1e-12,
+    }
+
+
+def lowest(time, values, start, stop):
+    """Least value over [start, stop], interpolated at both ends."""
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, values)
+    return float(min(ends.min(), values[inside].min() if inside.any() else ends.min()))
+
+
+def swing_and_droop(waves, vdd, reads):
+    """Worst read swing and wordline fall after SAE over the reads, worst write droop over the writes."""
+    time = waves["time"]
+    swings = []
+    falls = []
+    for window in reads.values():
+        # a read's own cycle, from its clock edge to the next
+        for column in range(pattern.BITS):
+            low = min(lowest(time, waves[f"{line}{column}"], window.clock, window.stop) for line in ("bl", "blb"))
+            swings.append(vdd - low)
+
+        # The wordline may fall before SAE rises, so its fall is searched from its rise.
+        line = f"wl{window.cycle.word}"
+        rise = window.find(line, "rise", window.clock)
+        falls.append(window.find(line, "fall", rise) - window.sense)
+
+    # the bitline that the write driver leaves alone, bl when the bit is 1, while wr_en is high
+    droops = []
+    for cycle in pattern.cycles():
+        if cycle.kind != "write":
+            continue
+        window = _Cycle(waves, vdd, cycle)
+        start = window.find("wr_en", "rise")
+        stop = window.find("wr_en", "fall", start)
+        for column in range(pattern.BITS):
+            line = "bl" if (cycle.data >> column) & 1 else "blb"
+            droops.append(vdd - lowest(time, waves[f"{line}{column}"], start, stop))
+    if not droops:
+        raise MeasureError("the pattern holds no write")
+    return {
+        "read_swing_mv": 1e3 * max(swings),
+        "wl_fall_after_sae_ps": max(falls) / 1e-12,
+        "write_droop_mv": 1e3 * max(droops),
     }
 
 
