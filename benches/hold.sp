@@ -64,8 +64,8 @@ xstop rd_en done 0 0 vbench vbench read_stop_n sky130_fd_sc_hd__nand2_1
 xwl_en clk vbench read_stop_n 0 0 vbench vbench wl_en sky130_fd_sc_hd__and3_2
 
 * blocks
-xdec a0 a1 a2 a3 wl_en rd_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rsel sae vdd 0 ocarina_rowdec
-xrep rsel pre_n rd_en wr_en trim0 trim1 trim2 sae iso vdd vdda 0 ocarina_replica
+xdec a0 a1 a2 a3 wl_en rd_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rsel stop_n vdd 0 ocarina_rowdec
+xrep rsel pre_n rd_en trim0 trim1 trim2 sae stop_n iso vdd vdda 0 ocarina_replica
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wr_en d iso sae q_clr_n q vdd vdda 0 ocarina_column
 
 * other 15 columns on sae, wl5 and wl10, lumped as in the replica bench

@@ -82,7 +82,7 @@ cq14 q14 0 10f
 xload15 0 q15 0 0 vbench vbench qff15 sky130_fd_sc_hd__dfxtp_1
 cq15 q15 0 10f
 
-.save v(clk) v(sae) v(wl_en) v(xrep.rwl) v(xrep.rbl) v(pre_n) v(wr_en) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xcol0.bl) v(xcol0.blb) v(xcol1.bl) v(xcol1.blb) v(xcol2.bl) v(xcol2.blb) v(xcol3.bl) v(xcol3.blb) v(xcol4.bl) v(xcol4.blb) v(xcol5.bl) v(xcol5.blb) v(xcol6.bl) v(xcol6.blb) v(xcol7.bl) v(xcol7.blb) v(xcol8.bl) v(xcol8.blb) v(xcol9.bl) v(xcol9.blb) v(xcol10.bl) v(xcol10.blb) v(xcol11.bl) v(xcol11.blb) v(xcol12.bl) v(xcol12.blb) v(xcol13.bl) v(xcol13.blb) v(xcol14.bl) v(xcol14.blb) v(xcol15.bl) v(xcol15.blb) v(vdd) v(vdda) i(vvdd) i(vvdda)
+.save v(clk) v(sae) v(iso) v(wl_en) v(xrep.rwl) v(xrep.rbl) v(pre_n) v(wr_en) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xcol0.bl) v(xcol0.blb) v(xcol1.bl) v(xcol1.blb) v(xcol2.bl) v(xcol2.blb) v(xcol3.bl) v(xcol3.blb) v(xcol4.bl) v(xcol4.blb) v(xcol5.bl) v(xcol5.blb) v(xcol6.bl) v(xcol6.blb) v(xcol7.bl) v(xcol7.blb) v(xcol8.bl) v(xcol8.blb) v(xcol9.bl) v(xcol9.blb) v(xcol10.bl) v(xcol10.blb) v(xcol11.bl) v(xcol11.blb) v(xcol12.bl) v(xcol12.blb) v(xcol13.bl) v(xcol13.blb) v(xcol14.bl) v(xcol14.blb) v(xcol15.bl) v(xcol15.blb) v(vdd) v(vdda) i(vvdd) i(vvdda)
 * Every PWL corner is a breakpoint, so the 100 ps edges are resolved whatever the step limit. The
 * 10 ns limit lets the quiet part of each cycle go in a few steps, and bypass skips re-evaluating
 * devices whose terminals have not moved, which is most of the array in any access.
@@ -98,6 +98,7 @@ cq15 q15 0 10f
 run
 let clk = v(clk)
 let sae = v(sae)
+let iso = v(iso)
 let wl_en = v(wl_en)
 let rwl = v(xrep.rwl)
 let rbl = v(xrep.rbl)
@@ -173,7 +174,7 @@ let supply_vdd = v(vdd)
 let supply_vdda = v(vdda)
 let drawn_vdd = -i(vvdd)
 let drawn_vdda = -i(vvdda)
-write macro.raw clk sae wl_en rwl rbl pre_n wr_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 supply_vdd supply_vdda drawn_vdd drawn_vdda xctrl:vdd#branch xrowdec:vdd#branch xrep:vdd#branch xrep:vdda#branch xcol0:vdd#branch xcol0:vdda#branch xcol1:vdd#branch xcol1:vdda#branch xcol2:vdd#branch xcol2:vdda#branch xcol3:vdd#branch xcol3:vdda#branch xcol4:vdd#branch xcol4:vdda#branch xcol5:vdd#branch xcol5:vdda#branch xcol6:vdd#branch xcol6:vdda#branch xcol7:vdd#branch xcol7:vdda#branch xcol8:vdd#branch xcol8:vdda#branch xcol9:vdd#branch xcol9:vdda#branch xcol10:vdd#branch xcol10:vdda#branch xcol11:vdd#branch xcol11:vdda#branch xcol12:vdd#branch xcol12:vdda#branch xcol13:vdd#branch xcol13:vdda#branch xcol14:vdd#branch xcol14:vdda#branch xcol15:vdd#branch xcol15:vdda#branch
+write macro.raw clk sae iso wl_en rwl rbl pre_n wr_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 supply_vdd supply_vdda drawn_vdd drawn_vdda xctrl:vdd#branch xrowdec:vdd#branch xrep:vdd#branch xrep:vdda#branch xcol0:vdd#branch xcol0:vdda#branch xcol1:vdd#branch xcol1:vdda#branch xcol2:vdd#branch xcol2:vdda#branch xcol3:vdd#branch xcol3:vdda#branch xcol4:vdd#branch xcol4:vdda#branch xcol5:vdd#branch xcol5:vdda#branch xcol6:vdd#branch xcol6:vdda#branch xcol7:vdd#branch xcol7:vdda#branch xcol8:vdd#branch xcol8:vdda#branch xcol9:vdd#branch xcol9:vdda#branch xcol10:vdd#branch xcol10:vdda#branch xcol11:vdd#branch xcol11:vdda#branch xcol12:vdd#branch xcol12:vdda#branch xcol13:vdd#branch xcol13:vdda#branch xcol14:vdd#branch xcol14:vdda#branch xcol15:vdd#branch xcol15:vdda#branch
 
 * batch mode would run the analysis again after this block
 quit

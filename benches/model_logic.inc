@@ -16,20 +16,19 @@ xin_a3 a3_src 0 0 vbench vbench a3 sky130_fd_sc_hd__buf_2
 * Data inputs and SAE are held low. No read ends at SAE here, so wl_en falls with the clock,
 * which leaves its rising edge and both edges of pre_n as they are in the macro.
 xctrl clk rst_n cen wen a0 a1 a2 a3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 wl_en rd_en wr_en pre_n q_clr_n vdd 0 ocarina_ctrl
-xdec aq0 aq1 aq2 aq3 wl_en rd_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rsel 0 vdd 0 ocarina_rowdec
+xdec aq0 aq1 aq2 aq3 wl_en rd_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rsel vdd vdd 0 ocarina_rowdec
 
 * Loads of the 16 columns and the replica on the logic's outputs: gates lumped into wide devices,
 * the replica's own gates and the extracted column's wiring (1.10 fF of pre_n and 1.09 fF of
 * wr_en a column), plus the macro's 3 fF on each control line. The wordlines, data and clear
 * lines are left unloaded, because no delay taken here passes through them.
-xpre_lump_p vdd pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=20.58 l=0.15 ad=5.97 as=5.97 pd=41.74 ps=41.74
-xpre_lump_n 0 pre_n 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpre_lump_p vdd pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=21.42 l=0.15 ad=6.212 as=6.212 pd=43.42 ps=43.42
+xpre_lump_n 0 pre_n 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 cpre pre_n 0 20.6f
-xwr_lump_n 0 wr_en 0 0 sky130_fd_pr__nfet_01v8 w=57.06 l=0.15 ad=16.55 as=16.55 pd=114.7 ps=114.7
-xwr_lump_p vdd wr_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xwr_lump_n 0 wr_en 0 0 sky130_fd_pr__nfet_01v8 w=56.64 l=0.15 ad=16.426 as=16.426 pd=113.86 ps=113.86
 cwr wr_en 0 20.4f
-xrd_lump_p vdd rd_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrd_lump_n 0 rd_en 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrd_lump_p vdd rd_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xrd_lump_n 0 rd_en 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xrsel_lump_p vdd rsel vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 xrsel_lump_n 0 rsel 0 0 sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
 cwl_en wl_en 0 3f

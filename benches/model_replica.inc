@@ -30,8 +30,8 @@ xwr_gate clk pre_n write 0 0 vbench vbench wr_en_int sky130_fd_sc_hd__and3_1
 xwr_en wr_en_int 0 0 vbench vbench wr_en sky130_fd_sc_hd__buf_4
 
 * blocks
-xdec a0 a1 a2 a3 wl_en rd_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rsel sae vdd 0 ocarina_rowdec
-xrep rsel pre_n rd_en wr_en trim0 trim1 trim2 sae iso vdd vdda 0 ocarina_replica
+xdec a0 a1 a2 a3 wl_en rd_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rsel stop_n vdd 0 ocarina_rowdec
+xrep rsel pre_n rd_en trim0 trim1 trim2 sae stop_n iso vdd vdda 0 ocarina_replica
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wr_en d iso sae q_clr_n q vdd vdda 0 ocarina_column
 
 * The other 15 columns, as in the replica bench: their gates lumped into wide devices and their

@@ -14,6 +14,7 @@
 .param t_charge={t_first + 12*t_cycle}
 .csparam vhalf={vdd/2}
 .csparam vtail={0.3*vdd}
+.csparam vclosed={0.9*vdd}
 .csparam t_first={t_first}
 .csparam t_cycle={t_cycle}
 .csparam t_charge={t_charge}
@@ -73,8 +74,8 @@ xstop rd_en done 0 0 vbench vbench read_stop_n sky130_fd_sc_hd__nand2_1
 xwl_en clk vbench read_stop_n 0 0 vbench vbench wl_en sky130_fd_sc_hd__and3_2
 
 * blocks
-xdec a0 a1 a2 a3 wl_en rd_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rsel sae vdd 0 ocarina_rowdec
-xrep rsel pre_n rd_en wr_en trim0 trim1 trim2 sae iso vdd vdda 0 ocarina_replica
+xdec a0 a1 a2 a3 wl_en rd_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rsel stop_n vdd 0 ocarina_rowdec
+xrep rsel pre_n rd_en trim0 trim1 trim2 sae stop_n iso vdd vdda 0 ocarina_replica
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wr_en d iso sae q_clr_n q vdd vdda 0 ocarina_column
 
 * The other 15 columns load sae and wl5 in the macro. Their gates are lumped into wide devices
@@ -107,7 +108,7 @@ irbl xrep.rbl 0 pwl(0 0 {t_pulse} 0 {t_pulse + t_ramp} {i_step} {t_pulse + t_ste
 vprobe_in probe_in 0 pwl(0 {vdd} 10n {vdd} 70n 0)
 xprobe probe_in probe_out probe_vdd 0 ocarina_rbl_detector
 
-.save v(probe_in) v(probe_out) v(clk) v(xrep.rwl) v(wl5) v(xrep.rbl) v(sae) v(xcol.bl) v(xcol.blb) v(xcol.sa) v(xcol.sab)
+.save v(probe_in) v(probe_out) v(clk) v(xrep.rwl) v(wl5) v(xrep.rbl) v(sae) v(iso) v(xcol.bl) v(xcol.blb) v(xcol.sa) v(xcol.sab)
 
 * Gear with trtol=1 and steps of up to 1 ns keeps every delay within 2 ps of a run with steps of at
 * most 20 ps, at under a third of its CPU time. At trtol=2 the step pattern alone moved sae by up to
@@ -121,6 +122,7 @@ xprobe probe_in probe_out probe_vdd 0 ocarina_rbl_detector
 * 10, which the deterministic run makes the settled read.
 .control
 set worst = 0
+set iso_least = 1e6
 foreach code 0 1 2 3 4 5 6 7
   alterparam code_first = $code
   if $code = 7
@@ -154,6 +156,26 @@ foreach code 0 1 2 3 4 5 6 7
   let latch = abs(v(xcol.sa) - v(xcol.sab))
   meas tran latch_c{$code} find latch when v(sae)=$&vtail rise=1 td=$&start
 
+  * Isolation must be closed, at 90% of the supply, by the time SAE is at 50%.
+  meas tran closed_c{$code} when v(iso)=$&vclosed rise=1 td=$&start
+  meas tran fired_c{$code} when v(sae)=$&vhalf rise=1 td=$&start
+  let lead = (fired_c{$code} - closed_c{$code})*1e12
+  let iso_lead_code{$code}_ps = lead
+  if lead < $iso_least
+    set iso_least = "$&lead"
+  end
+
+  * read swing, the low bitline's lowest point below the supply in read 10
+  let stop = start + t_cycle
+  meas tran bl_low_c{$code} min v(xcol.bl) from=$&start to=$&stop
+  meas tran blb_low_c{$code} min v(xcol.blb) from=$&start to=$&stop
+  let low = bl_low_c{$code}
+  let other = blb_low_c{$code}
+  if other < low
+    let low = other
+  end
+  let swing_code{$code}_mv = (2*vhalf - low)*1e3
+
   let dv_det_code{$code}_mv = (2*vhalf - trip_c{$code})*1e3
   let t_lead_code{$code}_ps = lead_c{$code}*1e12
   let t_rep_code{$code}_ps = rep_c{$code}*1e12
@@ -161,6 +183,7 @@ foreach code 0 1 2 3 4 5 6 7
   let split_code{$code}_mv = split_c{$code}*1e3
   let latch_split_code{$code}_mv = latch_c{$code}*1e3
   print dv_det_code{$code}_mv t_lead_code{$code}_ps t_rep_code{$code}_ps t_det_code{$code}_ps split_code{$code}_mv latch_split_code{$code}_mv
+  print iso_lead_code{$code}_ps swing_code{$code}_mv
 
   let shift = abs(sae_c{$code}_r1 - sae_c{$code}_r10)*1e12
   if shift > $worst
@@ -256,5 +279,7 @@ if $margin7 < det_lead_margin_ps
   let det_lead_margin_ps = $margin7
 end
 print split_step_min_mv det_lead_margin_ps
+let iso_lead_ps = $iso_least
+print iso_lead_ps
 .endc
 .end
