@@ -82,7 +82,7 @@ GATE_FF_PER_UM = 1.28
 # columns' isolation gates, so iso is at 90% by the time SAE is at 50%. iso falls only once the
 # precharge is back on, so its nfets are small.
 ISO_INPUT = (2.52, 1.26)
-ISO_WRITE_TERM = (2.52, 0.84)
+ISO_WRITE_TERM = (5.04, 0.84)
 ISO_FINGERS = 6
 ISO_NAND = (1.26, 7.62, SENSE_PFET_L)
 SAE_ROUTE_UM = 20.0
@@ -180,7 +180,7 @@ def replica():
         lines += inverter(f"x{group}", group, f"trim{bit}", 0.42, 0.84, STATIC_PFET_L)
 
     lines += ["", "* group wordlines, each gated by its enable through a row gate and wordline driver, and ended",
-              "* by stop_n as a wordline is"]
+              "* by the kill line and stop_n as a wordline is"]
     lines += inverter("xkill", "kill", "stop_n", *REPLICA_KILL_DRIVER)
     for line, enable, _ in REPLICA_GROUPS:
         lines += nand(f"x{line}_gate", f"{line}_n", ["rsel", enable, "stop_n"], *ROW_NAND)
