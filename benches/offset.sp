@@ -46,7 +46,7 @@ xdrv2_f2_n sae det_b 0 0 sky130_fd_pr__nfet_01v8 w=3.81 l=0.15 ad=1.105 as=1.105
 xdrv2_f3_p sae det_b vbench vbench sky130_fd_pr__pfet_01v8 w=7.62 l=0.18 ad=2.21 as=2.21 pd=15.82 ps=15.82
 xdrv2_f3_n sae det_b 0 0 sky130_fd_pr__nfet_01v8 w=3.81 l=0.15 ad=1.105 as=1.105 pd=8.2 ps=8.2
 xiso_in_p det_n det vbench vbench sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xiso_in_n det_n det 0 0 sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xiso_in_n det_n det 0 0 sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
 xiso_f0_p0 iso det_n vbench vbench sky130_fd_pr__pfet_01v8 w=7.62 l=0.18 ad=2.21 as=2.21 pd=15.82 ps=15.82
 xiso_f0_p1 iso vbench vbench vbench sky130_fd_pr__pfet_01v8 w=7.62 l=0.18 ad=2.21 as=2.21 pd=15.82 ps=15.82
 xiso_f0_n0 iso det_n iso_m0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1

@@ -81,7 +81,7 @@ GATE_FF_PER_UM = 1.28
 # through an inverter of its own, skewed to the nfet, and ISO_FINGERS nand fingers drive the 16
 # columns' isolation gates, so iso is at 90% by the time SAE is at 50%. iso falls only once the
 # precharge is back on, so its nfets are small.
-ISO_INPUT = (2.52, 1.26)
+ISO_INPUT = (5.04, 1.26)
 ISO_WRITE_TERM = (5.04, 0.84)
 ISO_FINGERS = 6
 ISO_NAND = (1.26, 7.62, SENSE_PFET_L)
