@@ -195,9 +195,9 @@ def bitcell(frame, row):
     frame.box("psdm", -HALF_WIDTH, 2145, HALF_WIDTH, h - 270)
     frame.box("nwell", -HALF_WIDTH, 1800, HALF_WIDTH, h)
 
-    # inverter gates, 0.18 um over the pull-downs and 0.15 um over the pull-ups
+    # inverter gates, 0.18 um over the pull-downs and 0.25 um over the pull-ups
     frame.pair("poly", 140, 275, 320, 2150)
-    frame.pair("poly", 155, 2150, 305, 2820)
+    frame.pair("poly", 150, 2115, 400, 2820)
 
     # cross-coupling: qb to the left gate low in the gap, q to the right gate higher up
     frame.box("licon", -315, 1435, -145, 1605)
