@@ -267,23 +267,33 @@ def array(canvas, base):
 
 # precharge, equalize and write driver, below the array's first p-tap
 
+# The precharge devices were first drawn 0.42 um wide; everything below their row moves down by
+# what they gained.
+PRECHARGE_WIDTH = 1260
+PRECHARGE_SPLIT_Y = -1000
+PRECHARGE_GROWTH = PRECHARGE_WIDTH - 420
+
 def bitline_periphery(canvas):
+    """Drawn on the plain canvas down to the precharge row, and below it on one lowered by PRECHARGE_GROWTH."""
     hw = HALF_WIDTH
+    top = canvas
+    canvas = Lowered(canvas, PRECHARGE_SPLIT_Y, -PRECHARGE_GROWTH)
     canvas.box("nwell", -hw, -3065, hw, -300)
 
     # precharge pair and equalize on one p-diffusion: vdd | bl | blb | vdd
-    canvas.box("diff", -795, -900, 795, -480)
+    bottom = -480 - PRECHARGE_WIDTH
+    top.box("diff", -835, bottom, 835, -480)
     canvas.box("psdm", -hw, -1025, hw, -270)
-    canvas.box("poly", -75, -975, 75, -350)
-    canvas.pair("poly", 355, -975, 505, -350)
-    canvas.box("poly", -505, -1125, 505, -975)
-    for x in (-645, -215, 215, 645):
-        licon_column(canvas, x, -900, -480)
-    canvas.pair("mcon", 130, -775, 300, -605)
-    canvas.pair("met1", 70, -805, 1240, -575)
+    top.box("poly", -90, bottom - 75, 90, -350)
+    top.pair("poly", 370, bottom - 75, 550, -350)
+    top.box("poly", -550, bottom - 225, 550, bottom - 75)
+    for x in (-690, -230, 230, 690):
+        licon_column(top, x, bottom, -480)
+    top.pair("mcon", 145, -775, 315, -605)
+    top.pair("met1", 85, -805, 1240, -575)
     for x in (-BITLINE_X, BITLINE_X):
-        via(canvas, x, -690)
-    canvas.pair("li", 560, -1640, 730, -525)
+        via(top, x, -690)
+    canvas.pair("li", 605, -1640, 775, -525)
 
     canvas.box("licon", -85, -1305, 85, -1135)
     canvas.box("poly", -135, -1385, 135, -1055)
@@ -298,16 +308,18 @@ def bitline_periphery(canvas):
         stack(canvas, x, -1640)
 
     # data inverter, its gate jogging down into the write driver's d gate
-    canvas.box("diff", 240, -2885, 960, -2045)
-    canvas.box("psdm", 115, -3010, 1085, -1910)
+    canvas.box("diff", 240, -2885, 1060, -2045)
+    canvas.box("psdm", 115, -3010, 1185, -1910)
     canvas.box("diff", 240, -3825, 960, -3405)
     canvas.box("nsdm", 115, -3950, 1085, -3280)
     canvas.box("poly", 525, -4110, 675, -1915)
+    canvas.box("poly", 525, -3015, 775, -1915)
     canvas.box("poly", 140, -4110, 1135, -3960)
-    for x in (385, 815):
+    for x in (385, 915):
         licon_column(canvas, x, -2885, -2045)
+    for x in (385, 815):
         licon_column(canvas, x, -3825, -3405)
-    canvas.box("li", 730, -2130, 900, -1640)
+    canvas.box("li", 830, -2130, 1000, -1640)
     canvas.box("li", 300, -4210, 470, -2130)
     canvas.box("mcon", 730, -3700, 900, -3530)
     canvas.box("met1", -130, -3730, 960, -3500)
@@ -355,6 +367,8 @@ def bitline_periphery(canvas):
     canvas.label("met1", 0, -6705, "wr_en")
 
     canvas.box("li", -85, -7160, 85, -6330)
+    for x in (-WR_EN_X, WR_EN_X):
+        via(canvas, x, -6705)
     ptap_strip(canvas, -7160)
     for x in (0, -SUPPLY_X):
         stack(canvas, x, -7160)
@@ -379,30 +393,38 @@ GATE_CONTACT_X = 340
 
 # The isolation devices were first drawn with one finger a side. The second finger adds a gate
 # and a bitline row, and everything from the p pair down moves down by that much.
-ISO_GROWTH = 430
+ISO_GROWTH = 490
 ISO_SPLIT_Y = -8400
+SENSE_ROW_Y = -8215
+
+# The write hold pull-ups and their wr_en inverters sit in a block of their own below the p pair's
+# n-tap; everything below it moves down by its height. wr_en comes down to it on a met2 pair.
+HOLD_SPLIT_Y = -12900
+HOLD_GROWTH = 2300
+HOLD_NWELL_BOTTOM = -770
+WR_EN_X = 1570
 
 
 def isolation(canvas):
     """PMOS isolation under each bitline, two fingers a side: bl, gate, sa or sab, gate, bl from the
     top, with both iso gates joined on the axis."""
     hw = HALF_WIDTH
-    canvas.box("nwell", -hw, -12965 - ISO_GROWTH, hw, -7430)
+    canvas.box("nwell", -hw, HOLD_SPLIT_Y + HOLD_NWELL_BOTTOM - ISO_GROWTH, hw, -7430)
     canvas.box("psdm", -hw, -11645 - ISO_GROWTH, hw, -7430)
-    canvas.pair("diff", 630, -8760, 1470, -7610)
-    for top in (-7895, -8325):
-        canvas.box("poly", -1600, top - 150, 1600, top)
-    for y in (-7755, -8185, -8615):
-        licon_row(canvas, y, 630, 1470)
-        licon_row(canvas, y, -1470, -630)
+    canvas.pair("diff", 460, -8820, 1470, -7610)
+    for top in (-7895, -8355):
+        canvas.box("poly", -1600, top - 180, 1600, top)
+    for y in (-7755, SENSE_ROW_Y, -8675):
+        licon_row(canvas, y, 460, 1470)
+        licon_row(canvas, y, -1470, -460)
     for x in (-BITLINE_X, BITLINE_X):
         stack(canvas, x, -7755, horizontal=True)
-        stack(canvas, x, -8185, horizontal=True)
+        stack(canvas, x, SENSE_ROW_Y, horizontal=True)
 
     # outer bitline rows joined in li beside the diffusion, clear of the sa and sab bus on met2
-    for y in (-7755, -8615):
-        canvas.pair("li", 1300, y - 85, 1730, y + 85)
-    canvas.pair("li", 1560, -8700, 1730, -7670)
+    for y in (-7755, -8675):
+        canvas.pair("li", 1300, y - 85, 1810, y + 85)
+    canvas.pair("li", 1640, -8760, 1810, -7670)
 
     canvas.box("licon", -85, -8055, 85, -7885)
     canvas.box("poly", -135, -8135, 135, -7805)
@@ -491,14 +513,67 @@ def gate_contact(frame, x, y):
     frame.box("mcon", x - 85, y - 85, x + 85, y + 85)
 
 
+def sense_hold(canvas, top):
+    """Pull-ups from vdd to sa and sab, each gated by its own inverter of wr_en, mirrored about the
+    axis. From the axis out the p-diffusion reads sa, hold gate, vdd, inverter gate, inverter output;
+    the inverter's n device sits below, and its output reaches the hold gate in li."""
+    hw = HALF_WIDTH
+    canvas.pair("diff", 255, top - 590, 1535, top - 170)
+    canvas.box("psdm", -1660, top - 715, 1660, top - 20)
+    canvas.pair("diff", 785, top - 1620, 1535, top - 1200)
+    canvas.box("nsdm", -1660, top - 1745, 1660, top - 1075)
+    for x in (400, 930, 1390):
+        licon_column(canvas, x, top - 590, top - 170)
+        licon_column(canvas, -x, top - 590, top - 170)
+    for x in (930, 1390):
+        licon_column(canvas, x, top - 1620, top - 1200)
+        licon_column(canvas, -x, top - 1620, top - 1200)
+
+    # hold gates, contacted below the p-diffusion
+    canvas.pair("poly", 540, top - 910, 790, top - 40)
+    canvas.pair("licon", 580, top - 995, 750, top - 825)
+    canvas.pair("poly", 530, top - 1075, 800, top - 745)
+    canvas.pair("npc", 480, top - 1095, 850, top - 725)
+
+    # inverter gates, contacted below the n-diffusion and fed from the wr_en pair
+    canvas.pair("poly", 1070, top - 1915, 1250, top - 40)
+    canvas.pair("licon", 1075, top - 2000, 1245, top - 1830)
+    canvas.pair("poly", 1025, top - 2080, 1295, top - 1750)
+    canvas.pair("npc", 975, top - 2100, 1345, top - 1730)
+    canvas.pair("li", 1075, top - 2080, 1245, top - 1750)
+    canvas.pair("mcon", 1075, top - 2000, 1245, top - 1830)
+    canvas.pair("met1", 1015, top - 2030, 1700, top - 1800)
+    for x in (-WR_EN_X, WR_EN_X):
+        via(canvas, x, top - 1915)
+
+    # inverter output down to its n device and across to the hold gate
+    canvas.pair("li", 1305, top - 1250, 1475, top - 540)
+    canvas.pair("li", 500, top - 995, 1475, top - 825)
+
+    # vdd up to the n-tap, vss across to the vss track
+    canvas.pair("li", 845, top - 545, 1015, top + 250)
+    canvas.pair("mcon", 845, top - 1495, 1015, top - 1325)
+    canvas.box("met1", -1075, top - 1525, 1075, top - 1295)
+    via(canvas, -SUPPLY_X, top - 1410)
+
+    # drains onto the sa and sab buses
+    canvas.pair("mcon", 315, top - 465, 485, top - 295)
+    canvas.pair("met1", 255, top - 495, 1270, top - 265)
+    for x in (-BITLINE_X, BITLINE_X):
+        via(canvas, x, top - 380, horizontal=True)
+
+
 def sense_latch(canvas):
     hw = HALF_WIDTH
     isolation(canvas)
-    canvas = Lowered(canvas, ISO_SPLIT_Y, -ISO_GROWTH)
+    iso_canvas = Lowered(canvas, ISO_SPLIT_Y, -ISO_GROWTH)
+    canvas = Lowered(iso_canvas, HOLD_SPLIT_Y, -HOLD_GROWTH)
     latch_pair(Frame(canvas, -8970), P_FINGER, "p")
-    ntap_strip(canvas, -12650)
+    ntap_strip(iso_canvas, -12650)
     canvas.box("li", -85, -12650, 85, -8970)
     stack(canvas, SUPPLY_X, -12650, horizontal=True)
+    sense_hold(iso_canvas, HOLD_SPLIT_Y)
+    iso_canvas.pair("met2", WR_EN_X - 70, HOLD_SPLIT_Y - 1915, WR_EN_X + 70, -6705)
 
     # The n pair is drawn as the mirror image of the p pair, so that sa takes the track next to
     # row 1 in one pair and sab in the other. Drawn alike, sa extracted 3.6% above sab.
@@ -522,7 +597,7 @@ def sense_latch(canvas):
     stack(canvas, -SUPPLY_X, -19570)
 
     # met2: buses, vss on the left and vdd on the right
-    canvas.pair("met2", BITLINE_X - TRACK_HALF, -19000, BITLINE_X + TRACK_HALF, -8185)
+    canvas.pair("met2", BITLINE_X - TRACK_HALF, -19000, BITLINE_X + TRACK_HALF, SENSE_ROW_Y)
     canvas.box("met2", -SUPPLY_X - TRACK_HALF, -19570, -SUPPLY_X + TRACK_HALF, -7160)
     canvas.box("met2", SUPPLY_X - TRACK_HALF, -12650, SUPPLY_X + TRACK_HALF, -6700)
     canvas.label("met2", -BITLINE_X, -8400, "sa")
@@ -552,23 +627,23 @@ def output_latch(canvas):
     canvas.pair("met1", 285, -20140, 1270, -19910)
     for x in (-BITLINE_X, BITLINE_X):
         via(canvas, x, -20025, horizontal=True)
-    canvas.box("diff", -575, -20720, 575, -20300)
+    canvas.box("diff", -605, -20720, 605, -20300)
     canvas.box("nsdm", -hw, -20845, hw, -20175)
-    canvas.box("diff", -575, -21660, 575, -21240)
+    canvas.box("diff", -605, -21660, 605, -21240)
     canvas.box("psdm", -hw, -21785, hw, -21115)
-    canvas.pair("poly", 140, -21790, 290, -20140)
-    for x in (-430, 0, 430):
+    canvas.pair("poly", 140, -21790, 320, -20140)
+    for x in (-460, 0, 460):
         licon_column(canvas, x, -20720, -20300)
         licon_column(canvas, x, -21660, -21240)
     canvas.box("li", -85, -20640, 85, -19570)
     canvas.box("li", -85, -22065, 85, -21580)
-    canvas.pair("li", 345, -21580, 515, -20380)
+    canvas.pair("li", 375, -21580, 545, -20380)
     canvas.box("nwell", -hw, -23405, hw, -21060)
     ntap_strip(canvas, -22065)
     stack(canvas, SUPPLY_X, -22065, horizontal=True)
 
     # buffer outputs over to the nand gates
-    canvas.pair("mcon", 345, -21535, 515, -21365)
+    canvas.pair("mcon", 375, -21535, 545, -21365)
     canvas.pair("met1", 285, -21565, 1125, -21335)
     canvas.pair("met1", 895, -22630, 1125, -21335)
 
@@ -628,11 +703,18 @@ def output_latch(canvas):
         licon_column(canvas, x, -27210, -26370)
     canvas.box("li", -1440, -27130, -1270, -24990)
     canvas.box("li", 410, -26500, 580, -24990)
-    canvas.box("poly", -1215, -28725, -1065, -25445)
-    canvas.box("poly", -785, -28725, -635, -25820)
-    canvas.box("poly", -355, -28725, -205, -25445)
-    canvas.box("poly", 635, -28725, 785, -26240)
-    canvas.box("poly", 1065, -28725, 1215, -25445)
+    canvas.box("poly", -1215, -28045, -1065, -25445)
+    canvas.box("poly", -785, -28045, -635, -25820)
+    canvas.box("poly", -355, -28045, -205, -25445)
+    canvas.box("poly", 635, -28045, 785, -26240)
+    canvas.box("poly", 1065, -28045, 1215, -25445)
+
+    # the p devices are 0.18 um long, on wider poly through their row
+    for x0, x1, top in ((-1305, -1125, -28045), (-845, -665, -28045), (-385, -205, -28045),
+                        (635, 815, -28020), (1095, 1275, -28045)):
+        canvas.box("poly", x0, -28725, x1, top)
+    for x0, x1 in ((-1305, -1065), (-845, -635), (1065, 1275)):
+        canvas.box("poly", x0, -28045, x1, -27900)
 
     # latch feedback: qi to the middle nand3 gate, qbi to the inner nand2 gate
     contact_on_gate(canvas, -710, -27485, -845, -575)
@@ -645,18 +727,18 @@ def output_latch(canvas):
     canvas.box("met1", -205, -27970, 855, -27740)
     canvas.box("li", 1270, -28515, 1440, -27000)
     canvas.box("li", -145, -28515, 25, -27000)
-    canvas.box("diff", -1500, -28595, 80, -28175)
-    canvas.box("diff", 350, -28595, 1500, -28175)
+    canvas.box("diff", -1590, -28595, 80, -28175)
+    canvas.box("diff", 350, -28595, 1560, -28175)
     canvas.box("psdm", -hw, -28720, hw, -28050)
-    for x in (-1355, -925, -495, -60, 495, 925, 1355):
+    for x in (-1445, -985, -525, -60, 495, 955, 1415):
         licon_column(canvas, x, -28595, -28175)
-    for x in (-925, -60, 495, 1355):
+    for x in (-985, -60, 495, 1415):
         canvas.box("mcon", x - 85, -28470, x + 85, -28300)
-    canvas.box("met1", -1070, -28500, 85, -28270)
-    canvas.box("met1", 350, -28500, 1500, -28270)
-    for x in (-1355, -495, 925):
+    canvas.box("met1", -1130, -28500, 85, -28270)
+    canvas.box("met1", 350, -28500, 1560, -28270)
+    for x in (-1445, -525, 955):
         canvas.box("li", x - 85, -29000, x + 85, -28515)
-    canvas.box("nwell", -hw, -31600, hw, -27700)
+    canvas.box("nwell", -hw, -31920, hw, -27700)
     ntap_strip(canvas, -29000)
     stack(canvas, SUPPLY_X, -29000, horizontal=True)
 
@@ -665,26 +747,27 @@ def output_latch(canvas):
     canvas.box("met1", -175, -29535, 365, -29305)
     contact_on_gate(canvas, 220, -29420, -75, 355, li_along_x=True)
     canvas.box("mcon", 135, -29505, 305, -29335)
-    canvas.box("poly", -75, -32910, 75, -29420)
-    canvas.box("diff", -365, -31420, 365, -29740)
-    canvas.box("psdm", -hw, -31545, hw, -29615)
-    canvas.box("diff", -365, -32780, 365, -31940)
-    canvas.box("nsdm", -hw, -32905, hw, -31815)
-    for x in (-220, 220):
-        licon_column(canvas, x, -31420, -29740)
-        licon_column(canvas, x, -32780, -31940)
-    canvas.box("li", -305, -29820, -135, -29000)
-    canvas.box("li", -305, -33185, -135, -32600)
-    canvas.box("li", 135, -32700, 305, -29820)
-    mcon(canvas, 220, -32360, horizontal=False)
-    canvas.box("met1", 105, -32550, 335, -32170)
-    canvas.label("met1", 220, -32360, "q")
-    ptap_strip(canvas, -33185)
-    stack(canvas, -SUPPLY_X, -33185)
+    canvas.box("poly", -90, -32000, 90, -29420)
+    canvas.box("poly", -75, -33230, 75, -32000)
+    canvas.box("diff", -380, -31740, 380, -29740)
+    canvas.box("psdm", -hw, -31865, hw, -29615)
+    canvas.box("diff", -380, -33100, 380, -32260)
+    canvas.box("nsdm", -hw, -33225, hw, -32135)
+    for x in (-235, 235):
+        licon_column(canvas, x, -31740, -29740)
+        licon_column(canvas, x, -33100, -32260)
+    canvas.box("li", -320, -29820, -150, -29000)
+    canvas.box("li", -320, -33505, -150, -32920)
+    canvas.box("li", 150, -33020, 320, -29820)
+    mcon(canvas, 235, -32680, horizontal=False)
+    canvas.box("met1", 120, -32870, 350, -32490)
+    canvas.label("met1", 235, -32680, "q")
+    ptap_strip(canvas, -33505)
+    stack(canvas, -SUPPLY_X, -33505)
 
     canvas.box("met2", -TRACK_HALF, -22485, TRACK_HALF, -17825)
     canvas.label("met2", 0, -20000, "sae")
-    canvas.box("met2", -SUPPLY_X - TRACK_HALF, -33185, -SUPPLY_X + TRACK_HALF, -19570)
+    canvas.box("met2", -SUPPLY_X - TRACK_HALF, -33505, -SUPPLY_X + TRACK_HALF, -19570)
     canvas.box("met2", SUPPLY_X - TRACK_HALF, -29000, SUPPLY_X + TRACK_HALF, -12650)
     canvas.pair("met2", BITLINE_X - TRACK_HALF, -20025, BITLINE_X + TRACK_HALF, -19000)
     canvas.label("met2", SUPPLY_X, -29000, "vdd")
@@ -697,8 +780,10 @@ def main():
     canvas = Canvas("ocarina_column")
     array(canvas, 0)
     bitline_periphery(canvas)
-    sense_latch(canvas)
-    output_latch(Lowered(Lowered(canvas, ISO_SPLIT_Y, -ISO_GROWTH), N_PAIR_ORIGIN + 120, -N_PAIR_GROWTH))
+    periphery = Lowered(canvas, PRECHARGE_SPLIT_Y, -PRECHARGE_GROWTH)
+    sense_latch(periphery)
+    latch = Lowered(Lowered(periphery, ISO_SPLIT_Y, -ISO_GROWTH), HOLD_SPLIT_Y, -HOLD_GROWTH)
+    output_latch(Lowered(latch, N_PAIR_ORIGIN + 120, -N_PAIR_GROWTH))
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
     canvas.write(arguments.output)
 

@@ -120,6 +120,7 @@ def column():
               "xpre bl blb pre_n vdd ocarina_precharge",
               "xwd bl blb wr_en d vdd vss ocarina_write_driver",
               "xsa bl blb iso sae sa sab vdd vss ocarina_sense_amp",
+              "xhold sa sab wr_en vdd vss ocarina_sense_hold",
               "xdout sa sab sae q_clr_n q vdd vss ocarina_dout"]
     lines += [".ends ocarina_column"]
     return "\n".join(lines) + "\n"

@@ -1,8 +1,8 @@
 * ocarina_write_driver: NMOS bitline pull-downs
 
 .subckt ocarina_write_driver bl blb wr_en d vdd vss
-* data complement
-xinv_p d_n d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* data complement; the pull-up is off while idle with d high, so L=0.25 (d is set up a phase ahead)
+xinv_p d_n d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xinv_n d_n d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * bl side, pulled low to write a 0; 1.77 um sinks the cell pull-up at 100 mV at fs_hot and
