@@ -402,7 +402,7 @@ SENSE_ROW_Y = -8215
 HOLD_SPLIT_Y = -12900
 HOLD_GROWTH = 2300
 HOLD_NWELL_BOTTOM = -770
-WR_EN_X = 1570
+WR_EN_X = 1700
 
 
 def isolation(canvas):
@@ -437,6 +437,7 @@ def isolation(canvas):
     canvas.box("met2", -185, -8125, 185, -7815)
     canvas.box("via2", -100, -8070, 100, -7870)
     canvas.box("met3", -hw, -8140, hw, -7800)
+    canvas.box("met3", 950, SENSE_ROW_Y - 200, 1270, -8140)
     canvas.label("met3", 0, -7970, "iso")
 
 
@@ -590,6 +591,7 @@ def sense_latch(canvas):
     for x in (-GATE_CONTACT_X, GATE_CONTACT_X):
         gate_contact(frame, x, -17825)
     canvas.box("met1", -485, -17940, 485, -17710)
+    canvas.box("met1", -780, -17940, -485, -17710)
     via(canvas, 0, -17825)
     canvas.pair("li", 345, -19570, 515, -19000)
     canvas.box("nsdm", -hw, -19300, hw, -13605)
