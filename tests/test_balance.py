@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from ocarina.measure import MeasureError
-from ocarina.measure.balance import balance, measure, spice_value
+from ocarina.measure.balance import balance, coupling_balance, measure, spice_value
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -25,6 +25,10 @@ BALANCED = netlist(
     "C4 sab vdd 2.0f",
     "C5 sab wl0 0.5f",
     "C6 sa sab 0.25f",
+    "C7 sa sae 0.1f",
+    "C8 sae sab 100a",
+    "C9 iso sa 0.08f",
+    "C10 sab iso 80a",
 )
 
 
@@ -32,8 +36,8 @@ def test_known_answer():
     figures = balance(BALANCED)
     assert figures["c_bl_ff"] == pytest.approx(5.0)
     assert figures["c_blb_ff"] == pytest.approx(5.0)
-    assert figures["c_sa_ff"] == pytest.approx(2.75)
-    assert figures["c_sab_ff"] == pytest.approx(2.75)
+    assert figures["c_sa_ff"] == pytest.approx(2.93)
+    assert figures["c_sab_ff"] == pytest.approx(2.93)
     assert figures["bl_blb_mismatch_pct"] == pytest.approx(0.0, abs=1e-9)
     assert figures["sa_sab_mismatch_pct"] == pytest.approx(0.0, abs=1e-9)
 
@@ -93,6 +97,48 @@ def test_no_capacitor_fails():
         balance(netlist("X0 bl wl0 q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18"))
 
 
+def test_coupling_known_answer():
+    figures = coupling_balance(BALANCED)
+    assert figures["c_sa_sae_af"] == pytest.approx(100.0)
+    assert figures["c_sab_sae_af"] == pytest.approx(100.0)
+    assert figures["c_sa_iso_af"] == pytest.approx(80.0)
+    assert figures["sae_coupling_mismatch_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["iso_coupling_mismatch_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_coupling_factor_of_two_and_sums():
+    figures = coupling_balance(netlist("C0 sa sae 40a", "C1 sae sa 60a", "C2 sab sae 200a", "C3 sab vss 5f",
+                                       "C4 iso sa 90a", "C5 iso sab 90a", "C6 sae vss 1f"))
+    assert figures["c_sa_sae_af"] == pytest.approx(100.0)
+    assert figures["c_sab_sae_af"] == pytest.approx(200.0)
+    assert figures["sae_coupling_mismatch_pct"] == pytest.approx(200 / 3)
+    assert figures["iso_coupling_mismatch_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("to_sa, to_sab", [(82, 103), (103, 82)])
+def test_coupling_unequal_in_both_orders(to_sa, to_sab):
+    figures = coupling_balance(netlist(f"C0 sa sae {to_sa}a", f"C1 sab sae {to_sab}a",
+                                       f"C2 sa iso {to_sab}a", f"C3 sab iso {to_sa}a"))
+    assert figures["sae_coupling_mismatch_pct"] == pytest.approx(21 / 92.5 * 100)
+    assert figures["iso_coupling_mismatch_pct"] == pytest.approx(21 / 92.5 * 100)
+    assert figures["c_sa_sae_af"] == pytest.approx(to_sa)
+    assert figures["c_sa_iso_af"] == pytest.approx(to_sab)
+
+
+def test_coupling_one_side_only():
+    figures = coupling_balance(netlist("C0 sa sae 50a", "C1 sa iso 50a", "C2 sab iso 50a"))
+    assert figures["c_sab_sae_af"] == pytest.approx(0.0)
+    assert figures["sae_coupling_mismatch_pct"] == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("aggressor", ["sae", "iso"])
+def test_missing_coupling_fails(aggressor):
+    lines = [f"C{index} {net} {other} 50a" for index, (net, other) in
+             enumerate((net, other) for net in ("sa", "sab") for other in ("sae", "iso") if other != aggressor)]
+    with pytest.raises(MeasureError, match=aggressor):
+        coupling_balance(netlist(*lines, "C9 bl vss 1f"))
+
+
 def test_command_prints_figures(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(BALANCED)
@@ -100,7 +146,9 @@ def test_command_prints_figures(tmp_path):
                             text=True, env={"SIGNOFF_NETLIST": str(path), "PATH": "/usr/bin:/bin"})
     assert result.returncode == 0, result.stderr
     assert "bl_blb_mismatch_pct = 0.0000" in result.stdout.splitlines()
-    assert "c_sa_ff = 2.7500" in result.stdout.splitlines()
+    assert "c_sa_ff = 2.9300" in result.stdout.splitlines()
+    assert "sae_coupling_mismatch_pct = 0.0000" in result.stdout.splitlines()
+    assert "c_sab_iso_af = 80.0000" in result.stdout.splitlines()
 
 
 @pytest.mark.parametrize("content", [None, "", "C0 bl vss 2f\n"])

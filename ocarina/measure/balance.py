@@ -1,4 +1,5 @@
-"""Capacitance balance of the bitline pair and the sense-latch nodes, read from an extracted netlist."""
+"""Capacitance balance of the bitline pair and the sense-latch nodes, and of the latch nodes' coupling to
+sae and iso, read from an extracted netlist."""
 
 import os
 import re
@@ -8,6 +9,7 @@ from ocarina.measure import MeasureError, run
 
 CELL = "ocarina_column"
 PAIRS = (("bl", "blb"), ("sa", "sab"))
+AGGRESSORS = ("sae", "iso")
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
           "f": 1e-15, "a": 1e-18}
@@ -60,10 +62,9 @@ def cell_lines(text, cell=CELL):
     return lines
 
 
-def net_capacitances(text):
-    """Total capacitance on each net of the cell, in farads, counting every capacitor that touches it."""
-    totals = {}
-    count = 0
+def capacitors(text):
+    """(first net, second net, farads) for every capacitor of the cell between two different nets."""
+    found = []
     for number, line in cell_lines(text):
         fields = line.split()
         if not fields[0].lower().startswith("c"):
@@ -74,14 +75,26 @@ def net_capacitances(text):
         if value is None or value < 0:
             raise MeasureError(f"line {number}: capacitor value {fields[3]!r} is not a capacitance")
         first, second = fields[1].lower(), fields[2].lower()
-        if first == second:
-            continue
+        if first != second:
+            found.append((first, second, value))
+    if not found:
+        raise MeasureError("the netlist holds no capacitor")
+    return found
+
+
+def net_capacitances(text):
+    """Total capacitance on each net of the cell, in farads, counting every capacitor that touches it."""
+    totals = {}
+    for first, second, value in capacitors(text):
         for net in (first, second):
             totals[net] = totals.get(net, 0.0) + value
-        count += 1
-    if count == 0:
-        raise MeasureError("the netlist holds no capacitor")
     return totals
+
+
+def coupling(text, aggressor, victim):
+    """Capacitance between two nets, in farads, summed over every capacitor that joins them."""
+    pair = {aggressor, victim}
+    return sum(value for first, second, value in capacitors(text) if {first, second} == pair)
 
 
 def mismatch_pct(first, second):
@@ -104,6 +117,20 @@ def balance(text):
     return figures
 
 
+def coupling_balance(text):
+    """Coupling of sa and of sab to each of sae and iso, in aF, and the mismatch of each pair."""
+    figures = {}
+    for aggressor in AGGRESSORS:
+        to_sa = coupling(text, aggressor, "sa")
+        to_sab = coupling(text, aggressor, "sab")
+        if to_sa <= 0 and to_sab <= 0:
+            raise MeasureError(f"no capacitor joins {aggressor} to sa or sab")
+        figures[f"c_sa_{aggressor}_af"] = to_sa * 1e18
+        figures[f"c_sab_{aggressor}_af"] = to_sab * 1e18
+        figures[f"{aggressor}_coupling_mismatch_pct"] = mismatch_pct(to_sa, to_sab)
+    return figures
+
+
 def measure():
     name = os.environ.get("SIGNOFF_NETLIST", "")
     if not name:
@@ -112,7 +139,7 @@ def measure():
         text = Path(name).read_text(encoding="latin-1")
     except OSError as exc:
         raise MeasureError(f"{name}: cannot read ({exc.strerror})") from None
-    return balance(text)
+    return {**balance(text), **coupling_balance(text)}
 
 
 if __name__ == "__main__":
