@@ -12,8 +12,8 @@ import klayout.lay as lay
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LAYER_PROPERTIES = PDK_ROOT / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
-# slices in um, bottom to top: output latch, sense latch and isolation, write driver to the first cells
-SLICES = [(-34.4, -20.0), (-20.0, -5.6), (-5.6, 8.8)]
+# slices in um, bottom to top: output latch, sense latch and write hold, isolation to the first cells
+SLICES = [(-38.4, -24.0), (-24.0, -9.6), (-9.6, 4.8)]
 GAP = 1.5
 
 
