@@ -274,7 +274,6 @@ PRECHARGE_SPLIT_Y = -1000
 PRECHARGE_GROWTH = PRECHARGE_WIDTH - 420
 
 def bitline_periphery(canvas):
-    """Drawn on the plain canvas down to the precharge row, and below it on one lowered by PRECHARGE_GROWTH."""
     hw = HALF_WIDTH
     top = canvas
     canvas = Lowered(canvas, PRECHARGE_SPLIT_Y, -PRECHARGE_GROWTH)
@@ -391,8 +390,8 @@ N_PAIR_ORIGIN = -17320
 N_PAIR_GROWTH = 2 * (N_FINGER - 1000)
 GATE_CONTACT_X = 340
 
-# The isolation devices were first drawn with one finger a side. The second finger adds a gate
-# and a bitline row, and everything from the p pair down moves down by that much.
+# The isolation devices were first drawn with one finger a side and 0.15 um gates. The second
+# finger and the longer gates add 490 nm, and everything from the p pair down moves down by that much.
 ISO_GROWTH = 490
 ISO_SPLIT_Y = -8400
 SENSE_ROW_Y = -8215
@@ -437,6 +436,9 @@ def isolation(canvas):
     canvas.box("met2", -185, -8125, 185, -7815)
     canvas.box("via2", -100, -8070, 100, -7870)
     canvas.box("met3", -hw, -8140, hw, -7800)
+
+    # The rest of the drawing couples iso to sa about 9 aF more than to sab. A met3 tab over the
+    # sab contact makes it up.
     canvas.box("met3", 950, SENSE_ROW_Y - 200, 1270, -8140)
     canvas.label("met3", 0, -7970, "iso")
 
@@ -591,6 +593,9 @@ def sense_latch(canvas):
     for x in (-GATE_CONTACT_X, GATE_CONTACT_X):
         gate_contact(frame, x, -17825)
     canvas.box("met1", -485, -17940, 485, -17710)
+
+    # The rest of the drawing couples sae to sab about 20 aF more than to sa. The bar's stub
+    # towards the sa bus makes it up.
     canvas.box("met1", -780, -17940, -485, -17710)
     via(canvas, 0, -17825)
     canvas.pair("li", 345, -19570, 515, -19000)
