@@ -269,7 +269,7 @@ def array(canvas, base):
 
 # The precharge devices were first drawn 0.42 um wide; everything below their row moves down by
 # what they gained.
-PRECHARGE_WIDTH = 1260
+PRECHARGE_WIDTH = 840
 PRECHARGE_SPLIT_Y = -1000
 PRECHARGE_GROWTH = PRECHARGE_WIDTH - 420
 
