@@ -10,7 +10,7 @@ import klayout.db as db
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
@@ -88,6 +88,16 @@ def via(canvas, x, y, horizontal=False):
     canvas.box("via", x - 75, y - 75, x + 75, y + 75)
     canvas.box("met1", x - across, y - along, x + across, y + along)
     canvas.box("met2", x - across, y - along, x + across, y + along)
+
+
+def up_to_met4(canvas, x, y):
+    """via1 to via3 stacked at one point, with pads on met1 to met4."""
+    via(canvas, x, y)
+    canvas.box("met2", x - 185, y - 155, x + 185, y + 155)
+    canvas.box("via2", x - 100, y - 100, x + 100, y + 100)
+    canvas.box("met3", x - 170, y - 360, x + 170, y + 360)
+    canvas.box("via3", x - 100, y - 100, x + 100, y + 100)
+    canvas.box("met4", x - 170, y - 360, x + 170, y + 360)
 
 
 def stack(canvas, x, y, horizontal=False):
@@ -367,7 +377,7 @@ def bitline_periphery(canvas):
 
     canvas.box("li", -85, -7160, 85, -6330)
     for x in (-WR_EN_X, WR_EN_X):
-        via(canvas, x, -6705)
+        up_to_met4(canvas, x, -6705)
     ptap_strip(canvas, -7160)
     for x in (0, -SUPPLY_X):
         stack(canvas, x, -7160)
@@ -397,11 +407,12 @@ ISO_SPLIT_Y = -8400
 SENSE_ROW_Y = -8215
 
 # The write hold pull-ups and their wr_en inverters sit in a block of their own below the p pair's
-# n-tap; everything below it moves down by its height. wr_en comes down to it on a met2 pair.
+# n-tap; everything below it moves down by its height. wr_en comes down to it on a met4 pair, which
+# loads it less than met2 beside the sense buses did.
 HOLD_SPLIT_Y = -12900
 HOLD_GROWTH = 2300
 HOLD_NWELL_BOTTOM = -770
-WR_EN_X = 1700
+WR_EN_X = 1565
 
 
 def isolation(canvas):
@@ -539,15 +550,15 @@ def sense_hold(canvas, top):
     canvas.pair("npc", 480, top - 1095, 850, top - 725)
 
     # inverter gates, contacted below the n-diffusion and fed from the wr_en pair
-    canvas.pair("poly", 1070, top - 1915, 1250, top - 40)
+    canvas.pair("poly", 1070, top - 1915, 1220, top - 40)
     canvas.pair("licon", 1075, top - 2000, 1245, top - 1830)
     canvas.pair("poly", 1025, top - 2080, 1295, top - 1750)
     canvas.pair("npc", 975, top - 2100, 1345, top - 1730)
     canvas.pair("li", 1075, top - 2080, 1245, top - 1750)
     canvas.pair("mcon", 1075, top - 2000, 1245, top - 1830)
-    canvas.pair("met1", 1015, top - 2030, 1700, top - 1800)
+    canvas.pair("met1", 1015, top - 2030, WR_EN_X, top - 1800)
     for x in (-WR_EN_X, WR_EN_X):
-        via(canvas, x, top - 1915)
+        up_to_met4(canvas, x, top - 1915)
 
     # inverter output down to its n device and across to the hold gate
     canvas.pair("li", 1305, top - 1250, 1475, top - 540)
@@ -576,7 +587,7 @@ def sense_latch(canvas):
     canvas.box("li", -85, -12650, 85, -8970)
     stack(canvas, SUPPLY_X, -12650, horizontal=True)
     sense_hold(iso_canvas, HOLD_SPLIT_Y)
-    iso_canvas.pair("met2", WR_EN_X - 70, HOLD_SPLIT_Y - 1915, WR_EN_X + 70, -6705)
+    iso_canvas.pair("met4", WR_EN_X - 150, HOLD_SPLIT_Y - 1915, WR_EN_X + 150, -6705)
 
     # The n pair is drawn as the mirror image of the p pair, so that sa takes the track next to
     # row 1 in one pair and sab in the other. Drawn alike, sa extracted 3.6% above sab.

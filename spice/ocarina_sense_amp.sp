@@ -31,11 +31,11 @@ xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4
 * the output latch's buffers draw crossbar current for as long as the write is held. Each side has
 * its own inverter of wr_en so that the layout stays a mirror image.
 .subckt ocarina_sense_hold sa sab wr_en vdd vss
-* wr_en inverters, minimum; L=0.18 on the pull-up, which is off through a held write
-xinv_pl wr_en_nl wr_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xinv_nl wr_en_nl wr_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xinv_pr wr_en_nr wr_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xinv_nr wr_en_nr wr_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* wr_en inverters, minimum size, because every gate on wr_en slows the write driver's enable
+xinv_pl wr_en_nl wr_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv_nl wr_en_nl wr_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv_pr wr_en_nr wr_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv_nr wr_en_nr wr_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * pull-ups, only holding a node that is already high; L=0.25 so that they leak nothing into a read
 xhold_l sa  wr_en_nl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
