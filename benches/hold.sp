@@ -4,11 +4,13 @@
 .include ../spice/ocarina_column.sp
 .param vdd=1.8 vdda=1.8
 
-* Cycle 0 writes a 1 into word 5 and cycle 1 reads it into Q. Cycle 2 writes a 0 into word 10
-* and holds the clock high for t_hold. Code 0 enables the most replica cells, so rbl sees the
-* most leakage.
+* The blocks first sit deselected after reset, precharge on and every enable low, long enough to
+* settle, and their current is averaged over t_quiet before the first cycle. Cycle 0 then writes
+* a 1 into word 5 and cycle 1 reads it into Q. Cycle 2 writes a 0 into word 10 and holds the
+* clock high for t_hold; the current of its last t_held is set against the deselected one. Code 0
+* enables the most replica cells, so rbl sees the most leakage.
 .param trim_code=0
-.param t_first=100n t_cycle=20n t_hold=100u
+.param t_first=3u t_quiet=2u t_cycle=20n t_hold=100u t_held=50u
 .param t_clk_on=1n t_clk_off=11n t_pre_on=12n t_setup=16n
 .param t_read={t_first + t_cycle} t_write={t_first + 2*t_cycle}
 .param t_release={t_write + t_clk_on + t_hold} t_stop={t_release + 20n}
@@ -68,7 +70,8 @@ xdec a0 a1 a2 a3 wl_en rd_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 w
 xrep rsel pre_n rd_en wr_en trim0 trim1 trim2 sae iso vdd vdda 0 ocarina_replica
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wr_en d iso sae q_clr_n q vdd vdda 0 ocarina_column
 
-* other 15 columns on sae, wl5 and wl10, lumped as in the replica bench
+* other 15 columns on sae, wl5 and wl10, lumped as in the replica bench; the wordline lumps sit
+* on the bench supply so that their junction leakage stays out of the blocks' current
 xiso_lump vdd iso vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 ad=14.6 as=14.6 pd=101.38 ps=101.38
 xsae_dout_p vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78
 xsae_tail 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
@@ -76,10 +79,10 @@ xsae_dout_n 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 ad=7.31 as=7.31 pd=5
 csae sae 0 37.9f
 ciso iso 0 18.9f
 xwl5_low 0 wl5 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.83 as=1.83 pd=13.18 ps=13.18
-xwl5_high vdda wl5 vdda 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.83 as=1.83 pd=13.18 ps=13.18
+xwl5_high vbench wl5 vbench 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.83 as=1.83 pd=13.18 ps=13.18
 cwl5 wl5 0 18.2f
 xwl10_low 0 wl10 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.83 as=1.83 pd=13.18 ps=13.18
-xwl10_high vdda wl10 vdda 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.83 as=1.83 pd=13.18 ps=13.18
+xwl10_high vbench wl10 vbench 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.83 as=1.83 pd=13.18 ps=13.18
 cwl10 wl10 0 18.2f
 
 * Seed the cells at power-up, even rows holding a 1 and odd rows a 0, because a symmetric cell
@@ -91,7 +94,7 @@ cwl10 wl10 0 18.2f
 xqff 0 q 0 0 vbench vbench qff sky130_fd_sc_hd__dfxtp_1
 cq q 0 10f
 
-.save v(sae) v(q) v(xrep.rbl)
+.save v(sae) v(q) v(xrep.rbl) i(vvdd) i(vvdda)
 
 * Steps may grow to 1 us in the hold, where nothing switches. Every edge starts at a source
 * breakpoint, where ngspice cuts the step, and the edges land within 5 ps of a run with 10 ps
@@ -114,4 +117,14 @@ cq q 0 10f
 * A floating rbl droops by only about 20 mV in the hold at fs_hot and ff_hot, far from firing sae,
 * so the droop is the figure that tells a held rbl from a floating one.
 .meas tran hold_rbl_droop_mv param='(rbl_start - rbl_min)*1000'
+
+* block supply current, deselected and in the held write; vvdd and vvdda feed only the column,
+* the replica and the row decoder
+.meas tran deselected_vdd avg i(vvdd) from={t_first - t_quiet} to={t_first}
+.meas tran deselected_vdda avg i(vvdda) from={t_first - t_quiet} to={t_first}
+.meas tran write_vdd avg i(vvdd) from={t_release - t_held} to={t_release}
+.meas tran write_vdda avg i(vvdda) from={t_release - t_held} to={t_release}
+.meas tran hold_deselected_na param='-(deselected_vdd + deselected_vdda)*1e9'
+.meas tran hold_write_na param='-(write_vdd + write_vdda)*1e9'
+.meas tran hold_write_excess_na param='hold_write_na - hold_deselected_na'
 .end
