@@ -23,10 +23,13 @@ netlists: $(GENERATED)
 $(GENERATED) &: scripts/gen_netlists.py
 	$(PYTHON) scripts/gen_netlists.py spice
 
-stimulus: benches/macro_stimulus.inc
+stimulus: benches/macro_stimulus.inc benches/phases_stimulus.inc
 
 benches/macro_stimulus.inc: scripts/make_stimulus.py ocarina/pattern.py
 	$(PYTHON) scripts/make_stimulus.py $@
+
+benches/phases_stimulus.inc: scripts/make_stimulus.py ocarina/pattern.py ocarina/phases.py
+	$(PYTHON) scripts/make_stimulus.py --phases $@
 
 # The drawn column; its GDS is built, never committed. PYTHON_EXE is a Python with the klayout module.
 layout: build/layout/ocarina_column.gds
