@@ -64,13 +64,22 @@ vtrim2 trim2 0 0
 .ic v(xcol14.xcell0.q)=0 v(xcol14.xcell0.qb)={vdd} v(xcol14.xcell1.q)={vdd} v(xcol14.xcell1.qb)=0 v(xcol14.xcell2.q)=0 v(xcol14.xcell2.qb)={vdd} v(xcol14.xcell3.q)={vdd} v(xcol14.xcell3.qb)=0 v(xcol14.xcell4.q)=0 v(xcol14.xcell4.qb)={vdd} v(xcol14.xcell5.q)={vdd} v(xcol14.xcell5.qb)=0 v(xcol14.xcell6.q)=0 v(xcol14.xcell6.qb)={vdd} v(xcol14.xcell7.q)={vdd} v(xcol14.xcell7.qb)=0 v(xcol14.xcell8.q)=0 v(xcol14.xcell8.qb)={vdd} v(xcol14.xcell9.q)={vdd} v(xcol14.xcell9.qb)=0 v(xcol14.xcell10.q)=0 v(xcol14.xcell10.qb)={vdd} v(xcol14.xcell11.q)={vdd} v(xcol14.xcell11.qb)=0 v(xcol14.xcell12.q)=0 v(xcol14.xcell12.qb)={vdd} v(xcol14.xcell13.q)={vdd} v(xcol14.xcell13.qb)=0 v(xcol14.xcell14.q)=0 v(xcol14.xcell14.qb)={vdd} v(xcol14.xcell15.q)={vdd} v(xcol14.xcell15.qb)=0
 .ic v(xcol15.xcell0.q)={vdd} v(xcol15.xcell0.qb)=0 v(xcol15.xcell1.q)=0 v(xcol15.xcell1.qb)={vdd} v(xcol15.xcell2.q)={vdd} v(xcol15.xcell2.qb)=0 v(xcol15.xcell3.q)=0 v(xcol15.xcell3.qb)={vdd} v(xcol15.xcell4.q)={vdd} v(xcol15.xcell4.qb)=0 v(xcol15.xcell5.q)=0 v(xcol15.xcell5.qb)={vdd} v(xcol15.xcell6.q)={vdd} v(xcol15.xcell6.qb)=0 v(xcol15.xcell7.q)=0 v(xcol15.xcell7.qb)={vdd} v(xcol15.xcell8.q)={vdd} v(xcol15.xcell8.qb)=0 v(xcol15.xcell9.q)=0 v(xcol15.xcell9.qb)={vdd} v(xcol15.xcell10.q)={vdd} v(xcol15.xcell10.qb)=0 v(xcol15.xcell11.q)=0 v(xcol15.xcell11.qb)={vdd} v(xcol15.xcell12.q)={vdd} v(xcol15.xcell12.qb)=0 v(xcol15.xcell13.q)=0 v(xcol15.xcell13.qb)={vdd} v(xcol15.xcell14.q)={vdd} v(xcol15.xcell14.qb)=0 v(xcol15.xcell15.q)=0 v(xcol15.xcell15.qb)={vdd}
 
-* leakage settles within a few hundred ns; a failed operating point must not leave a latch unsettled
-.tran 1n 400n
+* Leakage settles within a few hundred ns, and the figures come from the last 100 ns. The macro's
+* change from the window 200 ns earlier shows how settled they are. At ss_cold the logic's three
+* dlygate4sd3_1 draw about 38 nA each, steadily, through the off 0.42/0.5 pfet_01v8_hvt in each
+* (the kit's model of that size leaks 38 nA there and 2 pA at tt), so that share is no settling.
+.tran 1n 600n
+
 * the array: the 16 columns' periphery and cells, and the replica, on both supplies
-.meas tran standby_leakage_na avg par('-(i(varr_vdd)+i(varr_vdda))*1e9') from=300n to=400n
-.meas tran cell_leakage_na avg par('-i(varr_vdda)*1e9') from=300n to=400n
+.meas tran standby_leakage_na avg par('-(i(varr_vdd)+i(varr_vdda))*1e9') from=500n to=600n
+.meas tran cell_leakage_na avg par('-i(varr_vdda)*1e9') from=500n to=600n
+
 * the whole macro, from all four supply sources
-.meas tran macro_vdd_na avg par('-(i(vvdd)+i(varr_vdd))*1e9') from=300n to=400n
-.meas tran macro_vdda_na avg par('-(i(vvdda)+i(varr_vdda))*1e9') from=300n to=400n
+.meas tran macro_vdd_na avg par('-(i(vvdd)+i(varr_vdd))*1e9') from=500n to=600n
+.meas tran macro_vdda_na avg par('-(i(vvdda)+i(varr_vdda))*1e9') from=500n to=600n
 .meas tran macro_standby_na param='macro_vdd_na+macro_vdda_na'
+
+* settling
+.meas tran macro_early_na avg par('-(i(vvdd)+i(varr_vdd)+i(vvdda)+i(varr_vdda))*1e9') from=300n to=400n
+.meas tran macro_standby_change_na param='macro_standby_na-macro_early_na'
 .end
