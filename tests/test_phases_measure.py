@@ -200,13 +200,10 @@ def test_vectors_match_the_deck():
     assert set(VECTORS) <= set(written.split()[2:])
 
 
-def test_stimulus_is_current():
-    committed = (ROOT / "benches" / "phases_stimulus.inc").read_text()
-    built = subprocess.run(
-        [sys.executable, "-c", "import sys; sys.path.insert(0, 'scripts'); import make_stimulus; print(make_stimulus.phases_text(), end='')"],
-        cwd=ROOT, capture_output=True, text=True, check=True,
-    ).stdout
-    assert built == committed
+def test_stimulus_matches_generator(tmp_path):
+    output = tmp_path / "phases_stimulus.inc"
+    subprocess.run([sys.executable, "scripts/make_stimulus.py", "--phases", str(output)], cwd=ROOT, check=True)
+    assert output.read_text() == (ROOT / "benches" / "phases_stimulus.inc").read_text()
 
 
 def test_reads_cover_both_orders():
