@@ -60,7 +60,7 @@ it. Where nothing covers it yet, the column says so, and the item stands in ``si
        before the wordline and write drivers were off, and a deselect after a write raced through
        the input latches.
      - medium
-     - ``act_dly`` from three named ``dlygate4sd3_1`` cells kept through synthesis. Input latches
+     - ``act_dly`` from three named ``clkdlybuf4s50_1`` cells kept through synthesis. Input latches
        open only while CLK and ``act_dly`` are both low.
      - macro bench: ``precharge_lead_margin_ps`` and ``precharge_trail_margin_ps``, project rows
        ``precharge_lead`` and ``precharge_trail`` (at least 50 ps at every corner). The pattern

@@ -58,17 +58,19 @@ module ocarina_ctrl (
     // Access and its delayed copy
     assign act = CLK & sel;
 
-    // Three dlygate4sd3_1 give about 1.1 ns at tt in SPICE, where two give only 0.76 ns.
+    // Three clkdlybuf4s50_1 give about 1.1 ns rising and 0.95 ns falling at tt in SPICE.
     // Precharge must stay off until the wordline and write drivers are off, so this chain is
-    // the guard and must never be optimised away.
+    // the guard and must never be optimised away. dlygate4sd3_1 has the same delay, but its
+    // 0.42/0.5 hvt pull-ups fall in a model bin with negative ss parameters, where each cell
+    // leaked 38 nA at ss -20 C.
     (* keep, dont_touch = "true" *)
-    sky130_fd_sc_hd__dlygate4sd3_1 delay_0 (.A(act), .X(act_chain[0]));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 delay_0 (.A(act), .X(act_chain[0]));
 
     (* keep, dont_touch = "true" *)
-    sky130_fd_sc_hd__dlygate4sd3_1 delay_1 (.A(act_chain[0]), .X(act_chain[1]));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 delay_1 (.A(act_chain[0]), .X(act_chain[1]));
 
     (* keep, dont_touch = "true" *)
-    sky130_fd_sc_hd__dlygate4sd3_1 delay_2 (.A(act_chain[1]), .X(act_dly));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 delay_2 (.A(act_chain[1]), .X(act_dly));
 
     // Read done flop
     (* keep, dont_touch = "true" *)

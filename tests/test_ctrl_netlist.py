@@ -70,7 +70,7 @@ def test_header_and_ports(netlist):
 
 def test_delay_chain_survives(netlist):
     _, instances = netlist
-    chain = {name: pins for name, (cell, pins) in instances.items() if cell == "sky130_fd_sc_hd__dlygate4sd3_1"}
+    chain = {name: pins for name, (cell, pins) in instances.items() if cell == "sky130_fd_sc_hd__clkdlybuf4s50_1"}
     assert len(chain) == 3
 
     # walk from act to act_dly through the chain (pins A VGND VNB VPB VPWR X)

@@ -100,8 +100,8 @@ def test_delay_chain_whole():
 
 
 @pytest.mark.parametrize("edit, length", [
-    (("sky130_fd_sc_hd__dlygate4sd3_1 delay_1", "sky130_fd_sc_hd__dlygate4sd1_1 delay_1"), 1),
-    (("sky130_fd_sc_hd__dlygate4sd3_1 delay_0 (.A(act)", "sky130_fd_sc_hd__dlygate4sd3_1 held_0 (.A(act)"), 2),
+    (("sky130_fd_sc_hd__clkdlybuf4s50_1 delay_1", "sky130_fd_sc_hd__dlygate4sd1_1 delay_1"), 1),
+    (("sky130_fd_sc_hd__clkdlybuf4s50_1 delay_0 (.A(act)", "sky130_fd_sc_hd__clkdlybuf4s50_1 held_0 (.A(act)"), 2),
     ((".B(act_dly),", ".B(\\act_chain[1] ),"), 2),
     ((".B(act_dly),", ".B(act),"), 0),
 ], ids=["resized", "renamed", "bypassed", "skipped"])

@@ -10,7 +10,7 @@ from ocarina.measure import MeasureError, run
 DESIGN_PATH = Path("sky130hd") / "ocarina_ctrl" / "base"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
-DELAY_CELL = "sky130_fd_sc_hd__dlygate4sd3_1"
+DELAY_CELL = "sky130_fd_sc_hd__clkdlybuf4s50_1"
 DELAY_NAME = re.compile(r"delay_\d+")
 GUARD = ("latch_gate", "B")
 
@@ -104,7 +104,7 @@ def instances(text):
 
 def delay_chain(cells):
     """Delay cells between act and the latch gate: walked back from the gate's B pin through
-    named dlygate4sd3_1 cells, so a cell removed, resized, renamed or bypassed shortens it."""
+    named clkdlybuf4s50_1 cells, so a cell removed, resized, renamed or bypassed shortens it."""
     guards = [pins for cell, name, pins in cells if name == GUARD[0]]
     if len(guards) != 1:
         raise MeasureError(f"final netlist holds {len(guards)} instances named {GUARD[0]}")

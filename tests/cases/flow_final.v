@@ -27,11 +27,11 @@ module ocarina_ctrl (CLK,
     .GATE_N(gate_n),
     .RESET_B(SAE),
     .Q(a_q[1]));
- sky130_fd_sc_hd__dlygate4sd3_1 delay_0 (.A(act),
+ sky130_fd_sc_hd__clkdlybuf4s50_1 delay_0 (.A(act),
     .X(\act_chain[0] ));
- sky130_fd_sc_hd__dlygate4sd3_1 delay_1 (.A(\act_chain[0] ),
+ sky130_fd_sc_hd__clkdlybuf4s50_1 delay_1 (.A(\act_chain[0] ),
     .X(\act_chain[1] ));
- sky130_fd_sc_hd__dlygate4sd3_1 delay_2 (.A(\act_chain[1] ),
+ sky130_fd_sc_hd__clkdlybuf4s50_1 delay_2 (.A(\act_chain[1] ),
     .X(act_dly));
  sky130_fd_sc_hd__or2_4 latch_gate (.A(CLK),
     .B(act_dly),

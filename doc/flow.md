@@ -94,7 +94,7 @@ attribute from the netlist but reads its value as an integer, and stops at `link
 "stoi" on the string. `canonicalize.tcl` gives the attribute the value 1 in the flow's own Yosys
 run, and the flow then holds all 33 named cells dont_touch from floorplan to the end. The figure
 `delay_cells` walks back from `latch_gate`'s B pin through cells named `delay_N` of
-`sky130_fd_sc_hd__dlygate4sd3_1` in the final netlist, so a chain cell removed, resized, renamed or
+`sky130_fd_sc_hd__clkdlybuf4s50_1` in the final netlist, so a chain cell removed, resized, renamed or
 bypassed shortens it. The project row `flow_delay_cells` holds it at exactly 3, the RTL's count.
 
 ## Results
