@@ -97,8 +97,10 @@ module ocarina_ctrl (
     (* keep, dont_touch = "true" *)
     sky130_fd_sc_hd__buf_8 pre_n_driver (.A(pre_n_int), .X(pre_n));
 
+    // wr_en carries every column's write driver and latch-node hold, so it gets a buf_8 to keep
+    // the write drivers ahead of the wordline.
     (* keep, dont_touch = "true" *)
-    sky130_fd_sc_hd__buf_4 wr_en_driver (.A(wr_en_int), .X(wr_en));
+    sky130_fd_sc_hd__buf_8 wr_en_driver (.A(wr_en_int), .X(wr_en));
 
     (* keep, dont_touch = "true" *)
     sky130_fd_sc_hd__buf_2 rd_en_driver (.A(rd_en_int), .X(rd_en));
