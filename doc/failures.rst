@@ -442,3 +442,42 @@ smaller than the few picoseconds by which t_lead moves between codes. The model 
 measures that shortfall as sag, the read current over the replica cells' mean current during the
 fall (1.5 to 4), and the model multiplies the replica term by it. The split step is 5.2 to
 8.3 mV at the five corners (CI run of 13c00f8), and the planted replica fault still fails the row.
+
+Held write drawing microamperes
+-------------------------------
+
+With CLK held high in a write, the hold deck (one column, the replica and the row decoder) drew
+19.3 uA at ff_hot, 11.4 uA over its own deselected current, and 3.1 uA over it at fs_hot
+(``signoff sim signoff/ocarina.toml hold --corner ff_hot`` at 5fa4c97). In a write ``iso`` is
+high and SAE low, so the latch node on the driven bitline's side is tied to nothing. It settled
+at 1.11 V with the tail node, where the leakage of the isolation and latch pfets met the tail's,
+while the other node stayed at 1.98 V. The output latch's 0.42/0.15 buffer on that node then
+conducted through both devices for as long as the write was held. The same node sat near 1.15 V
+in an ordinary write at sf_cold. The column now holds sa and sab at vdd through a write with two
+pull-ups driven by a local inverter of ``wr_en`` (``ocarina_sense_hold``), and the isolation,
+precharge and equalize pfets, which sit off across the whole supply beside a written 0, have
+L = 0.18.
+
+Macro standby at ss_cold from the delay chain
+---------------------------------------------
+
+Deselected at ss_cold, the macro drew 117 nA while its array drew 3.3 nA, against 32 nA at tt
+(standby bench at 5fa4c97). A 3 us run showed a current that did not move, so nothing was
+settling. It came from the logic's three ``dlygate4sd3_1`` cells, 37.7 nA each. Each holds an off
+0.42/0.5 ``pfet_01v8_hvt`` whose model bin has a negative Dsub and Nfactor at ss (plain ngspice
+stops on it as a fatal parameter error). That bin leaked 37.8 nA at ss -20 C against a few pA at
+every other corner. The chain is now three ``clkdlybuf4s50_1``, whose long devices are 0.82/0.5
+and model cleanly at ss. They give the same rising delay (1.14 ns at tt for three) and a falling
+delay 0.2 ns shorter, which brings precharge back sooner. The macro then drew 4.7 nA at ss_cold,
+and the precharge trail margin at ff_hot went from 840 to 706 ps.
+
+Read bitline short of the supply at the next edge
+-------------------------------------------------
+
+In the least-phase bench with 5 ns of CLK low, at sf_cold on the extracted column, a read's low
+bitline was still 100 mV below the supply at the next rising edge, while a write's had recovered.
+Precharge starts 2.35 to 2.58 ns after CLK falls there, and the 0.42 um precharge pair was sized
+on a 16 fF bitline estimate against 42 fF extracted. After a read the latch node on the low side
+sits at 0 V, so when SAE falls and isolation reopens it shares its charge with the bitline, which
+dropped back from 1.44 to 1.26 V and took 2 ns more to recover. The schematic's estimated
+bitlines restored in under 0.9 ns and hid it.

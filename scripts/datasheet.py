@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Fill the generated tables of doc/datasheet.md and draw its plots from one signoff run."""
+"""Fill the generated tables of doc/datasheet.md and the README's replica timing, and draw the plots, from one signoff run."""
 
 import argparse
 import csv
@@ -16,6 +16,8 @@ from ocarina.measure.snm import read_curves  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 CODES = range(8)
 DEFAULT_CODE = 4
+# six offset sigmas at the 12 mV limit
+LATCH_SPLIT_LEAST_MV = 72.0
 FIGURE_LINE = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)\b")
 SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
 
@@ -209,18 +211,24 @@ def transistor_block(spec, rows, commit):
         macro = bench_figures(spec, "macro", corner)
         access.append([corner] + [f"{figure(macro, name, corner):.2f}" for name in (
             "read_access_ns", "t_clk_wlen_ns", "t_wlen_wl_ns", "t_rwl_rbl_ns", "t_rbl_sae_ns", "t_sae_q_ns")]
-            + [f"{figure(macro, 'bitline_split_mv', corner):.0f}", f"{figure(macro, 'supply_current_ua', corner):.1f}"])
+            + [f"{figure(macro, 'bitline_split_mv', corner):.0f}", f"{figure(macro, 'read_swing_mv', corner):.0f}",
+               f"{figure(macro, 'wl_fall_after_sae_ps', corner):.0f}", f"{figure(macro, 'write_droop_mv', corner):.0f}",
+               f"{figure(macro, 'supply_current_ua', corner):.1f}"])
         energy.append([corner] + [f"{figure(macro, f'energy_{block}_pj', corner):.2f}" for block in (
             "array", "columns", "replica", "rowdec", "logic", "total")])
     return "\n\n".join([
         "The whole macro on transistors with the extracted column (macro bench, signoff run of "
         f"{commit}), at the default code and 20 MHz. The read access is the worst of the 32 reads "
         "of the pattern, from CLK to Q at half the supply, and the split is the worst column's "
-        "bitline split at SAE. The stage delays are those of that read. The supply current is the "
+        "bitline split at SAE. The stage delays are those of that read. The read swing is the low "
+        "bitline's lowest point below the supply in any read, the wordline's fall is taken after "
+        "SAE in the worst read, and the write droop is the undriven bitline's lowest point below the "
+        "supply in any write. The supply current is the "
         "average over 32 alternating reads and writes of the checkerboard, and the specification "
         "holds it at tt only.",
         markdown_table(["Corner", "Read access (ns)", "CLK to wl_en", "wl_en to WL", "RWL to RBL trip",
-                        "RBL trip to SAE", "SAE to Q", "Split (mV)", "Supply current (uA)"], access),
+                        "RBL trip to SAE", "SAE to Q", "Split (mV)", "Read swing (mV)", "WL fall after SAE (ps)",
+                        "Write droop (mV)", "Supply current (uA)"], access),
         "Energy a cycle by supply branch, averaged over the same alternating reads and writes (pJ). "
         "The columns' branch holds the precharge, write drivers, sense and output latches, and the "
         "array's the cells.",
@@ -230,14 +238,23 @@ def transistor_block(spec, rows, commit):
 
 
 def standby_text(spec, commit):
-    standby = bench_figures(spec, "standby", "ff_hot")
-    array = figure(standby, "standby_leakage_na", "ff_hot")
-    cells = figure(standby, "cell_leakage_na", "ff_hot")
-    macro = figure(standby, "macro_standby_na", "ff_hot")
-    return (f"Deselected with CLK low at ff_hot (1.98 V, 85 C), the macro draws {macro / 1e3:.1f} uA, of "
-            f"which the array (the 16 columns and the replica) draws {array:.0f} nA and the cells alone "
-            f"{cells:.0f} nA (standby bench, signoff run of {commit}). The specification's stretch row "
-            "asks for 400 nA of array leakage, which this design does not meet.")
+    rows = []
+    for corner in CORNERS:
+        standby = bench_figures(spec, "standby", corner)
+        hold = bench_figures(spec, "hold", corner)
+        rows.append([corner] + [f"{figure(standby, name, corner):.1f}" for name in (
+            "cell_leakage_na", "standby_leakage_na", "macro_standby_na")]
+            + [f"{figure(hold, name, corner):.1f}" for name in ("hold_deselected_na", "hold_write_na",
+                                                                 "hold_write_excess_na")])
+    return "\n\n".join([
+        "Current at rest (nA). Deselected with CLK low after a reset, the standby bench takes the "
+        "whole macro's current and the array's (the 16 columns and the replica) once it has "
+        "settled. The hold bench holds one column, the replica and the row decoder, and measures "
+        "their current deselected and then over the last 50 us of a write held for 100 us with CLK "
+        f"high (signoff run of {commit}, extracted column):",
+        markdown_table(["Corner", "Cells", "Array", "Macro", "Hold deck, deselected", "Hold deck, held write",
+                        "Held-write excess"], rows),
+    ])
 
 
 def cell_block(spec, rows, commit):
@@ -291,21 +308,83 @@ def model_block(spec, commit):
     ])
 
 
+def barred_codes(latch_splits, least_mv):
+    """Codes whose latch split is under least_mv at any corner, with the corner of their least split.
+
+    latch_splits maps each corner to {code: latch split in mV}."""
+    if not latch_splits:
+        raise DatasheetError("no latch splits to judge the codes by")
+    codes = set(next(iter(latch_splits.values())))
+    for corner, splits in latch_splits.items():
+        if set(splits) != codes:
+            raise DatasheetError(f"{corner}: latch splits of codes {sorted(splits)} against {sorted(codes)}")
+    barred = {}
+    for code in sorted(codes):
+        corner = min(latch_splits, key=lambda name: latch_splits[name][code])
+        if latch_splits[corner][code] < least_mv:
+            barred[code] = (corner, latch_splits[corner][code])
+    return barred
+
+
 def trim_block(spec, commit):
     split_rows = []
+    swing_rows = []
     access_rows = []
+    latch_splits = {}
     for corner in CORNERS:
         replica = bench_figures(spec, "replica", corner)
         model = bench_figures(spec, "model", corner)
-        split_rows.append([corner] + [f"{figure(replica, f'split_code{code}_mv', corner):.0f}" for code in CODES])
+        latch_splits[corner] = {code: figure(replica, f"latch_split_code{code}_mv", corner) for code in CODES}
+        split_rows.append([corner] + [
+            f"{latch_splits[corner][code]:.0f} / {figure(replica, f'split_code{code}_mv', corner):.0f}"
+            for code in CODES])
+        swing_rows.append([corner] + [f"{figure(replica, f'swing_code{code}_mv', corner):.0f}" for code in CODES])
         access_rows.append([corner] + [f"{figure(model, f'access_code{code}_ns', corner):.2f}" for code in CODES])
     header = ["Corner"] + [f"Code {code}" for code in CODES]
+    barred = barred_codes(latch_splits, LATCH_SPLIT_LEAST_MV)
+    if barred:
+        bar = ("The procedure bars " + ", ".join(
+            f"code {code} ({split:.0f} mV at {corner})" for code, (corner, split) in barred.items())
+            + f", whose latch split is under {LATCH_SPLIT_LEAST_MV:.0f} mV at some corner.")
+    else:
+        bar = f"No code has a latch split under {LATCH_SPLIT_LEAST_MV:.0f} mV at any corner, so the procedure bars none."
     return "\n\n".join([
-        "Bitline split at SAE (mV), replica bench on transistors with the extracted column, read 10 "
-        f"after the supply ramp (signoff run of {commit}):",
+        "Split at the latch nodes and on the bitlines (mV, latch / bitline), replica bench on "
+        "transistors with the extracted column, read 10 after the supply ramp (signoff run of "
+        f"{commit}). The latch split is taken where SAE reaches 30% of the supply and the tail "
+        "begins to conduct, and it is what the latch resolves:",
         markdown_table(header, split_rows),
+        bar,
+        "Read swing for each code, the low bitline's lowest point below the supply in the same read "
+        f"(mV, replica bench, signoff run of {commit}):",
+        markdown_table(header, swing_rows),
         f"Read access (ns) for each code, from the model (model bench, signoff run of {commit}):",
         markdown_table(header, access_rows),
+    ])
+
+
+def replica_timing_block(spec, commit):
+    """The README's replica timing tables: codes 0, 4 and 7 at each corner, then each corner's
+    capacitances and row figures."""
+    codes = (0, DEFAULT_CODE, max(CODES))
+    code_rows = []
+    corner_rows = []
+    for corner in CORNERS:
+        replica = bench_figures(spec, "replica", corner)
+        for code in codes:
+            code_rows.append([corner, str(code)] + [f"{figure(replica, name.format(code=code), corner):.0f}" for name in (
+                "t_lead_code{code}_ps", "t_rep_code{code}_ps", "t_det_code{code}_ps", "split_code{code}_mv",
+                "latch_split_code{code}_mv", "swing_code{code}_mv")])
+        corner_rows.append([corner, f"{figure(replica, 'c_bl_ff', corner):.1f}", f"{figure(replica, 'c_rbl_ff', corner):.1f}",
+                            f"{figure(replica, 'm', corner):.2f}", f"{figure(replica, 'split_step_min_mv', corner):.1f}",
+                            f"{figure(replica, 'det_lead_margin_ps', corner):.1f}", f"{figure(replica, 'iso_lead_ps', corner):.1f}",
+                            f"{figure(replica, 'drift_worst_ps', corner):.1f}"])
+    return "\n\n".join([
+        f"Read 10 after the supply ramp, replica bench on the extracted column (signoff run of {commit}):",
+        markdown_table(["Corner", "Code", "t_lead (ps)", "t_rep (ps)", "t_det (ps)", "Bitline split (mV)",
+                        "Latch split (mV)", "Read swing (mV)"], code_rows),
+        markdown_table(["Corner", "C_BL (fF)", "C_RBL (fF)", "m", "Smallest split step (mV)",
+                        "t_det - t_lead, codes 0 and 7 (ps)", "iso lead (ps)", "Drift (ps)"], corner_rows),
     ])
 
 
@@ -319,34 +398,42 @@ def plot_all(spec, rows, commit, folder):
     style = {"figsize": (5.6, 3.6), "dpi": 110}
     made = []
 
-    # split and access against code
-    for name, bench, key, label in (
-            ("split", "replica", "split_code{code}_mv", "Bitline split at SAE (mV)"),
-            ("access", "model", "access_code{code}_ns", "Read access (ns)")):
-        figure_, axes = pyplot.subplots(**style)
-        for corner in CORNERS:
-            values = bench_figures(spec, bench, corner)
-            axes.plot(list(CODES), [figure(values, key.format(code=code), corner) for code in CODES],
-                      marker="o", label=corner)
-        if name == "split":
-            for corner in CORNERS:
-                model = bench_figures(spec, "model", corner)
-                axes.plot(list(CODES), [figure(model, f"split_code{code}_mv", corner) for code in CODES],
-                          linestyle=":", color="grey", linewidth=0.8)
-            source = "replica bench, transistors with the extracted column; dotted: model"
-        else:
-            for corner in CORNERS:
-                model = bench_figures(spec, "model", corner)
-                axes.plot([DEFAULT_CODE], [figure(model, "transistor_access_ns", corner)], marker="x",
-                          color="black", linestyle="none")
-            source = "model bench; crosses: the transistor read at the default code"
-        axes.set_xlabel("TRIM code")
-        axes.set_ylabel(label)
-        axes.grid(alpha=0.3)
-        axes.legend(fontsize=7)
-        axes.set_title(f"signoff run of {commit}: {source}", fontsize=7)
-        figure_.tight_layout()
-        made.append(save(figure_, folder / f"datasheet_{name}_code.png", pyplot))
+    # latch and bitline split against code
+    figure_, axes = pyplot.subplots(**style)
+    for index, corner in enumerate(CORNERS):
+        replica = bench_figures(spec, "replica", corner)
+        colour = f"C{index}"
+        axes.plot(list(CODES), [figure(replica, f"latch_split_code{code}_mv", corner) for code in CODES],
+                  marker="o", color=colour, label=corner)
+        axes.plot(list(CODES), [figure(replica, f"split_code{code}_mv", corner) for code in CODES],
+                  linestyle="--", linewidth=0.8, color=colour)
+    axes.axhline(LATCH_SPLIT_LEAST_MV, color="black", linewidth=0.8, linestyle=":")
+    axes.set_xlabel("TRIM code")
+    axes.set_ylabel("Split (mV)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    axes.set_title(f"signoff run of {commit}: replica bench, extracted column\n"
+                   f"solid: latch split, dashed: bitline split at SAE, dotted: {LATCH_SPLIT_LEAST_MV:.0f} mV",
+                   fontsize=7)
+    figure_.tight_layout()
+    made.append(save(figure_, folder / "datasheet_split_code.png", pyplot))
+
+    # access against code
+    figure_, axes = pyplot.subplots(**style)
+    for corner in CORNERS:
+        model = bench_figures(spec, "model", corner)
+        axes.plot(list(CODES), [figure(model, f"access_code{code}_ns", corner) for code in CODES],
+                  marker="o", label=corner)
+        axes.plot([DEFAULT_CODE], [figure(model, "transistor_access_ns", corner)], marker="x",
+                  color="black", linestyle="none")
+    axes.set_xlabel("TRIM code")
+    axes.set_ylabel("Read access (ns)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    axes.set_title(f"signoff run of {commit}: model bench; crosses: the transistor read at the default code",
+                   fontsize=7)
+    figure_.tight_layout()
+    made.append(save(figure_, folder / "datasheet_access_code.png", pyplot))
 
     # offset at the corner of the largest sigma
     samples = sample_values(spec, "offset", "sa_offset_mv")
@@ -400,9 +487,11 @@ def write(arguments):
     text = replace_block(text, "cell", cell_block(spec, rows, commit))
     text = replace_block(text, "model", model_block(spec, commit))
     text = replace_block(text, "trim", trim_block(spec, commit))
+    readme = replace_block(arguments.readme.read_text(), "replica timing", replica_timing_block(spec, commit))
     plots = plot_all(spec, rows, commit, arguments.plots)
     arguments.doc.write_text(text)
-    for path in [arguments.doc] + plots:
+    arguments.readme.write_text(readme)
+    for path in [arguments.doc, arguments.readme] + plots:
         print(f"datasheet: wrote {path}")
 
 
@@ -412,6 +501,7 @@ def main():
     parser.add_argument("--commit", required=True, help="the commit that the run built")
     parser.add_argument("--doc", type=Path, default=Path("doc/datasheet.md"))
     parser.add_argument("--plots", type=Path, default=Path("doc"))
+    parser.add_argument("--readme", type=Path, default=Path("README.md"))
     arguments = parser.parse_args()
     try:
         write(arguments)

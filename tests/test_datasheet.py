@@ -138,3 +138,19 @@ def test_table_garbled_or_short_fails(tmp_path):
     (folder / "model_table.txt").unlink()
     with pytest.raises(DatasheetError, match="missing"):
         datasheet.read_table(folder)
+
+
+def test_codes_barred_by_their_least_latch_split():
+    splits = {"tt": {0: 80.0, 1: 95.0, 2: 120.0}, "fs_hot": {0: 47.0, 1: 71.9, 2: 90.0}}
+    barred = datasheet.barred_codes(splits, 72.0)
+    assert barred == {0: ("fs_hot", 47.0), 1: ("fs_hot", 71.9)}
+    reordered = {"fs_hot": splits["fs_hot"], "tt": splits["tt"]}
+    assert datasheet.barred_codes(reordered, 72.0) == barred
+    assert datasheet.barred_codes({"tt": {0: 72.0}}, 72.0) == {}
+
+
+def test_barred_codes_need_every_code_at_every_corner():
+    with pytest.raises(DatasheetError, match="codes"):
+        datasheet.barred_codes({"tt": {0: 80.0, 1: 90.0}, "fs_hot": {0: 50.0}}, 72.0)
+    with pytest.raises(DatasheetError):
+        datasheet.barred_codes({}, 72.0)
