@@ -65,9 +65,7 @@ vtrim2 trim2 0 0
 .ic v(xcol15.xcell0.q)={vdd} v(xcol15.xcell0.qb)=0 v(xcol15.xcell1.q)=0 v(xcol15.xcell1.qb)={vdd} v(xcol15.xcell2.q)={vdd} v(xcol15.xcell2.qb)=0 v(xcol15.xcell3.q)=0 v(xcol15.xcell3.qb)={vdd} v(xcol15.xcell4.q)={vdd} v(xcol15.xcell4.qb)=0 v(xcol15.xcell5.q)=0 v(xcol15.xcell5.qb)={vdd} v(xcol15.xcell6.q)={vdd} v(xcol15.xcell6.qb)=0 v(xcol15.xcell7.q)=0 v(xcol15.xcell7.qb)={vdd} v(xcol15.xcell8.q)={vdd} v(xcol15.xcell8.qb)=0 v(xcol15.xcell9.q)=0 v(xcol15.xcell9.qb)={vdd} v(xcol15.xcell10.q)={vdd} v(xcol15.xcell10.qb)=0 v(xcol15.xcell11.q)=0 v(xcol15.xcell11.qb)={vdd} v(xcol15.xcell12.q)={vdd} v(xcol15.xcell12.qb)=0 v(xcol15.xcell13.q)=0 v(xcol15.xcell13.qb)={vdd} v(xcol15.xcell14.q)={vdd} v(xcol15.xcell14.qb)=0 v(xcol15.xcell15.q)=0 v(xcol15.xcell15.qb)={vdd}
 
 * Leakage settles within a few hundred ns, and the figures come from the last 100 ns. The macro's
-* change from the window 200 ns earlier shows how settled they are. At ss_cold the logic's three
-* dlygate4sd3_1 draw about 38 nA each, steadily, through the off 0.42/0.5 pfet_01v8_hvt in each
-* (the kit's model of that size leaks 38 nA there and 2 pA at tt), so that share is no settling.
+* change from the window 200 ns earlier shows how settled they are.
 .tran 1n 600n
 
 * the array: the 16 columns' periphery and cells, and the replica, on both supplies

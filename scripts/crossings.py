@@ -21,10 +21,10 @@ OUT = Path("build/crossings")
 REPORT = Path("doc/crossings.md")
 
 # longest first, so that three runs at once finish together
-BENCHES = ["macro", "standby", "replica", "hold", "offset", "snm", "write"]
+BENCHES = ["macro", "standby", "phases", "replica", "hold", "offset", "snm", "write"]
 
 # Memory of each bench in macro-sized runs (2.6 GiB). Standby holds the array and the whole macro.
-WEIGHTS = {"macro": 1, "standby": 2}
+WEIGHTS = {"macro": 1, "standby": 2, "phases": 1}
 
 
 @dataclass(frozen=True)
