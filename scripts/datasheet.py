@@ -6,11 +6,13 @@ import csv
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 # run as a plain script from any folder
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from ocarina import phases  # noqa: E402
 from ocarina.measure.snm import read_curves  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
@@ -178,26 +180,49 @@ def clock_phases(table, code):
     return read_high, write_high, low
 
 
+def corner_supplies(limits=Path(__file__).resolve().parent.parent / "signoff" / "ocarina.limits.toml"):
+    """{corner: vdd} from the locked limits."""
+    try:
+        corners = tomllib.loads(limits.read_text())["corner"]
+        return {corner["name"]: float(corner["vdd"]) for corner in corners}
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{limits}: no corner supplies ({error})") from None
+
+
 def timing_block(spec, commit):
-    rows = []
+    vdd = corner_supplies()
+    bench_rows = []
+    for corner in CORNERS:
+        run = bench_figures(spec, "phases", corner)
+        bits = figure(run, "phases_bits_correct", corner)
+        read = figure(run, "phases_bits_read", corner)
+        lowest = figure(run, "bitline_edge_min_mv", corner)
+        restore = f"{figure(run, 'restore_max_ns', corner):.2f}" if "restore_max_ns" in run else "none timed"
+        bench_rows.append([corner, f"{bits:.0f} of {read:.0f}", f"{vdd[corner] * 1e3 - lowest:.0f}", restore,
+                           f"{figure(run, 'restore_unfinished', corner):.0f}"])
+    model_rows = []
     for corner in CORNERS:
         table = read_table(spec / "model" / corner)
         read_default, write_high, low = clock_phases(table, DEFAULT_CODE)
         read_slowest = clock_phases(table, max(CODES))[0]
-        rows.append([corner] + [f"{value:.2f}" for value in (read_default, read_slowest, write_high, low)])
-    table = markdown_table(["Corner", "CLK high, read, code 4 (ns)", "CLK high, read, code 7 (ns)",
-                            "CLK high, write (ns)", "CLK low (ns)"], rows)
+        model_rows.append([corner] + [f"{value:.2f}" for value in (read_default, read_slowest, write_high, low)])
     return "\n\n".join([
-        "A read needs CLK high until SAE has risen, from CLK through `wl_en`, the replica wordline, "
-        "the replica's discharge and the detector. A shorter high time loses the read, and Q keeps "
-        "its old value. A write needs CLK high until the cell has flipped. CLK low must bring "
-        "precharge back through the logic's delay chain and restore the replica bitline, so that SAE "
-        "is low before the next rising edge. The figures below are sums of the model's table, which "
-        f"the model bench measured from block runs at each corner (signoff run of {commit}), with no "
-        "margin. Every transistor bench of the whole macro runs at 20 MHz with 25 ns high and 25 ns "
-        "low, which is the timing verified on the whole macro. Allow at least 1 ns over these "
-        "figures, and more for a clock with jitter.",
-        table,
+        f"CLK must stay high for at least {phases.CLOCK_HIGH_NS:.1f} ns and low for at least "
+        f"{phases.CLOCK_LOW_NS:.1f} ns, over the whole supply, temperature and process range. The phases "
+        "bench runs the whole macro with the extracted column at exactly those times at each corner: "
+        "an idle cycle, writes of both data into two words, a read after a write, and reads after "
+        "reads of opposite data in the same columns. The lowest bitline is the lower of bl and blb "
+        "over the 16 columns at each rising edge of CLK, the restore runs from precharge turning on "
+        f"to the lowest bitline coming within 50 mV of the supply (signoff run of {commit}):",
+        markdown_table(["Corner", "Bits correct", "Lowest bitline at an edge, below the supply (mV)",
+                        "Longest restore (ns)", "Accesses not restored by the next edge"], bench_rows),
+        "A read needs CLK high until SAE has risen, and a write until the cell has flipped. CLK low must "
+        "bring precharge back through the logic's delay chain, restore the bitlines and the replica "
+        "bitline, and let SAE fall before the next rising edge. The sums of the model's table below, "
+        f"from the model bench's block runs (signoff run of {commit}), show how much of each phase "
+        "those paths use, with no margin:",
+        markdown_table(["Corner", "CLK high, read, code 4 (ns)", "CLK high, read, code 7 (ns)",
+                        "CLK high, write (ns)", "CLK low (ns)"], model_rows),
         "The inputs A, D, CEN and WEN must be held for 1 ns after CLK rises. The input latches "
         "close on that edge, and the stock flow's static timing of the logic (`doc/flow.md`) "
         "assumes that hold at the pins.",
@@ -348,6 +373,9 @@ def trim_block(spec, commit):
             + f", whose latch split is under {LATCH_SPLIT_LEAST_MV:.0f} mV at some corner.")
     else:
         bar = f"No code has a latch split under {LATCH_SPLIT_LEAST_MV:.0f} mV at any corner, so the procedure bars none."
+    least = min(CORNERS, key=lambda corner: latch_splits[corner][0])
+    bar += (f" The least latch split at code 0 is {latch_splits[least][0]:.0f} mV ({least}), "
+            f"{latch_splits[least][0] / 12.0:.1f} offset sigmas at the 12 mV limit.")
     return "\n\n".join([
         "Split at the latch nodes and on the bitlines (mV, latch / bitline), replica bench on "
         "transistors with the extracted column, read 10 after the supply ramp (signoff run of "

@@ -154,3 +154,14 @@ def test_barred_codes_need_every_code_at_every_corner():
         datasheet.barred_codes({"tt": {0: 80.0, 1: 90.0}, "fs_hot": {0: 50.0}}, 72.0)
     with pytest.raises(DatasheetError):
         datasheet.barred_codes({}, 72.0)
+
+
+def test_corner_supplies_from_the_limits(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\nvdd = 1.8\n[[corner]]\nname = "ss_cold"\nvdd = 1.62\n')
+    assert datasheet.corner_supplies(path) == {"tt": 1.8, "ss_cold": 1.62}
+    path.write_text('[[corner]]\nname = "tt"\n')
+    with pytest.raises(DatasheetError):
+        datasheet.corner_supplies(path)
+    with pytest.raises(DatasheetError):
+        datasheet.corner_supplies(tmp_path / "missing.toml")
