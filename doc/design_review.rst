@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by reading the specification
 locked limits and working failing cases through them by hand. A second reading of the plan added
 cases S1 to S4. After the first cut was built and measured, a second round started from its
 measured faults (R9 to R12) and a fresh reading of the revised plan with the first cut's netlists
-and results (R13 to R17). R9 replaces the fix first given for R3. Each finding below was fixed in
+and results (R13 to R17). A third round read the built design at 41d419a and its CI run's
+waveforms, for power in a read, a held write and at rest (R20 to R26, R35 and R37 to R39). R9
+replaces the fix first given for R3. Each finding below was fixed in
 the plan or the design, and the last column names the project's own test or run that now covers
 it. Where nothing covers it yet, the column says so, and the item stands in ``signoff/pending``.
 
@@ -208,4 +210,88 @@ it. Where nothing covers it yet, the column says so, and the item stands in ``si
      - Isolation is held off through every write (iso high with SAE or wr_en); every wordline
        and replica group line also ends at SAE.
      - macro ``supply_current_ua`` and its energy per supply branch.
-
+   * - R20
+     - Every read swung a bitline to the rail. The wordline fell 284 to 530 ps after SAE and RWL
+       257 to 527 ps, so the low bitline reached 0.02 to 0.20 V and precharge restored a full
+       swing in every read.
+     - high
+     - The detector drives ``stop_n`` through an inverter of its own, a stage ahead of SAE. It
+       ends every wordline and replica group line through the row gates' third input and,
+       through a kill line, an nfet on each line that pulls it down at once. The wordline now
+       falls 100 to 260 ps before SAE.
+     - macro bench ``read_swing_mv`` (project row ``read_swing``, at most 900 mV at every corner)
+       and ``wl_fall_after_sae_ps``; replica bench ``swing_code{c}_mv``.
+   * - R21
+     - ``iso`` reached 90% 161 ps after SAE, so the latch fired with the bitlines on it, and in a
+       write ``iso`` rose after ``wr_en``.
+     - high
+     - ``iso`` is six nand fingers on an input inverter of its own, ``iso = det or (pre_n and not
+       rd_en)``, so it closes ahead of SAE in a read and with ``pre_n``, ahead of ``wr_en``, in a
+       write. Two inverters (the sense wait) hold SAE and ``iso`` back until the bitlines have
+       stopped and the latch nodes have caught up. The undriven bitline still droops in a write,
+       because the cell being written pulls it down through its access device until it flips;
+       that is not the isolation's doing and stands in ``signoff/pending``.
+     - replica bench ``iso_lead_ps`` (project row ``iso_lead``, at least 0 ps); macro bench
+       ``write_droop_mv`` (project row ``write_droop``, at most 100 mV, pending).
+   * - R22
+     - A write held with CLK high drew 6.8 to 11.6 uA a column at ff_hot. The latch node on the
+       driven side floated at 1.11 V and the output latch's buffer on it conducted.
+     - high
+     - ``ocarina_sense_hold`` holds sa and sab at vdd while ``wr_en`` is high; the isolation,
+       precharge and equalize pfets, off across the supply beside a written 0, have L = 0.18.
+     - hold bench ``hold_write_excess_na`` (project row ``write_hold_excess``, at most 100 nA at
+       every corner).
+   * - R23
+     - The trim table and procedure were stated on the bitline split, while the latch resolves a
+       quarter to a third of it.
+     - medium
+     - The datasheet's trim table gives the latch split beside the bitline split, and the
+       procedure bars any code whose latch split is under 72 mV at some corner.
+     - replica bench ``latch_split_code{c}_mv`` at every code and corner; ``scripts/datasheet.py``
+       (its barred codes are tested in ``tests/test_datasheet.py``).
+   * - R24
+     - The array leaked 5376 nA and the macro 10.1 uA at ff_hot, from the cell's 0.42/0.15
+       pull-up and the minimum-length pfets that sit off while idle.
+     - high
+     - The cell's pull-ups are 0.42/0.25 (the replica cell's too). Idle-off pfets in the column,
+       replica and row decoder have L = 0.18 to 0.3, widened where they are on a timed path.
+     - standby bench at every corner; project rows ``array_standby`` (400 nA) and
+       ``macro_standby`` (2000 nA) at ff_hot; snm and write benches rerun at both temperatures.
+   * - R25
+     - sae coupled 82 aF to sa and 103 aF to sab, and the supplies ran on opposite sides.
+     - medium
+     - sae and ``iso`` trims at the latch balance the coupling.
+     - column configuration: project rows ``sae_coupling_balance`` and ``iso_coupling_balance``
+       (within 5%); ``sa_offset_nominal``.
+   * - R26
+     - An ideal 7.59 fF capacitor set the wordline lead delay.
+     - medium
+     - The lead copy's load is the gates of kit devices.
+     - netlist read; ``tests/test_generated.py`` holds the netlists to their generator.
+   * - R35
+     - A 600 mV swing target contradicted the split window.
+     - medium
+     - Swing budgeted as split plus slope times the wordline's turn-off; row at 900 mV at the
+       default code, design target 700 mV.
+     - macro bench ``read_swing_mv``.
+   * - R37
+     - The held-write row compared two benches' figures.
+     - medium
+     - One hold deck measures its own deselected current and then the held write's.
+     - hold bench ``hold_deselected_na``, ``hold_write_na``, ``hold_write_excess_na``.
+   * - R38
+     - The least CLK phases came from the model's table and were never run on the macro;
+       precharge was sized on a 16 fF bitline against 42 fF extracted.
+     - high
+     - The datasheet states one least CLK high (3 ns) and low (5 ns) for the whole range, and
+       the precharge pair and equalize are 0.84/0.18.
+     - phases bench at every corner: ``phases_bits_correct`` (project row ``phases_function``)
+       and the lowest bitline at each rising edge.
+   * - R39
+     - Deselected at ss_cold the macro drew 117 nA against 3.3 nA for its array.
+     - medium
+     - A static path, not settling: each ``dlygate4sd3_1`` holds an off 0.42/0.5 hvt pfet whose
+       ss model bin has a negative Dsub and leaked 37.8 nA when cold. The chain is now three
+       ``clkdlybuf4s50_1``. The standby bench takes its figures from 500 to 600 ns and prints the
+       change from 300 to 400 ns.
+     - standby bench at every corner (``macro_standby_na``, ``macro_standby_change_na``).

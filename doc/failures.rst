@@ -481,3 +481,93 @@ on a 16 fF bitline estimate against 42 fF extracted. After a read the latch node
 sits at 0 V, so when SAE falls and isolation reopens it shares its charge with the bitline, which
 dropped back from 1.44 to 1.26 V and took 2 ns more to recover. The schematic's estimated
 bitlines restored in under 0.9 ns and hid it.
+
+Wordline ended through the row gate alone
+-----------------------------------------
+
+With ``stop_n`` only on the row gates' third input, the wordline fell about 320 ps after the
+detector tripped at tt, 100 ps past SAE, and the bitlines still swung 1.1 V (replica bench at tt).
+``stop_n`` is now also inverted onto a kill line beside the drivers, which drives an nfet on every
+wordline and replica group line and pulls the line down a stage ahead of SAE. The nfet fights the
+driver's pull-up only until the row gate has turned it off.
+
+Isolation closed while the bitlines still moved
+-----------------------------------------------
+
+With ``iso`` closing as the wordline fell, the latch nodes, which lag the bitlines through the
+isolation devices, held only a fifth (tt) to a seventh (ss_cold) of the bitline split. Two
+inverters between the detector and the SAE and ``iso`` drivers (the sense wait) now let the
+bitlines stop and the latch nodes catch up first, and the latch sees about 0.9 of the split.
+
+Wordline lead copied from the wrong path
+----------------------------------------
+
+Once the wordline ended from the stop path, a lead copied from the SAE stages no longer matched
+anything on the read path: the chain term was 149 mV at tt against 97 mV at ss_cold even with no
+copy load. The wordline's rising edge now waits for a copy of the stop path, an inverter loaded
+as ``stop_n`` is and one kill-driver finger, and tt and ss_cold agree within about 20 mV.
+
+Detector slowed by its longer pull-up
+-------------------------------------
+
+With its pfet at L = 0.18 and three stages to drive, the detector tripped lower on RBL (dV_det
+from 882 to 941 mV at tt) and rose slowly. Both of its devices were doubled, which restored its
+speed at the same skew.
+
+Isolation reopening late after a read
+-------------------------------------
+
+An ``iso`` input inverter with a 0.42 um pfet rose slowly after a read, so ``iso`` reopened late in
+the replica bench's short precharge, and the latch node at 0 V then dumped its charge onto the
+bitline. That left 0.4 V between the bitlines at the start of the next read at ss_cold. The
+inverter's pfet was widened. With a 2.52 um nfet the same inverter gave ``iso`` only 7 ps of lead
+over SAE at ff_hot, and 5.04 um gives 38 to 53 ps.
+
+Undriven bitline pulled down in a write
+---------------------------------------
+
+The macro bench's write droop was 349 to 617 mV at the five corners with ``iso`` closing ahead of
+the write drivers, and 386 to 439 mV at tt whether ``iso`` closed early or late. The cell being
+written pulls the undriven bitline, which floats with precharge off, down through its access
+device until it flips, and it does so even with an ideal 50 ps wordline edge. In the first merged
+column the hold devices on ``wr_en`` delayed the write drivers by about 150 ps behind the wordline,
+so the cell was read for that long before it was written, the droop reached 1.2 V and the supply
+current at tt rose to 80.5 uA against 80. ``wr_en`` is now driven by a ``buf_8``. The droop row
+stands in ``signoff/pending``: holding the undriven bitline within 100 mV while a cell sinks its
+read current needs a pull-up of about 1 kOhm on it for the whole write.
+
+Charge sharing after a read
+---------------------------
+
+When ``iso`` reopens during precharge, the latch node left at 0 V by the read shares its charge
+with the bitline, which dips by 0.36 V at tt and up to 0.6 V at ff_hot. That dip, not the read
+itself, is the bitline's lowest point at codes 0 to 5, so ``read_swing_mv`` and
+``swing_code{c}_mv`` carry it. The read's own swing, before precharge returns, is 223 to 357 mV at
+the default code.
+
+Replica and decoder energy up with the stop path
+------------------------------------------------
+
+The kill lines, the nfet's short fight with each wordline driver, the larger ``stop_n`` and the
+``iso`` input raised the replica's energy to 1.76 pJ and the row decoder's to 0.75 pJ a cycle at
+tt (1.14 and 0.67 pJ before), which cancelled what the smaller read swing saved on the bitlines.
+
+Column redrawn for longer gates
+-------------------------------
+
+Lengthening gates on a drawn column met several rule faults, each found by DRC or LVS and mended
+in ``scripts/draw_column.py``. The cell's 0.25 um pull-up gate left a 35 nm notch beside the
+cross-couple pad and 120 nm of overhang (poly.2, poly.8). The Q driver shares a poly strip between
+its pfet and nfet, so the longer pfet gate made the nfet 0.18 um long in the layout until the poly
+was narrowed over the nfet. Widening only the pfet part of the output nands' gates left 90 to 120
+nm necks (poly.1a). The wider isolation fingers took a third licon in the sa row, whose li came
+within 90 nm of the outer bitline join (li.3). The hold devices' gate contacts sat 205 nm from the
+p-diffusion (licon.9, psdm.5a).
+
+Precharge first sized too wide
+------------------------------
+
+The precharge pair and equalize were first widened to 1.26 um, which restored a written 42 fF
+bitline in 0.59 ns but loaded ``pre_n`` and, through a later write start, cost array energy. They
+are 0.84/0.18, which restores it to within 50 mV of the supply in 0.85 ns at ss_cold and 0.81 ns at
+sf_cold with ``iso`` open.

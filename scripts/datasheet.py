@@ -391,6 +391,32 @@ def trim_block(spec, commit):
     ])
 
 
+TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+
+
+def signoff_table(path):
+    """The rows of signoff's spec/table.md, header included, checked for its columns."""
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot read ({error.strerror})") from None
+    if len(lines) < 3 or lines[0].strip() != TABLE_HEADER:
+        raise DatasheetError(f"{path}: not signoff's table of rows")
+    for number, line in enumerate(lines[2:], 3):
+        if not line.startswith("|") or line.count("|") != TABLE_HEADER.count("|"):
+            raise DatasheetError(f"{path}: line {number} is not a row of the table")
+    return lines
+
+
+def results_block(spec, column_spec, commit):
+    return "\n\n".join([
+        f"signoff's own tables of the run of {commit}, `signoff/ocarina.toml` first and then "
+        "`signoff/ocarina_column.toml`. The worst value is over every corner that a row holds:",
+        "\n".join(signoff_table(spec / "table.md")),
+        "\n".join(signoff_table(column_spec / "table.md")),
+    ])
+
+
 def replica_timing_block(spec, commit):
     """The README's replica timing tables: codes 0, 4 and 7 at each corner, then each corner's
     capacitances and row figures."""
@@ -516,6 +542,7 @@ def write(arguments):
     text = replace_block(text, "model", model_block(spec, commit))
     text = replace_block(text, "trim", trim_block(spec, commit))
     readme = replace_block(arguments.readme.read_text(), "replica timing", replica_timing_block(spec, commit))
+    readme = replace_block(readme, "results", results_block(spec, arguments.column_run / "spec", commit))
     plots = plot_all(spec, rows, commit, arguments.plots)
     arguments.doc.write_text(text)
     arguments.readme.write_text(readme)
@@ -530,6 +557,8 @@ def main():
     parser.add_argument("--doc", type=Path, default=Path("doc/datasheet.md"))
     parser.add_argument("--plots", type=Path, default=Path("doc"))
     parser.add_argument("--readme", type=Path, default=Path("README.md"))
+    parser.add_argument("--column-run", type=Path, default=Path("build/signoff/ocarina_column"),
+                        help="signoff's folder of signoff/ocarina_column.toml")
     arguments = parser.parse_args()
     try:
         write(arguments)

@@ -165,3 +165,19 @@ def test_corner_supplies_from_the_limits(tmp_path):
         datasheet.corner_supplies(path)
     with pytest.raises(DatasheetError):
         datasheet.corner_supplies(tmp_path / "missing.toml")
+
+
+def test_signoff_table_read_and_checked(tmp_path):
+    path = tmp_path / "table.md"
+    header = datasheet.TABLE_HEADER
+    path.write_text(f"{header}\n|---|---|---|---|---|---|---|---|\n| Read access | at most 4 | 2.5 | ns | ss_cold | 1.2 | 2.5 | met |\n")
+    lines = datasheet.signoff_table(path)
+    assert lines[0] == header and lines[2].startswith("| Read access")
+    path.write_text(f"{header}\n|---|---|---|---|---|---|---|---|\n| Read access | at most 4 | 2.5 |\n")
+    with pytest.raises(DatasheetError, match="line 3"):
+        datasheet.signoff_table(path)
+    path.write_text("| Row | Value |\n|---|---|\n| a | 1 |\n")
+    with pytest.raises(DatasheetError, match="not signoff"):
+        datasheet.signoff_table(path)
+    with pytest.raises(DatasheetError):
+        datasheet.signoff_table(tmp_path / "missing.md")

@@ -47,14 +47,17 @@ falling edge, so the inputs may change from 1 ns after the rising edge (their ho
 shortly before the next one.
 
 In a read (CEN low, WEN high) the rising edge turns precharge off and raises one wordline. The
-replica bitline falls with the cell current, and when it reaches the detector threshold SAE
-rises. SAE closes the isolation devices, fires the sense latches, opens the output latches and
-ends the wordline, so Q changes once the latches have resolved. SAE stays high until CLK falls and
-precharge has restored the replica bitline. Holding CLK high after a read is allowed: the
-wordline fires once per rising edge.
+replica bitline falls with the cell current, and when it reaches the detector threshold the
+wordline is ended at once, so the bitlines stop a little way below the supply. Shortly after, the
+isolation devices close and SAE rises, which fires the sense latches and opens the output latches,
+so Q changes once the latches have resolved. SAE stays high until CLK falls and precharge has
+restored the replica bitline. Holding CLK high after a read is allowed: the wordline fires once
+per rising edge.
 
 In a write (CEN low, WEN low) the write drivers pull one bitline of every column low while the
-wordline is high, from the rising edge until CLK falls. Q holds its last read value. With CEN high
+wordline is high, from the rising edge until CLK falls. The sense latches are isolated from the
+bitlines and held at the supply for the whole write, so a write held with CLK high draws no
+static current. Q holds its last read value. With CEN high
 the cycle is a deselect: no wordline rises, precharge stays on and Q holds.
 
 ```
@@ -162,9 +165,10 @@ bench, whose block runs are the replica path with one column at all eight codes 
 CLK to `wl_en` path. The same bench reads the whole macro on transistors at the default code and
 compares the access times. The model is meant for system simulation: it gives the access time of
 every code and corner, returns an unknown Q when a read is cut short or its split is under
-72 mV. Its split is within 20% of the transistors': above them at the low codes (by up to 19%
-at fs_hot, code 0) and at the default code (3 to 13%), below them at code 7 at the cold corners
-(by up to 15% at sf_cold). The trim procedure below uses the transistors' split.
+72 mV. Its split assumes the bitlines fall until SAE, while the wordline now ends from the
+detector's stop path a stage earlier, so the model's split is well above the transistors' at
+every code (`doc/model.md`) and is not a prediction of them. The trim procedure below uses the
+transistors' latch split.
 
 The transistor read here is 3 to 7% faster than the macro bench's read access in the table above.
 The macro bench takes the worst of 32 reads and integrates with looser settings to stay within
@@ -195,11 +199,12 @@ Bitline split at SAE for each code, the model's against the replica bench's tran
 
 ## Trim code
 
-The code moves SAE, not the offset. A higher code enables fewer replica cells, so the replica
-bitline falls more slowly, SAE fires later, the bitlines split further, and the read takes longer
-and swings the bitlines further. The table below is the one the production procedure uses. It
-gives the bitline split at SAE for every code at each corner, from the replica bench on
-transistors.
+The code moves the end of the read, not the offset. A higher code enables fewer replica cells,
+so the replica bitline falls more slowly, the wordline ends and SAE fires later, the bitlines and
+the latch nodes split further, and the read takes longer and swings the bitlines further. The
+table below is the one the production procedure uses. It gives, for every code at each corner,
+the split at the latch nodes, which is what the latch resolves, beside the bitline split at SAE,
+from the replica bench on transistors.
 
 <!-- begin generated trim: scripts/datasheet.py, do not edit by hand -->
 Bitline split at SAE (mV), replica bench on transistors with the extracted column, read 10 after the supply ramp (signoff run of 13c00f8):
@@ -229,22 +234,26 @@ Read access (ns) for each code, from the model (model bench, signoff run of 13c0
 
 ## Production trim procedure
 
-The trim is set once per die at wafer sort. The aim is the lowest code whose split still clears
-the worst sense latch on that die by a guard band against the offset sigma, because a lower code
-reads faster and swings the bitlines less.
+The trim is set once per die at wafer sort. The aim is the lowest code whose latch split still
+clears the worst sense latch on that die by a guard band against the offset sigma, because a lower
+code reads faster and swings the bitlines less. Every split below is the latch split, the first
+figure of each cell of the table above. A code whose latch split is under 72 mV (six offset sigmas
+at the 12 mV limit) at any corner is barred, whatever the die does, and the sentence under the
+table names any such code.
 
-1. Power the die at the lowest supply, 1.62 V, where the split at a given code is smallest (the
-   ss_cold, sf_cold and fs_hot rows of the table above). Use the table's row whose process and
+1. Power the die at the lowest supply, 1.62 V, where the latch split at a given code is smallest
+   (the ss_cold, sf_cold and fs_hot rows of the table above). Use the table's row whose process and
    temperature are nearest the sort conditions, or fs_hot, the smallest, when they are unknown.
 2. Set TRIM to the default, 3'b100, and run a march test (March C-, with the checkerboard and its
    inverse as backgrounds) with a CLK high time of 10 ns, well above the longest access. A die that
    fails here is rejected.
-3. Step the code down, 3, 2, 1, 0, running the same march at each, and stop at the first code that
-   fails. A die fails at a code when its split at SAE falls below the offset of its worst latch,
+3. Step the code down, 3, 2, 1, 0, skipping barred codes, running the same march at each, and
+   stop at the first code that fails. A die fails at a code when its latch split falls below the
+   offset of its worst latch,
    so the lowest passing code (the one above the first failure, or 0 if none fails) bounds that
    offset on this die.
-4. From the table, take the split at the lowest passing code, add the guard band, and program the
-   lowest code whose split is at least that sum. The guard band is 3 offset sigmas at the 12 mV
+4. From the table, take the latch split at the lowest passing code, add the guard band, and
+   program the lowest code that is not barred and whose latch split is at least that sum. The guard band is 3 offset sigmas at the 12 mV
    limit, 36 mV. It covers a latch whose offset sits just under the passing code's split, the
    offset's drift between sort and use, and the noise of one read.
 5. At the chosen code and 1.62 V, run the march again at shrinking CLK high time, from 10 ns down
@@ -255,12 +264,12 @@ reads faster and swings the bitlines less.
 6. Store the code in the system's non-volatile configuration and drive TRIM from it. TRIM is
    static and must not change while CLK is high.
 
-In simulation, the split at code 0 is at least 15 offset sigmas at the 12 mV limit at every
-corner (179 mV at fs_hot), so a die that
-matches the models fails at no code, its lowest passing code is 0, and step 4 programs the lowest
-code whose split is 36 mV above code 0's. The downward search matters for a die whose replica
-tracks its cells worse than the models do. For example, a die that first fails at code 1 passes
-at code 2, and is programmed with the lowest code whose split is at least code 2's plus 36 mV.
+In simulation, the latch split at code 0 clears the barring level at every corner (the sentence
+under the trim table gives its least value), so a die that matches the models fails at no code,
+its lowest passing code is 0, and step 4 programs the lowest code whose latch split is 36 mV above
+code 0's. The downward search matters for a die whose replica tracks its cells worse than the
+models do. For example, a die that first fails at code 1 passes at code 2, and is programmed with
+the lowest code whose latch split is at least code 2's plus 36 mV.
 
 ## Layout
 
@@ -275,9 +284,10 @@ the macro's area is not given here.
 ## Limits of this datasheet
 
 Input setup time is not characterised, and the input hold of 1 ns is the stock flow's assumption
-at the logic's pins, not a transistor result. The transistor benches change A, D, CEN and WEN 5 ns
-after the falling edge of CLK, 20 ns before the next rising edge, at 20 MHz with 25 ns high and
-low times. The least CLK high and low times above come from the model's table and were not run on
-the whole macro. The supply current is held to the specification at tt only; at ff_hot the macro
-draws 139 uA at 20 MHz. The runs at the crossings of the supply and temperature ranges are in
-`doc/crossings.md`.
+at the logic's pins, not a transistor result. The macro bench changes A, D, CEN and WEN 5 ns after
+the falling edge of CLK, at 20 MHz with 25 ns high and low times, and the phases bench 1 ns after
+it, at the least CLK high and low. The supply current is held to the specification at tt only,
+and the table above gives the other corners' figures. In a write the undriven bitline droops by
+several hundred millivolts while the cell being written pulls it down through its access device,
+which the project's own row of 100 mV does not meet (`signoff/pending`). The runs at the
+crossings of the supply and temperature ranges are in `doc/crossings.md`.

@@ -131,6 +131,14 @@ t_det - t_lead counts the bitline as falling at S from the wordline's 50% point.
 the split only to call a read unknown below 72 mV, and the split of every code at every corner is
 above 170 mV on the transistors, so neither changes a read's outcome.
 
+Since the wordline ends from the detector's stop path, a stage ahead of SAE, the term
+S (t_det - t_lead) counts the bitline as falling until SAE while it stops 100 to 270 ps earlier.
+The model's split is therefore well above the transistors' at every code (at tt in the model
+bench, 800 mV against 168 mV at code 0). The model still uses its split only to call a read
+unknown below 72 mV, which no code reaches, so its reads and access times are unchanged, and the
+row `model_split_step` still holds it to rise at every code step. Its split figures are not a
+prediction of the transistors' until the model takes the wordline's end into its equation.
+
 ## Changes to the model
 
 Two things in `rtl/ocarina_model.sv` were changed once the model met its benches:
