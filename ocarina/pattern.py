@@ -102,8 +102,9 @@ def _input_levels(cycle, previous):
     return levels
 
 
-def pin_events():
-    """{pin: [(time_ns, level), ...]}, level 0 or 1 at the middle of a 100 ps edge.
+def schedule(sequence, rising_edge, falling_edge, input_delay_ns):
+    """{pin: [(time_ns, level), ...]} of a sequence of cycles, level 0 or 1 at the middle of a
+    100 ps edge, with each cycle's inputs applied input_delay_ns after the previous falling edge.
 
     The first entry of every pin is its level at time 0. The stimulus generator
     lets pins that start high follow the supply ramp.
@@ -119,15 +120,18 @@ def pin_events():
                 events[pin].append((time, new_levels[pin]))
                 levels[pin] = new_levels[pin]
 
-    sequence = cycles()
     change(FIRST_INPUTS_NS, _input_levels(sequence[0], levels))
     change(RESET_RELEASE_NS, dict(levels, rst_n=1))
     for cycle in sequence:
-        change(rising_edge_ns(cycle.index), dict(levels, clk=1))
-        change(falling_edge_ns(cycle.index), dict(levels, clk=0))
+        change(rising_edge(cycle.index), dict(levels, clk=1))
+        change(falling_edge(cycle.index), dict(levels, clk=0))
         if cycle.index + 1 < len(sequence):
             following = _input_levels(sequence[cycle.index + 1], levels)
         else:
             following = _input_levels(Cycle(cycle.index + 1, "idle"), levels)
-        change(falling_edge_ns(cycle.index) + INPUT_DELAY_NS, following)
+        change(falling_edge(cycle.index) + input_delay_ns, following)
     return events
+
+
+def pin_events():
+    return schedule(cycles(), rising_edge_ns, falling_edge_ns, INPUT_DELAY_NS)

@@ -1,6 +1,6 @@
 """Stimulus of the least-phase bench, shared by its generator and its measurement."""
 
-from ocarina.pattern import BITS, EDGE_NS, MASK, PINS, Cycle
+from ocarina.pattern import BITS, EDGE_NS, Cycle, inverse, schedule
 
 # The datasheet's least CLK high and low for the whole operating range. CLK high is about twice
 # the slowest read of the model's table (1.46 ns to SAE at code 7, ss_cold). CLK low must cover
@@ -9,8 +9,6 @@ CLOCK_HIGH_NS = 3.0
 CLOCK_LOW_NS = 5.0
 PERIOD_NS = CLOCK_HIGH_NS + CLOCK_LOW_NS
 
-RESET_RELEASE_NS = 150.0
-FIRST_INPUTS_NS = 100.0
 FIRST_EDGE_NS = 200.0
 TAIL_NS = 2.0
 
@@ -22,9 +20,6 @@ INPUT_DELAY_NS = 1.0
 WORD_A = 5
 WORD_B = 10
 DATA = 0x5555
-
-def inverse(value):
-    return ~value & MASK
 
 
 def cycles():
@@ -77,46 +72,9 @@ def sample_time_ns(index):
     return rising_edge_ns(index + 1) - EDGE_NS / 2
 
 
-def _input_levels(cycle, previous):
-    levels = dict(previous)
-    if cycle.kind == "idle":
-        levels["cen"] = 1
-        return levels
-    levels["cen"] = 0
-    levels["wen"] = 0 if cycle.kind == "write" else 1
-    for bit in range(4):
-        levels[f"a{bit}"] = (cycle.word >> bit) & 1
-    if cycle.kind == "write":
-        for bit in range(BITS):
-            levels[f"d{bit}"] = (cycle.data >> bit) & 1
-    return levels
-
-
 def pin_events():
-    """{pin: [(time_ns, level), ...]}, as ocarina.pattern.pin_events() gives them."""
-    levels = {pin: 0 for pin in PINS}
-    levels["cen"] = 1
-    levels["wen"] = 1
-    events = {pin: [(0.0, level)] for pin, level in levels.items()}
-
-    def change(time, new_levels):
-        for pin in PINS:
-            if new_levels[pin] != levels[pin]:
-                events[pin].append((time, new_levels[pin]))
-                levels[pin] = new_levels[pin]
-
-    sequence = cycles()
-    change(FIRST_INPUTS_NS, _input_levels(sequence[0], levels))
-    change(RESET_RELEASE_NS, dict(levels, rst_n=1))
-    for cycle in sequence:
-        change(rising_edge_ns(cycle.index), dict(levels, clk=1))
-        change(falling_edge_ns(cycle.index), dict(levels, clk=0))
-        if cycle.index + 1 < len(sequence):
-            following = _input_levels(sequence[cycle.index + 1], levels)
-        else:
-            following = _input_levels(Cycle(cycle.index + 1, "idle"), levels)
-        change(falling_edge_ns(cycle.index) + INPUT_DELAY_NS, following)
-
-    # the closing edge, with the macro deselected
-    change(rising_edge_ns(CYCLE_COUNT), dict(levels, clk=1))
+    """{pin: [(time_ns, level), ...]}, as ocarina.pattern.pin_events() gives them, and a closing
+    edge with the macro deselected."""
+    events = schedule(cycles(), rising_edge_ns, falling_edge_ns, INPUT_DELAY_NS)
+    events["clk"].append((rising_edge_ns(CYCLE_COUNT), 1))
     return events
