@@ -480,7 +480,13 @@ Precharge starts 2.35 to 2.58 ns after CLK falls there, and the 0.42 um precharg
 on a 16 fF bitline estimate against 42 fF extracted. After a read the latch node on the low side
 sits at 0 V, so when SAE falls and isolation reopens it shares its charge with the bitline, which
 dropped back from 1.44 to 1.26 V and took 2 ns more to recover. The schematic's estimated
-bitlines restored in under 0.9 ns and hid it.
+bitlines restored in under 0.9 ns and hid it. Precharge and equalize are now 0.84/0.18, and the
+guard chain's falling delay is 0.2 ns shorter ("Macro standby at ss_cold from the delay chain").
+The phases bench then reads all 96 bits at every corner and restores every access within 0.73 ns
+of precharge turning on. The latch node's charge still reaches the bitline when ``iso`` reopens,
+which at ss_cold happens late in CLK low, so a bitline there is still 169 mV below the supply at
+the next rising edge. Restoring the latch nodes before ``iso`` reopens would remove that dip; it
+is not built.
 
 Wordline ended through the row gate alone
 -----------------------------------------
@@ -532,7 +538,8 @@ written pulls the undriven bitline, which floats with precharge off, down throug
 device until it flips, and it does so even with an ideal 50 ps wordline edge. In the first merged
 column the hold devices on ``wr_en`` delayed the write drivers by about 150 ps behind the wordline,
 so the cell was read for that long before it was written, the droop reached 1.2 V and the supply
-current at tt rose to 80.5 uA against 80. ``wr_en`` is now driven by a ``buf_8``. The droop row
+current at tt rose to 80.5 uA against 80. ``wr_en`` is now driven by a ``buf_8``, which
+brought the droop to 363 to 654 mV and the supply current at tt to 78.3 uA. The droop row
 stands in ``signoff/pending``: holding the undriven bitline within 100 mV while a cell sinks its
 read current needs a pull-up of about 1 kOhm on it for the whole write.
 
