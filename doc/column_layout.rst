@@ -136,5 +136,5 @@ sab to iso     94.4 aF
 =============  ========
 
 The bitlines are 0.20% apart and the sense nodes 0.20%, against the project's limit of 1% on each
-pair, and the couplings to sae and to iso 0.04% and 1.3%, against 5%. These figures come from the
-signoff run of the column's configuration on the merged design, before it was committed to main.
+pair, and the couplings to sae and to iso 0.04% and 1.3%, against 5% (balance bench in the CI run
+of 7724f88).

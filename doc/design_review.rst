@@ -218,7 +218,7 @@ it. Where nothing covers it yet, the column says so, and the item stands in ``si
      - The detector drives ``stop_n`` through an inverter of its own, a stage ahead of SAE. It
        ends every wordline and replica group line through the row gates' third input and,
        through a kill line, an nfet on each line that pulls it down at once. The wordline now
-       falls 100 to 260 ps before SAE.
+       falls 97 to 248 ps before SAE (CI run of 7724f88).
      - macro bench ``read_swing_mv`` (project row ``read_swing``, at most 900 mV at every corner)
        and ``wl_fall_after_sae_ps``; replica bench ``swing_code{c}_mv``.
    * - R21

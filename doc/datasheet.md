@@ -84,15 +84,25 @@ idle clock. Reset clears Q to 0 and stops any access in progress.
 ## Timing
 
 <!-- begin generated timing: scripts/datasheet.py, do not edit by hand -->
-A read needs CLK high until SAE has risen, from CLK through `wl_en`, the replica wordline, the replica's discharge and the detector. A shorter high time loses the read, and Q keeps its old value. A write needs CLK high until the cell has flipped. CLK low must bring precharge back through the logic's delay chain and restore the replica bitline, so that SAE is low before the next rising edge. The figures below are sums of the model's table, which the model bench measured from block runs at each corner (signoff run of 13c00f8), with no margin. Every transistor bench of the whole macro runs at 20 MHz with 25 ns high and 25 ns low, which is the timing verified on the whole macro. Allow at least 1 ns over these figures, and more for a clock with jitter.
+CLK must stay high for at least 3.0 ns and low for at least 5.0 ns, over the whole supply, temperature and process range. The phases bench runs the whole macro with the extracted column at exactly those times at each corner: an idle cycle, writes of both data into two words, a read after a write, and reads after reads of opposite data in the same columns. The lowest bitline is the lower of bl and blb over the 16 columns at each rising edge of CLK, the restore runs from precharge turning on to the lowest bitline coming within 50 mV of the supply (signoff run of 7724f88):
+
+| Corner | Bits correct | Lowest bitline at an edge, below the supply (mV) | Longest restore (ns) | Accesses not restored by the next edge |
+|---|---|---|---|---|
+| tt | 96 of 96 | 0 | 0.47 | 0 |
+| ss_cold | 96 of 96 | 169 | 0.71 | 0 |
+| ff_hot | 96 of 96 | 0 | 0.36 | 0 |
+| sf_cold | 96 of 96 | 31 | 0.72 | 0 |
+| fs_hot | 96 of 96 | 1 | 0.52 | 0 |
+
+A read needs CLK high until SAE has risen, and a write until the cell has flipped. CLK low must bring precharge back through the logic's delay chain, restore the bitlines and the replica bitline, and let SAE fall before the next rising edge. The sums of the model's table below, from the model bench's block runs (signoff run of 7724f88), show how much of each phase those paths use, with no margin:
 
 | Corner | CLK high, read, code 4 (ns) | CLK high, read, code 7 (ns) | CLK high, write (ns) | CLK low (ns) |
 |---|---|---|---|---|
-| tt | 0.81 | 0.95 | 0.79 | 2.08 |
-| ss_cold | 1.26 | 1.46 | 1.22 | 2.52 |
-| ff_hot | 0.63 | 0.72 | 0.62 | 1.52 |
-| sf_cold | 1.02 | 1.16 | 0.98 | 3.15 |
-| fs_hot | 1.05 | 1.24 | 1.06 | 2.46 |
+| tt | 1.08 | 1.24 | 0.87 | 2.06 |
+| ss_cold | 1.68 | 1.93 | 1.34 | 3.26 |
+| ff_hot | 0.81 | 0.93 | 0.67 | 1.57 |
+| sf_cold | 1.41 | 1.59 | 1.15 | 2.94 |
+| fs_hot | 1.38 | 1.62 | 1.12 | 2.48 |
 
 The inputs A, D, CEN and WEN must be held for 1 ns after CLK rises. The input latches close on that edge, and the stock flow's static timing of the logic (`doc/flow.md`) assumes that hold at the pins.
 <!-- end generated timing -->
@@ -100,51 +110,59 @@ The inputs A, D, CEN and WEN must be held for 1 ns after CLK rises. The input la
 ## Read path and energy
 
 <!-- begin generated transistors: scripts/datasheet.py, do not edit by hand -->
-The whole macro on transistors with the extracted column (macro bench, signoff run of 13c00f8), at the default code and 20 MHz. The read access is the worst of the 32 reads of the pattern, from CLK to Q at half the supply, and the split is the worst column's bitline split at SAE. The stage delays are those of that read. The supply current is the average over 32 alternating reads and writes of the checkerboard, and the specification holds it at tt only.
+The whole macro on transistors with the extracted column (macro bench, signoff run of 7724f88), at the default code and 20 MHz. The read access is the worst of the 32 reads of the pattern, from CLK to Q at half the supply, and the split is the worst column's bitline split at SAE. The stage delays are those of that read. The read swing is the low bitline's lowest point below the supply in any read, the wordline's fall is taken after SAE in the worst read, and the write droop is the undriven bitline's lowest point below the supply in any write. The supply current is the average over 32 alternating reads and writes of the checkerboard, and the specification holds it at tt only.
 
-| Corner | Read access (ns) | CLK to wl_en | wl_en to WL | RWL to RBL trip | RBL trip to SAE | SAE to Q | Split (mV) | Supply current (uA) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.30 | 0.24 | 0.49 | 0.06 | 0.25 | 0.43 | 379 | 75.6 |
-| ss_cold | 2.05 | 0.40 | 0.75 | 0.10 | 0.38 | 0.71 | 377 | 61.9 |
-| ff_hot | 1.00 | 0.19 | 0.38 | 0.05 | 0.19 | 0.33 | 402 | 139.3 |
-| sf_cold | 1.70 | 0.32 | 0.62 | 0.05 | 0.30 | 0.62 | 478 | 60.4 |
-| fs_hot | 1.63 | 0.30 | 0.61 | 0.09 | 0.31 | 0.56 | 251 | 91.3 |
+| Corner | Read access (ns) | CLK to wl_en | wl_en to WL | RWL to RBL trip | RBL trip to SAE | SAE to Q | Split (mV) | Read swing (mV) | WL fall after SAE (ps) | Write droop (mV) | Supply current (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.61 | 0.25 | 0.52 | 0.07 | 0.39 | 0.51 | 306 | 373 | -148 | 480 | 78.3 |
+| ss_cold | 2.54 | 0.42 | 0.84 | 0.11 | 0.62 | 0.78 | 191 | 283 | -248 | 515 | 68.0 |
+| ff_hot | 1.23 | 0.21 | 0.40 | 0.06 | 0.30 | 0.36 | 349 | 473 | -97 | 608 | 94.3 |
+| sf_cold | 2.20 | 0.34 | 0.73 | 0.07 | 0.50 | 0.75 | 304 | 320 | -178 | 654 | 67.3 |
+| fs_hot | 2.07 | 0.31 | 0.66 | 0.11 | 0.52 | 0.63 | 211 | 355 | -204 | 363 | 73.0 |
 
 Energy a cycle by supply branch, averaged over the same alternating reads and writes (pJ). The columns' branch holds the precharge, write drivers, sense and output latches, and the array's the cells.
 
 | Corner | Array | Columns | Replica | Row decoder | Logic | Total |
 |---|---|---|---|---|---|---|
-| tt | 0.11 | 3.33 | 1.14 | 0.67 | 1.55 | 6.80 |
-| ss_cold | 0.09 | 2.35 | 0.87 | 0.52 | 1.18 | 5.01 |
-| ff_hot | 0.27 | 8.23 | 1.75 | 1.35 | 2.19 | 13.79 |
-| sf_cold | 0.04 | 2.28 | 0.86 | 0.51 | 1.20 | 4.89 |
-| fs_hot | 0.23 | 4.32 | 0.96 | 0.62 | 1.27 | 7.40 |
+| tt | 0.10 | 2.43 | 1.87 | 0.77 | 1.88 | 7.05 |
+| ss_cold | 0.08 | 1.96 | 1.42 | 0.60 | 1.45 | 5.51 |
+| ff_hot | 0.13 | 3.13 | 2.55 | 1.00 | 2.52 | 9.33 |
+| sf_cold | 0.05 | 1.93 | 1.41 | 0.59 | 1.46 | 5.45 |
+| fs_hot | 0.12 | 2.05 | 1.56 | 0.63 | 1.56 | 5.92 |
 
-Deselected with CLK low at ff_hot (1.98 V, 85 C), the macro draws 10.1 uA, of which the array (the 16 columns and the replica) draws 5376 nA and the cells alone 1003 nA (standby bench, signoff run of 13c00f8). The specification's stretch row asks for 400 nA of array leakage, which this design does not meet.
+Current at rest (nA). Deselected with CLK low after a reset, the standby bench takes the whole macro's current and the array's (the 16 columns and the replica) once it has settled. The hold bench holds one column, the replica and the row decoder, and measures their current deselected and then over the last 50 us of a write held for 100 us with CLK high (signoff run of 7724f88, extracted column):
+
+| Corner | Cells | Array | Macro | Hold deck, deselected | Hold deck, held write | Held-write excess |
+|---|---|---|---|---|---|---|
+| tt | 2.3 | 4.6 | 5.4 | 0.8 | 0.8 | 0.1 |
+| ss_cold | 1.6 | 3.4 | 4.2 | 0.6 | 0.5 | -0.0 |
+| ff_hot | 15.7 | 110.5 | 128.9 | 41.0 | 69.4 | 28.5 |
+| sf_cold | 1.6 | 3.4 | 3.9 | 0.6 | 0.5 | -0.0 |
+| fs_hot | 30.9 | 117.1 | 125.6 | 21.0 | 46.5 | 25.5 |
 <!-- end generated transistors -->
 
 ## Bit cell and sense amplifier
 
 <!-- begin generated cell: scripts/datasheet.py, do not edit by hand -->
-Read static noise margin and write trip of the bit cell's schematic at -20 and 85 C at each corner, without local mismatch (snm and write benches, signoff run of 13c00f8). The write trip is the highest level of the low bitline at which the cell flips.
+Read static noise margin and write trip of the bit cell's schematic at -20 and 85 C at each corner, without local mismatch (snm and write benches, signoff run of 7724f88). The write trip is the highest level of the low bitline at which the cell flips.
 
 | Corner | Read SNM, -20 C (mV) | Read SNM, 85 C (mV) | Write trip, -20 C (mV) | Write trip, 85 C (mV) |
 |---|---|---|---|---|
-| tt | 443 | 409 | 623 | 579 |
-| ss_cold | 418 | 407 | 497 | 463 |
-| ff_hot | 447 | 399 | 747 | 698 |
-| sf_cold | 345 | 326 | 672 | 639 |
-| fs_hot | 453 | 435 | 393 | 357 |
+| tt | 421 | 385 | 706 | 685 |
+| ss_cold | 403 | 390 | 550 | 536 |
+| ff_hot | 420 | 367 | 870 | 841 |
+| sf_cold | 326 | 305 | 721 | 708 |
+| fs_hot | 432 | 416 | 480 | 464 |
 
-Sense-amplifier offset of the extracted column, with the bitlines pulled apart by charge and a bisection on that split (offset bench, signoff run of 13c00f8). Sigma is over the fixed-seed mismatch samples, with n - 1; the nominal offset is the same bench without mismatch. The trim does not act on the offset.
+Sense-amplifier offset of the extracted column, with the bitlines pulled apart by charge and a bisection on that split (offset bench, signoff run of 7724f88). Sigma is over the fixed-seed mismatch samples, with n - 1; the nominal offset is the same bench without mismatch. The trim does not act on the offset.
 
 | Corner | Sigma (mV) | Mean (mV) | Samples | Without mismatch (mV) |
 |---|---|---|---|---|
-| tt | 8.97 | -0.41 | 30 | 0.23 |
-| ss_cold | 8.90 | -0.46 | 30 | 0.22 |
-| ff_hot | 9.05 | -0.50 | 30 | 0.14 |
-| sf_cold | 8.78 | -0.42 | 30 | 0.23 |
-| fs_hot | 8.94 | -0.54 | 30 | 0.13 |
+| tt | 9.57 | 1.83 | 30 | -0.62 |
+| ss_cold | 9.34 | 1.91 | 30 | -0.44 |
+| ff_hot | 9.80 | 1.69 | 30 | -0.73 |
+| sf_cold | 9.27 | 1.85 | 30 | -0.47 |
+| fs_hot | 9.59 | 1.88 | 30 | -0.52 |
 <!-- end generated cell -->
 
 ![Offset distribution at the corner of the largest sigma](datasheet_offset.png)
@@ -170,31 +188,31 @@ detector's stop path a stage earlier, so the model's split is well above the tra
 every code (`doc/model.md`) and is not a prediction of them. The trim procedure below uses the
 transistors' latch split.
 
-The transistor read here is 3 to 7% faster than the macro bench's read access in the table above.
+The transistor read here is 2 to 5% faster than the macro bench's read access in the table above.
 The macro bench takes the worst of 32 reads and integrates with looser settings to stay within
 its CPU budget, which put the same read 4.4% late at tt (`doc/model.md`), so the macro bench's
 figure is the one to design against.
 
 <!-- begin generated model: scripts/datasheet.py, do not edit by hand -->
-Read access at the default code (model bench, signoff run of 13c00f8). The transistor read is the whole macro with the extracted column, two reads that change every bit of Q, and the access is the slower of them:
+Read access at the default code (model bench, signoff run of 7724f88). The transistor read is the whole macro with the extracted column, two reads that change every bit of Q, and the access is the slower of them:
 
 | Corner | Model (ns) | Transistors (ns) | Error (%) |
 |---|---|---|---|
-| tt | 1.243 | 1.243 | 0.0 |
-| ss_cold | 1.940 | 1.941 | 0.1 |
-| ff_hot | 0.935 | 0.935 | 0.0 |
-| sf_cold | 1.642 | 1.643 | 0.1 |
-| fs_hot | 1.570 | 1.571 | 0.1 |
+| tt | 1.576 | 1.577 | 0.1 |
+| ss_cold | 2.457 | 2.461 | 0.2 |
+| ff_hot | 1.171 | 1.172 | 0.1 |
+| sf_cold | 2.130 | 2.135 | 0.2 |
+| fs_hot | 1.985 | 1.988 | 0.1 |
 
-Bitline split at SAE for each code, the model's against the replica bench's transistors (mV, model / transistors, the same signoff run of 13c00f8):
+Bitline split at SAE for each code, the model's against the replica bench's transistors (mV, model / transistors, the same signoff run of 7724f88):
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 291 / 257 | 299 / 265 | 316 / 284 | 334 / 303 | 374 / 346 | 419 / 394 | 515 / 497 | 765 / 783 |
-| ss_cold | 294 / 251 | 300 / 259 | 317 / 280 | 334 / 300 | 374 / 347 | 419 / 397 | 515 / 515 | 774 / 861 |
-| ff_hot | 299 / 273 | 307 / 282 | 325 / 300 | 343 / 318 | 384 / 361 | 430 / 406 | 525 / 503 | 771 / 756 |
-| sf_cold | 351 / 315 | 356 / 322 | 375 / 345 | 390 / 364 | 436 / 424 | 481 / 484 | 586 / 627 | 850 / 1004 |
-| fs_hot | 213 / 179 | 221 / 187 | 234 / 201 | 249 / 216 | 280 / 247 | 316 / 283 | 392 / 358 | 595 / 560 |
+| tt | 798 / 182 | 806 / 191 | 826 / 214 | 845 / 235 | 891 / 287 | 941 / 343 | 1048 / 465 | 1326 / 800 |
+| ss_cold | 852 / 162 | 859 / 170 | 879 / 191 | 895 / 209 | 941 / 258 | 990 / 313 | 1097 / 438 | 1379 / 881 |
+| ff_hot | 776 / 226 | 784 / 236 | 806 / 264 | 825 / 288 | 872 / 344 | 923 / 405 | 1031 / 529 | 1305 / 843 |
+| sf_cold | 953 / 187 | 957 / 190 | 980 / 217 | 996 / 236 | 1054 / 305 | 1105 / 371 | 1224 / 545 | 1519 / 1078 |
+| fs_hot | 615 / 135 | 622 / 143 | 639 / 160 | 655 / 177 | 690 / 214 | 732 / 258 | 819 / 347 | 1049 / 586 |
 <!-- end generated model -->
 
 ## Trim code
@@ -207,25 +225,37 @@ the split at the latch nodes, which is what the latch resolves, beside the bitli
 from the replica bench on transistors.
 
 <!-- begin generated trim: scripts/datasheet.py, do not edit by hand -->
-Bitline split at SAE (mV), replica bench on transistors with the extracted column, read 10 after the supply ramp (signoff run of 13c00f8):
+Split at the latch nodes and on the bitlines (mV, latch / bitline), replica bench on transistors with the extracted column, read 10 after the supply ramp (signoff run of 7724f88). The latch split is taken where SAE reaches 30% of the supply and the tail begins to conduct, and it is what the latch resolves:
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 257 | 265 | 284 | 303 | 346 | 394 | 497 | 783 |
-| ss_cold | 251 | 259 | 280 | 300 | 347 | 397 | 515 | 861 |
-| ff_hot | 273 | 282 | 300 | 318 | 361 | 406 | 503 | 756 |
-| sf_cold | 315 | 322 | 345 | 364 | 424 | 484 | 627 | 1004 |
-| fs_hot | 179 | 187 | 201 | 216 | 247 | 283 | 358 | 560 |
+| tt | 158 / 182 | 166 / 191 | 185 / 214 | 203 / 235 | 245 / 287 | 291 / 343 | 386 / 465 | 593 / 800 |
+| ss_cold | 149 / 162 | 156 / 170 | 174 / 191 | 189 / 209 | 231 / 258 | 275 / 313 | 362 / 438 | 491 / 881 |
+| ff_hot | 179 / 226 | 187 / 236 | 207 / 264 | 226 / 288 | 268 / 344 | 314 / 405 | 408 / 529 | 629 / 843 |
+| sf_cold | 159 / 187 | 162 / 190 | 182 / 217 | 196 / 236 | 243 / 305 | 283 / 371 | 358 / 545 | 449 / 1078 |
+| fs_hot | 125 / 135 | 133 / 143 | 148 / 160 | 164 / 177 | 198 / 214 | 237 / 258 | 317 / 347 | 514 / 586 |
 
-Read access (ns) for each code, from the model (model bench, signoff run of 13c00f8):
+No code has a latch split under 72 mV at any corner, so the procedure bars none. The least latch split at code 0 is 125 mV (fs_hot), 10.4 offset sigmas at the 12 mV limit.
+
+Read swing for each code, the low bitline's lowest point below the supply in the same read (mV, replica bench, signoff run of 7724f88):
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.21 | 1.22 | 1.22 | 1.23 | 1.24 | 1.26 | 1.29 | 1.38 |
-| ss_cold | 1.90 | 1.90 | 1.91 | 1.92 | 1.94 | 1.97 | 2.01 | 2.14 |
-| ff_hot | 0.91 | 0.92 | 0.92 | 0.93 | 0.94 | 0.95 | 0.97 | 1.03 |
-| sf_cold | 1.61 | 1.61 | 1.62 | 1.63 | 1.64 | 1.66 | 1.69 | 1.78 |
-| fs_hot | 1.53 | 1.53 | 1.54 | 1.55 | 1.57 | 1.59 | 1.64 | 1.76 |
+| tt | 359 | 359 | 359 | 359 | 359 | 359 | 451 | 777 |
+| ss_cold | 257 | 257 | 257 | 257 | 266 | 324 | 454 | 883 |
+| ff_hot | 459 | 458 | 458 | 458 | 459 | 459 | 468 | 765 |
+| sf_cold | 250 | 250 | 250 | 250 | 313 | 381 | 552 | 1065 |
+| fs_hot | 342 | 342 | 342 | 342 | 342 | 342 | 342 | 576 |
+
+Read access (ns) for each code, from the model (model bench, signoff run of 7724f88):
+
+| Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.54 | 1.54 | 1.55 | 1.56 | 1.58 | 1.60 | 1.64 | 1.74 |
+| ss_cold | 2.40 | 2.41 | 2.42 | 2.44 | 2.46 | 2.49 | 2.55 | 2.70 |
+| ff_hot | 1.14 | 1.15 | 1.15 | 1.16 | 1.17 | 1.19 | 1.22 | 1.29 |
+| sf_cold | 2.09 | 2.09 | 2.10 | 2.11 | 2.13 | 2.15 | 2.19 | 2.31 |
+| fs_hot | 1.93 | 1.94 | 1.95 | 1.97 | 1.99 | 2.02 | 2.07 | 2.22 |
 <!-- end generated trim -->
 
 ![Bitline split at SAE against the trim code](datasheet_split_code.png)
@@ -273,7 +303,7 @@ the lowest code whose latch split is at least code 2's plus 36 mV.
 
 ## Layout
 
-The column is drawn under the kit's logic rules, 3.8 um wide and 84.5 um tall, and every figure
+The column is drawn under the kit's logic rules, 3.8 um wide and 87.6 um tall, and every figure
 above that names the extracted column simulated its C-only extraction (`doc/column_layout.rst`).
 The logic is placed and routed by the stock flow on its own (44.3 by 44.3 um, `doc/flow.md`).
 The row decoder and replica are not drawn, and nothing is assembled into a macro layout yet, so

@@ -122,6 +122,11 @@ commit gave the same figures, netlist and SPEF.
 Every other setup check has more than 15 ns of slack, because the paths that the macro's timing
 rests on are short against the 50 ns cycle.
 
+The table above is from the logic with three `dlygate4sd3_1` in the guard chain and a `buf_4` on
+`wr_en`. With three `clkdlybuf4s50_1` and a `buf_8` (the flow bench in the CI run of 7724f88)
+the flow gave 0.698 ns of setup slack and 0.655 ns of hold slack, 0
+routing violations and 3 delay cells.
+
 ## The routed netlist in the macro bench
 
 The macro and standby benches simulate the logic as the flow routed it. `make build` runs the flow

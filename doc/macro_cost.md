@@ -166,3 +166,17 @@ old solver settings on the same bench the branches came out within 0.31 % of the
 0.798, 0.405 and 1.399 pJ). The column periphery and the logic take three quarters of the energy,
 and the replica's share is larger than the plan's 0.3 pJ for RBL and the SAE line, because the
 replica's driver charges SAE across all 16 columns.
+
+## With the read's early end and the longer idle pull-ups
+
+In the CI run of 7724f88 the macro bench took 788 s at tt, 847 s at ss_cold, 748 s at ff_hot,
+983 s at sf_cold and 740 s at fs_hot, each on one thread with six macro-sized runs beside each
+other, against 446 to 548 s before (the times are from the run folders' files, start of the deck
+to the end of its log). The deck now holds the kill nfets on every wordline and replica group
+line, the stop path with its copies in the decoder, a six-finger isolation driver and the write
+hold in every column, and its time points were not counted or compared, so which of these costs
+the most was not found. The CI run of 7724f88 on a clean clone took 45.8 minutes of wall time on
+8 cores (the simulation rows 1816 s, the planted faults 772 s), past the 30-minute aim, against
+about 25 minutes before. The crossings were run on the same machine during its last 11 minutes,
+which slowed the faults: an earlier full run of the same design took 1506 s and 480 s for them.
+The macro bench is the critical path, with the planted faults after it.
