@@ -45,6 +45,27 @@ def kit_cells():
     return pdk / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
+def kit_rest(netlist, folder):
+    """The kit's plain cell library less every cell that signoff's netlist defines.
+
+    The routed logic's cells reach this bench as C-only extractions of the kit's layouts in
+    $SIGNOFF_NETLIST, so the plain library supplies only the bench's own drivers and loads.
+    """
+    defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", netlist, re.M | re.I)}
+    kept, keep = [], True
+    for line in kit_cells().read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            keep = words[1].lower() not in defined
+        if keep:
+            kept.append(line)
+        if words and words[0].lower() == ".ends":
+            keep = True
+    path = folder / "kit_rest.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
 def kit_verilog():
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     folder = pdk / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
@@ -120,7 +141,7 @@ def measure():
     for path in (CTRL_NETLIST, MACRO_TOP, kit_cells()):
         if not path.is_file():
             raise BenchError(f"{path} is missing (make build)")
-    blocks = [header, netlist_path, kit_cells()]
+    blocks = [header, netlist_path, kit_rest(netlist, folder)]
     figures = {}
 
     # The transistor read needs nothing from the block runs, so it runs beside them, each on one
