@@ -24,7 +24,7 @@ xin_pre_n pre_n_src 0 0 vbench vbench pre_n sky130_fd_sc_hd__buf_2
 xin_q_clr_n q_clr_n_src 0 0 vbench vbench q_clr_n sky130_fd_sc_hd__buf_2
 
 * SAE and isolation from the replica's own driver stages (spice/ocarina_replica.sp: two stages of
-* four fingers to SAE, and the isolation input inverter and nand fingers with their write input
+* two fingers to SAE, and the isolation input inverter and nand fingers with their write input
 * high, as in a read), all from the end of the sense wait, here the buffered det, into the other
 * 15 columns' share of their lines, lumped as in the replica bench, so that their edges are the
 * macro's
@@ -33,19 +33,11 @@ xdrv1_f0_p det_b det vbench vbench sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 xdrv1_f0_n det_b det 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdrv1_f1_p det_b det vbench vbench sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xdrv1_f1_n det_b det 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdrv1_f2_p det_b det vbench vbench sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xdrv1_f2_n det_b det 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdrv1_f3_p det_b det vbench vbench sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xdrv1_f3_n det_b det 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdrv2_f0_p sae det_b vbench vbench sky130_fd_pr__pfet_01v8 w=7.62 l=0.18 ad=2.21 as=2.21 pd=15.82 ps=15.82
 xdrv2_f0_n sae det_b 0 0 sky130_fd_pr__nfet_01v8 w=3.81 l=0.15 ad=1.105 as=1.105 pd=8.2 ps=8.2
 xdrv2_f1_p sae det_b vbench vbench sky130_fd_pr__pfet_01v8 w=7.62 l=0.18 ad=2.21 as=2.21 pd=15.82 ps=15.82
 xdrv2_f1_n sae det_b 0 0 sky130_fd_pr__nfet_01v8 w=3.81 l=0.15 ad=1.105 as=1.105 pd=8.2 ps=8.2
-xdrv2_f2_p sae det_b vbench vbench sky130_fd_pr__pfet_01v8 w=7.62 l=0.18 ad=2.21 as=2.21 pd=15.82 ps=15.82
-xdrv2_f2_n sae det_b 0 0 sky130_fd_pr__nfet_01v8 w=3.81 l=0.15 ad=1.105 as=1.105 pd=8.2 ps=8.2
-xdrv2_f3_p sae det_b vbench vbench sky130_fd_pr__pfet_01v8 w=7.62 l=0.18 ad=2.21 as=2.21 pd=15.82 ps=15.82
-xdrv2_f3_n sae det_b 0 0 sky130_fd_pr__nfet_01v8 w=3.81 l=0.15 ad=1.105 as=1.105 pd=8.2 ps=8.2
-xiso_in_p det_n det vbench vbench sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xiso_in_p det_n det vbench vbench sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
 xiso_in_n det_n det 0 0 sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
 xiso_f0_p0 iso det_n vbench vbench sky130_fd_pr__pfet_01v8 w=7.62 l=0.18 ad=2.21 as=2.21 pd=15.82 ps=15.82
 xiso_f0_p1 iso vbench vbench vbench sky130_fd_pr__pfet_01v8 w=7.62 l=0.18 ad=2.21 as=2.21 pd=15.82 ps=15.82
@@ -59,18 +51,6 @@ xiso_f2_p0 iso det_n vbench vbench sky130_fd_pr__pfet_01v8 w=7.62 l=0.18 ad=2.21
 xiso_f2_p1 iso vbench vbench vbench sky130_fd_pr__pfet_01v8 w=7.62 l=0.18 ad=2.21 as=2.21 pd=15.82 ps=15.82
 xiso_f2_n0 iso det_n iso_m2 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xiso_f2_n1 iso_m2 vbench 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xiso_f3_p0 iso det_n vbench vbench sky130_fd_pr__pfet_01v8 w=7.62 l=0.18 ad=2.21 as=2.21 pd=15.82 ps=15.82
-xiso_f3_p1 iso vbench vbench vbench sky130_fd_pr__pfet_01v8 w=7.62 l=0.18 ad=2.21 as=2.21 pd=15.82 ps=15.82
-xiso_f3_n0 iso det_n iso_m3 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xiso_f3_n1 iso_m3 vbench 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xiso_f4_p0 iso det_n vbench vbench sky130_fd_pr__pfet_01v8 w=7.62 l=0.18 ad=2.21 as=2.21 pd=15.82 ps=15.82
-xiso_f4_p1 iso vbench vbench vbench sky130_fd_pr__pfet_01v8 w=7.62 l=0.18 ad=2.21 as=2.21 pd=15.82 ps=15.82
-xiso_f4_n0 iso det_n iso_m4 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xiso_f4_n1 iso_m4 vbench 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xiso_f5_p0 iso det_n vbench vbench sky130_fd_pr__pfet_01v8 w=7.62 l=0.18 ad=2.21 as=2.21 pd=15.82 ps=15.82
-xiso_f5_p1 iso vbench vbench vbench sky130_fd_pr__pfet_01v8 w=7.62 l=0.18 ad=2.21 as=2.21 pd=15.82 ps=15.82
-xiso_f5_n0 iso det_n iso_m5 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xiso_f5_n1 iso_m5 vbench 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xiso_lump vdd iso vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 ad=14.6 as=14.6 pd=101.38 ps=101.38
 xsae_dout_p vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78
 xsae_tail 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58

@@ -6,7 +6,8 @@ locked limits and working failing cases through them by hand. A second reading o
 cases S1 to S4. After the first cut was built and measured, a second round started from its
 measured faults (R9 to R12) and a fresh reading of the revised plan with the first cut's netlists
 and results (R13 to R17). A third round read the built design at 41d419a and its CI run's
-waveforms, for power in a read, a held write and at rest (R20 to R26, R35 and R37 to R39). R9
+waveforms, for power in a read, a held write and at rest (R20 to R26, R35 and R37 to R39), and R40
+after the logic's kit cells were simulated with their layout parasitics. R9
 replaces the fix first given for R3. Each finding below was fixed in
 the plan or the design, and the last column names the project's own test or run that now covers
 it. Where nothing covers it yet, the column says so, and the item stands in ``signoff/pending``.
@@ -291,7 +292,14 @@ it. Where nothing covers it yet, the column says so, and the item stands in ``si
      - Deselected at ss_cold the macro drew 117 nA against 3.3 nA for its array.
      - medium
      - A static path, not settling: each ``dlygate4sd3_1`` holds an off 0.42/0.5 hvt pfet whose
-       ss model bin has a negative Dsub and leaked 37.8 nA when cold. The chain is now three
+       ss model bin has a negative Dsub and leaked 37.8 nA when cold. The chain is now of
        ``clkdlybuf4s50_1``. The standby bench takes its figures from 500 to 600 ns and prints the
        change from 300 to 400 ns.
      - standby bench at every corner (``macro_standby_na``, ``macro_standby_change_na``).
+   * - R40
+     - With the logic's kit cells extracted, the supply current at tt was 87 uA and least-phase
+       reads failed at ss_cold.
+     - high
+     - Every bench takes the extracted cells; the write wordline waits for ``wr_en``; smaller
+       drivers; two delay cells.
+     - macro bench ``supply_current_ua``; phases bench at every corner.

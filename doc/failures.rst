@@ -538,10 +538,13 @@ written pulls the undriven bitline, which floats with precharge off, down throug
 device until it flips, and it does so even with an ideal 50 ps wordline edge. In the first merged
 column the hold devices on ``wr_en`` delayed the write drivers by about 150 ps behind the wordline,
 so the cell was read for that long before it was written, the droop reached 1.2 V and the supply
-current at tt rose to 80.5 uA against 80. ``wr_en`` is now driven by a ``buf_8``, which
-brought the droop to 363 to 654 mV and the supply current at tt to 78.3 uA. The droop row
-stands in ``signoff/pending``: holding the undriven bitline within 100 mV while a cell sinks its
-read current needs a pull-up of about 1 kOhm on it for the whole write.
+current at tt rose to 80.5 uA against 80. ``wr_en`` was then driven by a ``buf_8``, which
+brought the droop to 363 to 654 mV and the supply current at tt to 78.3 uA, both with the
+logic's kit cells from their plain netlists. With the kit cells extracted the droop was 670 mV at
+tt and about 950 mV at ss_cold and ff_hot. The wordline of a write now waits for ``wr_en``, so the
+driven bitline is already falling when the cell opens: 306 to 436 mV. The droop row stands in
+``signoff/pending``: holding the undriven bitline within 100 mV while a cell sinks its read
+current needs a pull-up of about 1 kOhm on it for the whole write.
 
 Charge sharing after a read
 ---------------------------
@@ -578,3 +581,31 @@ The precharge pair and equalize were first widened to 1.26 um, which restored a 
 bitline in 0.59 ns but loaded ``pre_n`` and, through a later write start, cost array energy. They
 are 0.84/0.18, which restores it to within 50 mV of the supply in 0.85 ns at ss_cold and 0.81 ns at
 sf_cold with ``iso`` open.
+
+Logic energy with the kit cells' own parasitics
+-----------------------------------------------
+
+The benches took the routed logic's kit cells from the kit's plain netlists, which carry only
+widths and lengths. With C-only extractions of the cells' layouts the supply current at tt was
+86.97 uA against 80 (logic 2.61 pJ a cycle, 1.88 pJ before), and at ss_cold the three delay
+cells brought precharge back so late that ``iso`` reopened just ahead of the next edge: a read
+after a read of opposite data returned the old data (phases bench, 64 of 96 bits). Per-node
+supply meters on a scratch copy of the macro deck at tt then showed where the energy went:
+``iso`` 0.57 pJ a cycle, the ``pre_n`` and ``wr_en`` buffers 0.39 and 0.34, the input latches'
+gate 0.27, SAE 0.29, the three replica group lines 0.25, the undriven bitlines' droop in every
+write about 0.4. Attempts, each on that scratch deck at tt:
+
+- two delay cells, the latch gate an ``or2_2`` and the 16 data latches on a gate of their own
+  held shut by WEN: 86.4 uA. The data latches' energy follows D and Q, not their clock, and the
+  new gate cost what it saved, so that gate was left out.
+- the ``iso`` driver cut to four fingers with stronger input pull-ups: 85.3 uA.
+- the wordline of a write waiting for ``wr_en``: 84.1 uA, with the droop at tt down from 670 to
+  about 390 mV. Then two SAE fingers and a ``buf_4`` on ``pre_n``: 82.4 uA; a ``buf_4`` on
+  ``wr_en``, three ``iso`` fingers: 80.9 uA. One delay cell gave 80.3 uA but raised the worst
+  droop from 310 to 429 mV and cut the precharge trail margin to 376 ps, so the chain stays at
+  two.
+- the replica group lines at half a wordline's scale, driver, kill device, load and route
+  together, so that their edges keep a wordline's: 78.2 uA in the full run.
+
+An ``or2_1`` for the latch gate closed the input latches too late for the flow's hold repair
+(RSZ-3009 on A[0]); the latch gate is an ``or2_2``.

@@ -1,7 +1,7 @@
 // Sequencing logic of the ocarina-latch macro. A rising CLK with the latched chip enable active
-// turns precharge off and raises wl_en, plus wr_en in a write. In a read, SAE from the replica
-// sets a done flop that drops wl_en, and the flop clears while CLK is low. Precharge comes back
-// only after a delay chain has seen act fall, and the input latches stay closed until then.
+// turns precharge off and raises wl_en, in a write only once wr_en is up. In a read, SAE from the
+// replica sets a done flop that drops wl_en, and the flop clears while CLK is low. Precharge comes
+// back only after a delay chain has seen act fall, and the input latches stay closed until then.
 
 module ocarina_ctrl (
     input  logic        CLK,
@@ -21,22 +21,25 @@ module ocarina_ctrl (
 );
 
     (* keep *) logic act;
-    (* keep *) logic [1:0] act_chain;
+    (* keep *) logic act_chain;
     (* keep *) logic act_dly;
     logic gate_n;
     logic sel;
     logic rd;
     logic done;
     logic read_stop_n;
+    logic access_go;
     logic pre_n_int;
     logic wr_en_int;
     logic wr_request;
     logic rd_en_int;
 
     // Input latches
-    // The gate drives 22 latches, so it gets a strong OR rather than whatever synthesis picks.
+    // The gate drives 22 latches and about 20 fF of route. It is an or2_2, named so that synthesis
+    // keeps it: an or2_1 closed the latches too late for the 1 ns input hold in the flow's timing,
+    // and an or2_4's own load cost energy in every cycle.
     (* keep, dont_touch = "true" *)
-    sky130_fd_sc_hd__or2_4 latch_gate (.A(CLK), .B(act_dly), .X(gate_n));
+    sky130_fd_sc_hd__or2_2 latch_gate (.A(CLK), .B(act_dly), .X(gate_n));
 
     // CEN is inverted ahead of its latch so that reset, which clears every latch, clears sel.
     (* keep, dont_touch = "true" *)
@@ -58,19 +61,19 @@ module ocarina_ctrl (
     // Access and its delayed copy
     assign act = CLK & sel;
 
-    // Three clkdlybuf4s50_1 give about 1.1 ns rising and 0.95 ns falling at tt in SPICE.
     // Precharge must stay off until the wordline and write drivers are off, so this chain is
-    // the guard and must never be optimised away. dlygate4sd3_1 has the same delay, but its
-    // 0.42/0.5 hvt pull-ups fall in a model bin with negative ss parameters, where each cell
-    // leaked 38 nA at ss -20 C.
+    // the guard and must never be optimised away. Two clkdlybuf4s50_1, each about 0.85 ns
+    // falling at ss_cold with the cells' own parasitics, bring the precharge back 0.59 to 1.34 ns
+    // after the last wordline or write driver turns off (macro bench), and early enough in the
+    // least CLK low for the bitlines and latch nodes to recover before the next edge; with a
+    // third cell a read after an opposite read failed at ss_cold. dlygate4sd3_1 has the same delay, but its 0.42/0.5
+    // hvt pull-ups fall in a model bin with negative ss parameters, where each cell leaked 38 nA
+    // at ss -20 C.
     (* keep, dont_touch = "true" *)
-    sky130_fd_sc_hd__clkdlybuf4s50_1 delay_0 (.A(act), .X(act_chain[0]));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 delay_0 (.A(act), .X(act_chain));
 
     (* keep, dont_touch = "true" *)
-    sky130_fd_sc_hd__clkdlybuf4s50_1 delay_1 (.A(act_chain[0]), .X(act_chain[1]));
-
-    (* keep, dont_touch = "true" *)
-    sky130_fd_sc_hd__clkdlybuf4s50_1 delay_2 (.A(act_chain[1]), .X(act_dly));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 delay_1 (.A(act_chain), .X(act_dly));
 
     // Read done flop
     (* keep, dont_touch = "true" *)
@@ -79,9 +82,16 @@ module ocarina_ctrl (
     assign read_stop_n = ~(rd & done);
 
     // Wordline enable
-    // The CLK pin drives this gate directly, so no clock buffer sits in the read access path.
+    // The CLK pin drives this gate directly, so no clock buffer sits in the read access path. In
+    // a write the wordline waits for wr_en, so the driven bitline is already falling when the
+    // cell opens. A wordline that rose with wr_en let the cell pull the undriven bitline down by
+    // 670 mV at tt before it flipped, and restoring that charge in all 16 columns was about
+    // 0.4 pJ of every write.
     (* keep, dont_touch = "true" *)
-    sky130_fd_sc_hd__and3_2 wordline_gate (.A(CLK), .B(sel), .C(read_stop_n), .X(wl_en));
+    sky130_fd_sc_hd__or2_1 access_go_gate (.A(rd), .B(wr_en), .X(access_go));
+
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__and4_2 wordline_gate (.A(CLK), .B(sel), .C(read_stop_n), .D(access_go), .X(wl_en));
 
     // Other enables
     assign pre_n_int = act | act_dly;
@@ -94,13 +104,15 @@ module ocarina_ctrl (
     assign rd_en_int = sel & rd;
 
     // Output drivers
+    // pre_n and wr_en each carry about 90 to 140 fF of the 16 columns' gates. A buf_4 drives
+    // either: pre_n still turns the precharge off well ahead of the wordline, and in a write the
+    // wordline waits for wr_en, so its edge sets no margin. A buf_8's own load added about
+    // 0.1 pJ a cycle.
     (* keep, dont_touch = "true" *)
-    sky130_fd_sc_hd__buf_8 pre_n_driver (.A(pre_n_int), .X(pre_n));
+    sky130_fd_sc_hd__buf_4 pre_n_driver (.A(pre_n_int), .X(pre_n));
 
-    // wr_en carries every column's write driver and latch-node hold, so it gets a buf_8 to keep
-    // the write drivers ahead of the wordline.
     (* keep, dont_touch = "true" *)
-    sky130_fd_sc_hd__buf_8 wr_en_driver (.A(wr_en_int), .X(wr_en));
+    sky130_fd_sc_hd__buf_4 wr_en_driver (.A(wr_en_int), .X(wr_en));
 
     (* keep, dont_touch = "true" *)
     sky130_fd_sc_hd__buf_2 rd_en_driver (.A(rd_en_int), .X(rd_en));

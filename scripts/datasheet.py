@@ -189,15 +189,27 @@ def corner_supplies(limits=Path(__file__).resolve().parent.parent / "signoff" / 
         raise DatasheetError(f"{limits}: no corner supplies ({error})") from None
 
 
+def row_limit(name, key, limits=Path(__file__).resolve().parent.parent / "signoff" / "ocarina.limits.toml"):
+    """A locked row's bound, min or max."""
+    try:
+        rows = tomllib.loads(limits.read_text())["spec"]
+        return float(next(row[key] for row in rows if row["name"] == name))
+    except (OSError, KeyError, TypeError, ValueError, StopIteration, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{limits}: no {key} for row {name} ({error})") from None
+
+
 def timing_block(spec, commit):
     vdd = corner_supplies()
     bench_rows = []
+    short = []
     for corner in CORNERS:
         run = bench_figures(spec, "phases", corner)
         bits = figure(run, "phases_bits_correct", corner)
         read = figure(run, "phases_bits_read", corner)
         lowest = figure(run, "bitline_edge_min_mv", corner)
         restore = f"{figure(run, 'restore_max_ns', corner):.2f}" if "restore_max_ns" in run else "none timed"
+        if bits < read:
+            short.append(corner)
         bench_rows.append([corner, f"{bits:.0f} of {read:.0f}", f"{vdd[corner] * 1e3 - lowest:.0f}", restore,
                            f"{figure(run, 'restore_unfinished', corner):.0f}"])
     model_rows = []
@@ -206,9 +218,17 @@ def timing_block(spec, commit):
         read_default, write_high, low = clock_phases(table, DEFAULT_CODE)
         read_slowest = clock_phases(table, max(CODES))[0]
         model_rows.append([corner] + [f"{value:.2f}" for value in (read_default, read_slowest, write_high, low)])
+    if short:
+        limits = (f"CLK must stay high for at least {phases.CLOCK_HIGH_NS:.1f} ns and low for at least "
+                  f"{phases.CLOCK_LOW_NS:.1f} ns, except at {' and '.join(short)}: there the phases bench read "
+                  "bits wrongly at exactly those times, so no least high and low time is stated for "
+                  f"{'that corner' if len(short) == 1 else 'those corners'}; the macro bench's 25 ns phases "
+                  "hold at every corner.")
+    else:
+        limits = (f"CLK must stay high for at least {phases.CLOCK_HIGH_NS:.1f} ns and low for at least "
+                  f"{phases.CLOCK_LOW_NS:.1f} ns, over the whole supply, temperature and process range.")
     return "\n\n".join([
-        f"CLK must stay high for at least {phases.CLOCK_HIGH_NS:.1f} ns and low for at least "
-        f"{phases.CLOCK_LOW_NS:.1f} ns, over the whole supply, temperature and process range. The phases "
+        limits + " The phases "
         "bench runs the whole macro with the extracted column at exactly those times at each corner: "
         "an idle cycle, writes of both data into two words, a read after a write, and reads after "
         "reads of opposite data in the same columns. The lowest bitline is the lower of bl and blb "
@@ -216,7 +236,8 @@ def timing_block(spec, commit):
         f"to the lowest bitline coming within 50 mV of the supply (signoff run of {commit}):",
         markdown_table(["Corner", "Bits correct", "Lowest bitline at an edge, below the supply (mV)",
                         "Longest restore (ns)", "Accesses not restored by the next edge"], bench_rows),
-        "A read needs CLK high until SAE has risen, and a write until the cell has flipped. CLK low must "
+        "A read needs CLK high until SAE has risen, and a write until the cell has flipped; in a write "
+        "the wordline waits for wr_en, which the model's sums below leave out. CLK low must "
         "bring precharge back through the logic's delay chain, restore the bitlines and the replica "
         "bitline, and let SAE fall before the next rising edge. The sums of the model's table below, "
         f"from the model bench's block runs (signoff run of {commit}), show how much of each phase "
@@ -242,7 +263,8 @@ def transistor_block(spec, rows, commit):
         energy.append([corner] + [f"{figure(macro, f'energy_{block}_pj', corner):.2f}" for block in (
             "array", "columns", "replica", "rowdec", "logic", "total")])
     return "\n\n".join([
-        "The whole macro on transistors with the extracted column (macro bench, signoff run of "
+        "The whole macro on transistors with the extracted column and the logic's kit cells "
+        "extracted from the kit's layouts (macro bench, signoff run of "
         f"{commit}), at the default code and 20 MHz. The read access is the worst of the 32 reads "
         "of the pattern, from CLK to Q at half the supply, and the split is the worst column's "
         "bitline split at SAE. The stage delays are those of that read. The read swing is the low "
@@ -256,10 +278,21 @@ def transistor_block(spec, rows, commit):
                         "Write droop (mV)", "Supply current (uA)"], access),
         "Energy a cycle by supply branch, averaged over the same alternating reads and writes (pJ). "
         "The columns' branch holds the precharge, write drivers, sense and output latches, and the "
-        "array's the cells.",
+        "array's the cells. The logic's branch includes its kit cells' own junctions and wiring."
+        + supply_current_note(spec),
         markdown_table(["Corner", "Array", "Columns", "Replica", "Row decoder", "Logic", "Total"], energy),
         standby_text(spec, commit),
     ])
+
+
+def supply_current_note(spec):
+    """A sentence on the supply-current row where it is missed at tt, else nothing."""
+    current = figure(bench_figures(spec, "macro", "tt"), "supply_current_ua", "tt")
+    limit = row_limit("supply_current", "max")
+    if current <= limit:
+        return ""
+    return (f" At tt the supply current, {current:.1f} uA, is above the specification's "
+            f"{limit:.0f} uA; the miss is listed in signoff/pending as ocarina:spec:supply_current.")
 
 
 def standby_text(spec, commit):

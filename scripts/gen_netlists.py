@@ -41,7 +41,9 @@ CELL_PFET_L = 0.25
 # width because it now drives the wordline stop and the sense wait as well as the sae driver.
 # Widths, then the pull-up's length.
 DETECTOR = (0.84, 3.36, SENSE_PFET_L)
-SAE_FINGERS = 4
+# Two fingers drive SAE. Four drew 0.4 pJ a read cycle more on sae and det_b for about 40 ps less
+# read access at tt, and the later SAE widens the isolation's lead and the latch split.
+SAE_FINGERS = 2
 SAE_STAGES = [(0.42, 0.84, 0.15), (3.81, 7.62, SENSE_PFET_L)]
 
 # Sense wait. SAE and iso follow det through two more inverters than the wordline stop does, so
@@ -61,7 +63,7 @@ KILL_NFET = 2.52
 # kill line driver, row decoder and replica, each in proportion to its lines
 KILL_DRIVER = (0.84, 7.62, SENSE_PFET_L)
 KILL_FINGERS = 2
-REPLICA_KILL_DRIVER = (0.42, 3.81, SENSE_PFET_L)
+REPLICA_KILL_DRIVER = (0.42, 1.9, SENSE_PFET_L)
 
 # A wordline's rising edge waits for a copy of the stop path, an inverter loaded as stop_n is and one
 # finger of the kill line driver, the second loaded with COPY_FANOUT times that finger's share of
@@ -80,10 +82,15 @@ GATE_FF_PER_UM = 1.28
 # because pre_n leads wr_en in every access: iso = det or (pre_n and not rd_en). det reaches it
 # through an inverter of its own, skewed to the nfet, and ISO_FINGERS nand fingers drive the 16
 # columns' isolation gates, so iso is at 90% by the time SAE is at 50%. iso falls only once the
-# precharge is back on, so its nfets are small.
-ISO_INPUT = (5.04, 1.26)
-ISO_WRITE_TERM = (5.04, 0.84, SENSE_PFET_L)
-ISO_FINGERS = 6
+# precharge is back on, so its nfets are small. The 16 columns' isolation gates are most of the
+# load, about 130 fF, and iso switches in every access, so the fingers are as few as keep the lead
+# over SAE: three, where six drew about 0.2 pJ a cycle more on iso, det_n and wr_term_n. The
+# pull-ups of det_n and wr_term_n are 2.52 um so that iso's falling edge, which waits for det to
+# fall after the replica bitline is restored, leaves the latch nodes time to recover in the least
+# CLK low.
+ISO_INPUT = (5.04, 2.52)
+ISO_WRITE_TERM = (5.04, 2.52, SENSE_PFET_L)
+ISO_FINGERS = 3
 ISO_NAND = (1.26, 7.62, SENSE_PFET_L)
 SAE_ROUTE_UM = 20.0
 
@@ -92,9 +99,12 @@ SAE_ROUTE_UM = 20.0
 COLUMN_WORDLINE_FF = 1.21
 
 # Replica wordline groups: the always-on cell, then the groups of TRIM bits 0, 1 and 2. Each
-# group has a row gate, driver and line load equal to a wordline's, so every group switches with
-# a wordline's delay and edge whatever its size.
+# group is a wordline scaled by REPLICA_LINE_SCALE: its row gate, driver, kill device, cells'
+# access gates and route are that share of a wordline's, so every group switches with a
+# wordline's delay and edge whatever its size. At full scale the three groups of the default code
+# drew 0.25 pJ a cycle at tt; half scale keeps the edges and halves that.
 REPLICA_GROUPS = [("rwl", "vdd", 1), ("rwl1", "en1", 1), ("rwl2", "en2", 2), ("rwl4", "en4", 4)]
+REPLICA_LINE_SCALE = 0.5
 LOAD_CELLS = 8
 
 PREDECODE_INV = (0.84, 1.68, DRIVER_PFET_L)
@@ -129,6 +139,11 @@ def nand(name, out, inputs, wn, wp, lp=0.15):
         lines.append(mos(f"{name}_n{index}", above, node, below, "vss", NFET, wn))
         above = below
     return lines
+
+
+def scaled(width):
+    """A wordline device's width on a replica group line, on the 10 nm grid."""
+    return round(width * REPLICA_LINE_SCALE, 2)
 
 
 def capacitor(name, node, femtofarads):
@@ -185,10 +200,12 @@ def replica():
     lines += ["", "* group wordlines, each gated by its enable through a row gate and wordline driver, and ended",
               "* by the kill line and stop_n as a wordline is"]
     lines += inverter("xkill", "kill", "stop_n", *REPLICA_KILL_DRIVER)
+    row_gate = (scaled(ROW_NAND[0]), scaled(ROW_NAND[1]), ROW_NAND[2])
     for line, enable, _ in REPLICA_GROUPS:
-        lines += nand(f"x{line}_gate", f"{line}_n", ["rsel", enable, "stop_n"], *ROW_NAND)
-        lines += inverter(f"x{line}_drv", line, f"{line}_n", WORDLINE_NFET, WORDLINE_PFET, DRIVER_PFET_L)
-        lines.append(mos(f"x{line}_kill", line, "kill", "vss", "vss", NFET, KILL_NFET))
+        lines += nand(f"x{line}_gate", f"{line}_n", ["rsel", enable, "stop_n"], *row_gate)
+        lines += inverter(f"x{line}_drv", line, f"{line}_n", scaled(WORDLINE_NFET), scaled(WORDLINE_PFET),
+                          DRIVER_PFET_L)
+        lines.append(mos(f"x{line}_kill", line, "kill", "vss", "vss", NFET, scaled(KILL_NFET)))
 
     lines += ["", "* replica cells, then the load cells with their access held off"]
     index = 0
@@ -203,10 +220,10 @@ def replica():
     lines += ["", "* the rest of a wordline's load on each group line, access gates with their channels at",
               "* vss and vdda as in a row of cells, and a wordline's route"]
     for line, _, cells in REPLICA_GROUPS:
-        width = round((COLUMNS - cells) * 0.42, 2)
+        width = round((COLUMNS * REPLICA_LINE_SCALE - cells) * 0.42, 2)
         lines += [mos(f"x{line}_low", "vss", line, "vss", "vss", NFET, width, 0.18),
                   mos(f"x{line}_high", "vdda", line, "vdda", "vss", NFET, width, 0.18),
-                  capacitor(f"c{line}", line, COLUMNS * COLUMN_WORDLINE_FF)]
+                  capacitor(f"c{line}", line, COLUMNS * COLUMN_WORDLINE_FF * REPLICA_LINE_SCALE)]
 
     lines += ["", "* rbl load, access drains and route of the bitline's kind"]
     lines += [mos(f"xload{index}", "rbl", "vss", "vss", "vss", NFET, 0.42, 0.18) for index in range(REPLICA_EXTRA_DRAINS)]
@@ -255,7 +272,7 @@ def rowdec():
 
     # each pb line is driven through a copy of the stop path and its load
     row_gate = sum(ROW_NAND[:2])
-    stop_load = ((len(REPLICA_GROUPS) + ROWS) * row_gate + KILL_FINGERS * sum(KILL_DRIVER[:2])
+    stop_load = ((len(REPLICA_GROUPS) * REPLICA_LINE_SCALE + ROWS) * row_gate + KILL_FINGERS * sum(KILL_DRIVER[:2])
                  + sum(REPLICA_KILL_DRIVER[:2]) + WIRE_FF_PER_UM * (ROWS * CELL_HEIGHT_UM + SAE_ROUTE_UM) / GATE_FF_PER_UM)
     kill_load = (ROWS * KILL_NFET + WIRE_FF_PER_UM * ROWS * CELL_HEIGHT_UM / GATE_FF_PER_UM) / KILL_FINGERS
     copy_input_load = stop_load * sum(COPY_INPUT) / sum(STOP_DRIVER) - sum(KILL_DRIVER[:2])
@@ -269,7 +286,8 @@ def rowdec():
         lines += inverter(f"xpb{code}_inv", f"pb{code}_a", f"pb{code}_n", *PREDECODE_INV)
         lines += inverter(f"xpb{code}_copy1", f"pb{code}_b", f"pb{code}_a", *COPY_INPUT)
         lines += inverter(f"xpb{code}_copy2", f"pb{code}", f"pb{code}_b", *KILL_DRIVER)
-        loads = [(f"xpb{code}_a_load", f"pb{code}_a", (4 * ROW_NAND[0] - COPY_INPUT[0], 4 * ROW_NAND[1] - COPY_INPUT[1])),
+        loads = [(f"xpb{code}_a_load", f"pb{code}_a", (4 * scaled(ROW_NAND[0]) - COPY_INPUT[0],
+                                                         4 * scaled(ROW_NAND[1]) - COPY_INPUT[1])),
                  (f"xpb{code}_b_load", f"pb{code}_b", (copy_input_load, 0)),
                  (f"xpb{code}_load", f"pb{code}", (copy_load, 0))]
         for name, node, widths in loads:

@@ -35,8 +35,8 @@ opt_clean -purge
 # Check
 check -assert
 select -assert-none {ocarina_ctrl/t:$*}
-select -assert-count 3 ocarina_ctrl/t:sky130_fd_sc_hd__clkdlybuf4s50_1
-select -assert-count 1 ocarina_ctrl/wordline_gate ocarina_ctrl/t:sky130_fd_sc_hd__and3_2 %i
+select -assert-count 2 ocarina_ctrl/t:sky130_fd_sc_hd__clkdlybuf4s50_1
+select -assert-count 1 ocarina_ctrl/wordline_gate ocarina_ctrl/t:sky130_fd_sc_hd__and4_2 %i
 tee -o $out_dir/ocarina_ctrl.stat stat -liberty $liberty
 
 # Write

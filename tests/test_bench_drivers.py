@@ -7,7 +7,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 STAGE = re.compile(r"^(xdrv1_f\d_[pn]|xdrv2_f\d_[pn]|xiso_in_[pn]|xiso_f\d_[pn]\d) ")
-ISO_FINGERS = 6
+SAE_FINGERS = 2
+ISO_FINGERS = 3
 # replica node -> offset bench node
 NODES = {"vdd": "vbench", "vss": "0", "wr_term_n": "vbench", "det_late": "det"} | {f"xiso_f{finger}_m0": f"iso_m{finger}" for finger in range(ISO_FINGERS)}
 
@@ -26,5 +27,5 @@ def stages(path, nodes=None):
 def test_offset_bench_drivers_are_the_replicas():
     replica = stages("spice/ocarina_replica.sp", NODES)
     bench = stages("benches/offset.sp")
-    assert len(replica) == 4 * 2 * 2 + 2 + 4 * ISO_FINGERS
+    assert len(replica) == SAE_FINGERS * 2 * 2 + 2 + 4 * ISO_FINGERS
     assert bench == replica

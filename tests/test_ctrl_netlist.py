@@ -71,20 +71,20 @@ def test_header_and_ports(netlist):
 def test_delay_chain_survives(netlist):
     _, instances = netlist
     chain = {name: pins for name, (cell, pins) in instances.items() if cell == "sky130_fd_sc_hd__clkdlybuf4s50_1"}
-    assert len(chain) == 3
+    assert len(chain) == 2
 
     # walk from act to act_dly through the chain (pins A VGND VNB VPB VPWR X)
     drivers = {pins[0]: pins[-1] for pins in chain.values()}
     node, steps = "act", 0
     while node in drivers:
         node, steps = drivers[node], steps + 1
-    assert (node, steps) == ("act_dly", 3)
+    assert (node, steps) == ("act_dly", 2)
 
 
 def test_clk_drives_wordline_gate(netlist):
     _, instances = netlist
     cell, pins = instances["xwordline_gate"]
-    assert cell == "sky130_fd_sc_hd__and3_2"
+    assert cell == "sky130_fd_sc_hd__and4_2"
     assert pins[0] == "CLK"
     assert pins[-1] == "WL_EN"
     drivers = [name for name, (_, other) in instances.items() if other[-1] == "WL_EN"]

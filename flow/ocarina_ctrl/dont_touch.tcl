@@ -7,7 +7,7 @@ foreach inst [[ord::get_db_block] getInsts] {
 }
 puts "ocarina_ctrl: $kept instances dont_touch"
 
-foreach name {delay_0 delay_1 delay_2} {
+foreach name {delay_0 delay_1} {
   set inst [[ord::get_db_block] findInst $name]
   if { $inst == "NULL" || ![$inst isDoNotTouch] } {
     error "ocarina_ctrl: $name is missing or not dont_touch after synthesis"

@@ -188,7 +188,9 @@ def replica_table(waves, vdd, plan):
 # Logic block run
 
 def logic_table(waves, vdd, plan):
-    """CLK to wl_en and both edges of pre_n, averaged over the accesses of the logic run."""
+    """CLK to wl_en, averaged over the reads of the logic run, and both edges of pre_n, averaged
+    over all its accesses. In a write wl_en waits for wr_en, and the model's read access takes
+    CLK to wl_en from a read."""
     waves = vectors(waves, ["clk", "wl_en", "pre_n"], "logic run")
     half = vdd / 2
     enable, off, on = [], [], []
@@ -197,7 +199,8 @@ def logic_table(waves, vdd, plan):
         start, stop = (cycle.start_ns - 1.0) * NS, cycle.stop_ns * NS
         rising = cross(waves, "clk", half, "rise", start, stop, what)
         falling = cross(waves, "clk", half, "fall", rising, stop, what)
-        enable.append(cross(waves, "wl_en", half, "rise", rising, falling, what) - rising)
+        if cycle.kind == "read":
+            enable.append(cross(waves, "wl_en", half, "rise", rising, falling, what) - rising)
         off.append(cross(waves, "pre_n", half, "rise", rising, falling, what) - rising)
         on.append(cross(waves, "pre_n", half, "fall", falling, stop, what) - falling)
     return {

@@ -67,11 +67,13 @@ bitlines stop a stage ahead of SAE. Two inverters later (the sense wait, which l
 nodes catch up with the stopped bitlines through the isolation devices) `iso` rises and closes
 the isolation devices, and SAE follows. SAE fires the latches, opens the output latches and sets
 a done flop in the logic that drops `wl_en`. When CLK falls, the done flop clears, precharge
-comes back after a chain of three kit delay cells, and SAE and `iso` fall once the replica
+comes back after a chain of two kit delay cells, and SAE and `iso` fall once the replica
 bitline is restored.
 
 In a write, the write drivers pull one bitline of each column low while the wordline is high.
-The write drivers are gated by the buffered `pre_n`, so they never start while precharge is on.
+The write drivers are gated by the buffered `pre_n`, so they never start while precharge is on,
+and `wl_en` waits for `wr_en`, so the driven bitline is already falling when the cell opens and
+the cell pulls the undriven bitline down for less time before it flips.
 `iso` rises with `pre_n` in a write (`iso = det or (pre_n and not rd_en)`), ahead of `wr_en`, so
 the sense latches are off the bitlines before the write drivers turn on, and two small pull-ups
 hold both latch nodes at vdd while `wr_en` is high, so that no latch node floats however long
@@ -87,8 +89,10 @@ nA per um at ff 85 C.
 The figures below come from the `signoff run` that `make test` starts in `.ci/run` on a clean
 clone, at the default code. In every bench that holds a column the column is its C-only
 extraction from the drawn layout. The row decoder, replica and other periphery are schematics,
-and the logic is the stock flow's routed netlist with its extracted wire loads. signoff's own
-status says "on the schematic" for these rows because not every block is drawn. The cell-only
+and the logic is the stock flow's routed netlist with its extracted wire loads, its kit cells
+simulated from C-only extractions of the kit's own layouts (junction areas and in-cell wiring
+included). signoff's own status says "on the schematic" for these rows because not every block
+is drawn. The cell-only
 benches (SNM, write trip) are on the bit cell's schematic, and the model's rows compare the model
 with a transistor read. `doc/datasheet.md` has every corner's figures, and `signoff/pending`
 lists what is not met.

@@ -8,8 +8,9 @@ cell read current. A 3-bit trim code on the TRIM pins sets how many replica cell
 replica bitline, and with it how late SAE fires and how much bitline split the latches get.
 
 Every figure below names the run that made it. "Extracted" means the column was simulated from
-the C-only extraction of its drawn layout inside an otherwise schematic macro (row decoder,
-replica and the logic as its synthesised kit netlist). "Schematic" means the bit cell alone on its
+the C-only extraction of its drawn layout inside an otherwise schematic macro (row decoder and
+replica), with the logic as its routed netlist, its wire loads from the route and its kit cells
+C-only extractions of the kit's own cell layouts, with their junction areas and in-cell wiring. "Schematic" means the bit cell alone on its
 schematic. "Model" means the real-number SystemVerilog model (`rtl/ocarina_model.sv`) with the
 stage delays of block runs at the same corner. The corners are:
 

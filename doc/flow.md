@@ -57,10 +57,10 @@ recovery check then asks that the flop is out of reset before SAE arrives, which
 hazard. With SAE given as latency alone, the timer paired the release with the SAE edge of the
 cycle before and reported a removal miss of 2.2 ns that no read can have.
 
-The input latches close when CLK rises through `latch_gate` (`or2_4`, CLK OR act_dly). act_dly only
+The input latches close when CLK rises through `latch_gate` (`or2_2`, CLK OR act_dly). act_dly only
 holds them shut until precharge is back, so it moves their opening edge and never the closing one.
-Left as a clock path, it made the timer take the closing edge through the three delay cells, about
-3.6 ns late at the slow corner, and report every input latch 3.7 ns short of hold. The arc is
+Left as a clock path, it made the timer take the closing edge through the delay cells (three at the
+time), about 3.6 ns late at the slow corner, and report every input latch 3.7 ns short of hold. The arc is
 disabled, so the timer takes the latch enable from CLK alone. The timer also cuts the loop that act_dly
 closes through `sel` (`sel_latch`, act's AND gate, the delay chain, `latch_gate`). It cuts it at
 `sel`'s input to act's gate, which never sets an edge of act, because `sel` moves only while CLK
@@ -84,7 +84,7 @@ through the row decoder, the replica and the array. The macro bench measures the
 The flow builds no clock tree. CLK must reach the wordline gate with no buffer in the read path,
 and every clock sink (the 22 latches on `gate_n` and the done flop) is a dont_touch cell of the RTL,
 where the tree builder stops with ODB-0370 as it reconnects the pin. `CTS_ARGS` points the tree
-builder at SAE alone, which it skips because SAE has one sink. `gate_n` is driven by the `or2_4`
+builder at SAE alone, which it skips because SAE has one sink. `gate_n` is driven by the `or2_2`
 that the RTL names for those 22 latches, and the timing above is taken with that net as routed.
 
 ## Kept cells

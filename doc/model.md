@@ -25,7 +25,7 @@ point.
 
 | Key | Measured as | Block run |
 |---|---|---|
-| `clk_to_wl_en_ns` | CLK rising to `wl_en` rising, averaged over two writes and two reads | logic |
+| `clk_to_wl_en_ns` | CLK rising to `wl_en` rising, averaged over the two reads (in a write `wl_en` waits for `wr_en`) | logic |
 | `clk_to_pre_off_ns` | CLK rising to `pre_n` rising | logic |
 | `clk_to_pre_on_ns` | CLK falling to `pre_n` falling, through the delay chain | logic |
 | `wl_en_to_rwl_ns` | `wl_en` to the always-on replica wordline, default code | replica |
@@ -43,8 +43,8 @@ point.
 The replica run holds the replica, the row decoder and one extracted column, with the other 15
 columns' gates and wiring lumped on SAE, `iso`, the two wordlines read, `pre_n` and `wr_en`, and Q
 loaded by a flip-flop and 10 fF as in the macro bench. `wl_en` comes from a kit and3 stopped by a
-done flop, `pre_n` from a buf_8 and `wr_en` from an and3 gated by `pre_n` and a buf_4, the logic's
-own cell types. After the supply ramp it writes word 5 twice (the second write flips a known cell
+done flop, `pre_n` from a buf_8 and `wr_en` from an and3 gated by `pre_n` and a buf_4, kit cells
+that stand in for the logic's. After the supply ramp it writes word 5 twice (the second write flips a known cell
 and gives `write_ns`) and word 6 once. At each code it then reads words 5, 6 and 5. The second and
 third reads, which move Q both ways, are measured, because the first read after a change of code
 can carry history. A charge step on the floating bitline and RBL ends the run. The logic run
