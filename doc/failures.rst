@@ -605,7 +605,7 @@ write about 0.4. Attempts, each on that scratch deck at tt:
   droop from 310 to 429 mV and cut the precharge trail margin to 376 ps, so the chain stays at
   two.
 - the replica group lines at half a wordline's scale, driver, kill device, load and route
-  together, so that their edges keep a wordline's: 78.2 uA in the full run.
+  together, so that their edges keep a wordline's: 78.19 uA in the CI run of 0850117.
 
 An ``or2_1`` for the latch gate closed the input latches too late for the flow's hold repair
 (RSZ-3009 on A[0]); the latch gate is an ``or2_2``.

@@ -229,7 +229,8 @@ def timing_block(spec, commit):
                   f"{phases.CLOCK_LOW_NS:.1f} ns, over the whole supply, temperature and process range.")
     return "\n\n".join([
         limits + " The phases "
-        "bench runs the whole macro with the extracted column at exactly those times at each corner: "
+        "bench runs the whole macro with the extracted column and the logic's extracted kit cells at "
+        "exactly those times at each corner: "
         "an idle cycle, writes of both data into two words, a read after a write, and reads after "
         "reads of opposite data in the same columns. The lowest bitline is the lower of bl and blb "
         "over the 16 columns at each rising edge of CLK, the restore runs from precharge turning on "

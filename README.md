@@ -98,52 +98,52 @@ with a transistor read. `doc/datasheet.md` has every corner's figures, and `sign
 lists what is not met.
 
 <!-- begin generated results: scripts/datasheet.py, do not edit by hand -->
-signoff's own tables of the run of 7724f88, `signoff/ocarina.toml` first and then `signoff/ocarina_column.toml`. The worst value is over every corner that a row holds:
+signoff's own tables of the run of 0850117, `signoff/ocarina.toml` first and then `signoff/ocarina_column.toml`. The worst value is over every corner that a row holds:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Checkerboard and inverse written and read back, bits correct, typical corner | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
 | Checkerboard and inverse written and read back, bits correct | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
-| Read access, clock to data out, default trim code | at most 4 | 2.5438 | ns | ss_cold | 1.2254 | 2.5438 | met on the schematic |
-| Bitline split at sense enable, default trim code | at least 100 | 191.03 | mV | ss_cold | 191.03 | 349.4 | met on the schematic |
-| Sense-amplifier offset sigma, untrimmed, fixed-seed mismatch | at most 12 | 9.7955 | mV | ff_hot, sigma of 30 samples | 9.2726 | 9.7955 | met on the schematic |
+| Read access, clock to data out, default trim code | at most 4 | 2.7666 | ns | ss_cold | 1.3048 | 2.7666 | met on the schematic |
+| Bitline split at sense enable, default trim code | at least 100 | 254.95 | mV | fs_hot | 254.95 | 448.45 | met on the schematic |
+| Sense-amplifier offset sigma, untrimmed, fixed-seed mismatch | at most 12 | 10.105 | mV | ff_hot, sigma of 30 samples | 9.5081 | 10.105 | met on the schematic |
 | Read static noise margin, global corners without local mismatch | at least 140 | 305.28 | mV | sf_cold temp=85 | 305.28 | 432.23 | met on the schematic |
 | Write trip, highest low-bitline level at which the cell flips | at least 300 | 463.63 | mV | fs_hot temp=85 | 463.63 | 869.62 | met on the schematic |
-| Average supply current of macro and logic, 20 MHz, alternating checkerboard reads and writes | at most 80 | 78.311 | uA | tt | 78.311 | 78.311 | met on the schematic |
-| Model against transistors, access time at the default trim code | at most 15 | 0.2321 | % | sf_cold | 0.0714 | 0.2321 | met on the schematic |
+| Average supply current of macro and logic, 20 MHz, alternating checkerboard reads and writes | at most 80 | 78.193 | uA | tt | 78.193 | 78.193 | met on the schematic |
+| Model against transistors, access time at the default trim code | at most 15 | 0.5181 | % | fs_hot | 0.0104 | 0.5181 | met on the schematic |
 | Self-checking bench of the logic around the model, failures | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Reset test in Icarus, outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
-| Stock flow, worst setup slack at the slow and fast corners with 5% derate | at least 0 | 0.6976 | ns | tt | 0.6976 | 0.6976 | met |
-| Stock flow, worst hold slack at the slow and fast corners with 5% derate | at least 0 | 0.6551 | ns | tt | 0.6551 | 0.6551 | met |
+| Stock flow, worst setup slack at the slow and fast corners with 5% derate | at least 0 | 0.703 | ns | tt | 0.703 | 0.703 | met |
+| Stock flow, worst hold slack at the slow and fast corners with 5% derate | at least 0 | 0.5232 | ns | tt | 0.5232 | 0.5232 | met |
 | Stock flow, routing and DRC violations after detailed routing | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Array standby leakage, fast corner, 85 C, 1.98 V | at most 400 | 110.51 | nA | ff_hot | 110.51 | 110.51 | met on the schematic (stretch) |
-| Read access, clock to data out, default trim code, stretch | at most 3 | 2.5438 | ns | ss_cold | 1.2254 | 2.5438 | met on the schematic (stretch) |
-| Sense-amplifier offset without mismatch, column with its bitlines pulled apart by charge | at least -2, at most 2 | -0.72602 | mV | ff_hot | -0.72602 | -0.44265 | met on the schematic |
-| Array standby leakage, the 16 columns and the replica, deselected, fast corner, 85 C, 1.98 V | at most 400 | 110.51 | nA | ff_hot | 110.51 | 110.51 | met on the schematic |
-| Macro standby current, deselected with the periphery powered, fast corner, 85 C, 1.98 V | at most 2000 | 128.91 | nA | ff_hot | 128.91 | 128.91 | met on the schematic |
-| Change of the deselected macro's current from 300-400 ns to 500-600 ns, the figures' window | at least -2, at most 2 | -0.70344 | nA | fs_hot | -0.70344 | 0.43933 | met on the schematic |
-| Precharge off ahead of the first wordline or write-driver rise, least over all accesses | at least 50 | 278.52 | ps | ff_hot | 278.52 | 594.61 | met on the schematic |
-| Precharge on after the last wordline or write-driver fall, least over all accesses | at least 50 | 686.84 | ps | ff_hot | 686.84 | 1257.2 | met on the schematic |
-| Low bitline's lowest point below the supply within its read, worst read and column | at most 900 | 472.52 | mV | ff_hot | 282.92 | 472.52 | met on the schematic |
-| Undriven bitline's lowest point below the supply while wr_en is high, worst write and column | at most 100 | 653.83 | mV | sf_cold | 363.27 | 653.83 | missed on the schematic |
+| Array standby leakage, fast corner, 85 C, 1.98 V | at most 400 | 101.39 | nA | ff_hot | 101.39 | 101.39 | met on the schematic (stretch) |
+| Read access, clock to data out, default trim code, stretch | at most 3 | 2.7666 | ns | ss_cold | 1.3048 | 2.7666 | met on the schematic (stretch) |
+| Sense-amplifier offset without mismatch, column with its bitlines pulled apart by charge | at least -2, at most 2 | -0.72696 | mV | ff_hot | -0.72696 | -0.44258 | met on the schematic |
+| Array standby leakage, the 16 columns and the replica, deselected, fast corner, 85 C, 1.98 V | at most 400 | 101.39 | nA | ff_hot | 101.39 | 101.39 | met on the schematic |
+| Macro standby current, deselected with the periphery powered, fast corner, 85 C, 1.98 V | at most 2000 | 118.69 | nA | ff_hot | 118.69 | 118.69 | met on the schematic |
+| Change of the deselected macro's current from 300-400 ns to 500-600 ns, the figures' window | at least -2, at most 2 | -0.75121 | nA | sf_cold | -0.75121 | 0.043736 | met on the schematic |
+| Precharge off ahead of the first wordline or write-driver rise, least over all accesses | at least 50 | 296.04 | ps | ff_hot | 296.04 | 657.59 | met on the schematic |
+| Precharge on after the last wordline or write-driver fall, least over all accesses | at least 50 | 591.03 | ps | ff_hot | 591.03 | 1341.8 | met on the schematic |
+| Low bitline's lowest point below the supply within its read, worst read and column | at most 900 | 439.31 | mV | ff_hot | 334.13 | 439.31 | met on the schematic |
+| Undriven bitline's lowest point below the supply while wr_en is high, worst write and column | at most 100 | 435.5 | mV | tt | 305.98 | 435.5 | missed on the schematic |
 | Bits read correctly with CLK at its least high and low times, reads after writes and after opposite reads | at least 96, at most 96 | 96 | bits | tt | 96 | 96 | met on the schematic |
-| Smallest rise of the bitline split at SAE from one trim code to the next | at least 1 | 3.391 | mV | sf_cold | 3.391 | 10.761 | met on the schematic |
-| Detector trip to SAE less the replica wordline's lead, the smaller of codes 0 and 7 | at least 1 | 170.04 | ps | ff_hot | 170.04 | 366.89 | met on the schematic |
-| Bitline split at SAE at the default trim code | at least 150, at most 500 | 214.38 | mV | fs_hot | 214.38 | 344.11 | met on the schematic |
-| Bitline split at SAE at trim code 0, the earliest sense | at least 92 | 134.74 | mV | fs_hot | 134.74 | 225.71 | met on the schematic |
-| Split between the latch nodes as the tail starts to conduct, default trim code | at least 60 | 197.62 | mV | fs_hot | 197.62 | 267.85 | met on the schematic |
-| SAE at 50% less iso at 90% in read 10, least over the eight trim codes | at least 0 | 52.1 | ps | ff_hot | 52.1 | 134 | met on the schematic |
-| Peak of SAE while a write is held for 100 us | at most 180 | 0.079491 | mV | ff_hot | 0.034091 | 0.079491 | met on the schematic |
-| Change of Q from its last read while a write is held for 100 us | at most 180 | 0.0014193 | mV | ff_hot | 0.00076299 | 0.0014193 | met on the schematic |
-| Block supply current of a write held for 100 us, less the same blocks deselected | at most 100 | 28.472 | nA | ff_hot | -0.015551 | 28.472 | met on the schematic |
+| Smallest rise of the bitline split at SAE from one trim code to the next | at least 1 | 11.016 | mV | fs_hot | 11.016 | 15.278 | met on the schematic |
+| Detector trip to SAE less the replica wordline's lead, the smaller of codes 0 and 7 | at least 1 | 202.57 | ps | ff_hot | 202.57 | 436.59 | met on the schematic |
+| Bitline split at SAE at the default trim code | at least 150, at most 500 | 398.74 | mV | ff_hot | 266.9 | 398.74 | met on the schematic |
+| Bitline split at SAE at trim code 0, the earliest sense | at least 92 | 183.41 | mV | fs_hot | 183.41 | 271.29 | met on the schematic |
+| Split between the latch nodes as the tail starts to conduct, default trim code | at least 60 | 238.26 | mV | fs_hot | 238.26 | 285.87 | met on the schematic |
+| SAE at 50% less iso at 90% in read 10, least over the eight trim codes | at least 0 | 75.5 | ps | ff_hot | 75.5 | 168.9 | met on the schematic |
+| Peak of SAE while a write is held for 100 us | at most 180 | 0.12837 | mV | ff_hot | 0.051093 | 0.12837 | met on the schematic |
+| Change of Q from its last read while a write is held for 100 us | at most 180 | 0.0010658 | mV | ff_hot | 0.00038181 | 0.0010658 | met on the schematic |
+| Block supply current of a write held for 100 us, less the same blocks deselected | at most 100 | 33.959 | nA | ff_hot | -0.011888 | 33.959 | met on the schematic |
 | Drain currents of two identical nfet_01v8 at the same bias, difference in a mismatch sample | at least 0.1 | 3.6054 | % | tt sample 10 | 3.6054 | 102.91 | met |
-| Named clkdlybuf4s50_1 cells between act and the latch gate in the routed netlist | at least 3, at most 3 | 3 | cells | tt | 3 | 3 | met |
-| Smallest rise of the model's split at SAE from one trim code to the next | at least 1 | 3.955 | mV | sf_cold | 3.955 | 8.869 | met on the schematic |
+| Named clkdlybuf4s50_1 cells between act and the latch gate in the routed netlist | at least 2, at most 2 | 2 | cells | tt | 2 | 2 | met |
+| Smallest rise of the model's split at SAE from one trim code to the next | at least 1 | 10.287 | mV | fs_hot | 10.287 | 13.125 | met on the schematic |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sense-amplifier offset sigma, untrimmed, fixed-seed mismatch, extracted column | at most 12 | 9.8156 | mV | ff_hot, sigma of 30 samples | 9.2491 | 9.8156 | met |
-| Sense-amplifier offset without mismatch, extracted column with its bitlines pulled apart by charge | at least -2, at most 2 | -0.72692 | mV | ff_hot | -0.72692 | -0.44256 | met |
+| Sense-amplifier offset sigma, untrimmed, fixed-seed mismatch, extracted column | at most 12 | 10.105 | mV | ff_hot, sigma of 30 samples | 9.5082 | 10.105 | met |
+| Sense-amplifier offset without mismatch, extracted column with its bitlines pulled apart by charge | at least -2, at most 2 | -0.72696 | mV | ff_hot | -0.72696 | -0.44258 | met |
 | C(bl) against C(blb), extracted column | at most 1 | 0.2018 | % | tt | 0.2018 | 0.2018 | met |
 | C(sa) against C(sab), extracted column | at most 1 | 0.1962 | % | tt | 0.1962 | 0.1962 | met |
 | Coupling of sa against that of sab to sae, extracted column | at most 5 | 0.0386 | % | tt | 0.0386 | 0.0386 | met |
@@ -176,33 +176,33 @@ SAE between read 1 and read 10 after the supply ramp, and between the read after
 and the settled read at that code.
 
 <!-- begin generated replica timing: scripts/datasheet.py, do not edit by hand -->
-Read 10 after the supply ramp, replica bench on the extracted column (signoff run of 7724f88):
+Read 10 after the supply ramp, replica bench on the extracted column (signoff run of 0850117):
 
 | Corner | Code | t_lead (ps) | t_rep (ps) | t_det (ps) | Bitline split (mV) | Latch split (mV) | Read swing (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 137 | 52 | 370 | 182 | 158 | 359 |
-| tt | 4 | 140 | 78 | 381 | 287 | 245 | 359 |
-| tt | 7 | 146 | 194 | 427 | 800 | 593 | 777 |
-| ss_cold | 0 | 192 | 91 | 559 | 162 | 149 | 257 |
-| ss_cold | 4 | 197 | 127 | 577 | 258 | 231 | 266 |
-| ss_cold | 7 | 207 | 288 | 660 | 881 | 491 | 883 |
-| ff_hot | 0 | 107 | 34 | 277 | 226 | 179 | 459 |
-| ff_hot | 4 | 109 | 55 | 284 | 344 | 268 | 459 |
-| ff_hot | 7 | 114 | 148 | 309 | 843 | 629 | 765 |
-| sf_cold | 0 | 173 | 61 | 450 | 187 | 159 | 250 |
-| sf_cold | 4 | 179 | 91 | 462 | 305 | 243 | 313 |
-| sf_cold | 7 | 189 | 213 | 516 | 1078 | 449 | 1065 |
-| fs_hot | 0 | 167 | 78 | 483 | 135 | 125 | 342 |
-| fs_hot | 4 | 170 | 112 | 500 | 214 | 198 | 342 |
-| fs_hot | 7 | 176 | 271 | 577 | 586 | 514 | 576 |
+| tt | 0 | 117 | 52 | 397 | 241 | 195 | 355 |
+| tt | 4 | 119 | 79 | 407 | 356 | 283 | 355 |
+| tt | 7 | 121 | 195 | 453 | 909 | 611 | 860 |
+| ss_cold | 0 | 160 | 93 | 596 | 226 | 196 | 258 |
+| ss_cold | 4 | 162 | 129 | 613 | 334 | 277 | 337 |
+| ss_cold | 7 | 167 | 291 | 697 | 1017 | 498 | 999 |
+| ff_hot | 0 | 96 | 34 | 298 | 271 | 197 | 448 |
+| ff_hot | 4 | 97 | 55 | 305 | 399 | 286 | 448 |
+| ff_hot | 7 | 99 | 149 | 330 | 920 | 640 | 839 |
+| sf_cold | 0 | 156 | 62 | 487 | 243 | 186 | 250 |
+| sf_cold | 4 | 159 | 93 | 498 | 385 | 266 | 376 |
+| sf_cold | 7 | 164 | 216 | 552 | 1203 | 451 | 1181 |
+| fs_hot | 0 | 135 | 79 | 513 | 183 | 164 | 334 |
+| fs_hot | 4 | 136 | 113 | 530 | 267 | 238 | 334 |
+| fs_hot | 7 | 139 | 273 | 607 | 652 | 546 | 633 |
 
 | Corner | C_BL (fF) | C_RBL (fF) | m | Smallest split step (mV) | t_det - t_lead, codes 0 and 7 (ps) | iso lead (ps) | Drift (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 45.3 | 16.5 | 0.36 | 9.1 | 233.1 | 81.0 | 2.3 |
-| ss_cold | 47.0 | 15.3 | 0.33 | 7.7 | 366.9 | 134.0 | 6.9 |
-| ff_hot | 44.1 | 16.2 | 0.37 | 10.8 | 170.0 | 52.1 | 2.0 |
-| sf_cold | 44.4 | 15.7 | 0.35 | 3.4 | 277.2 | 76.7 | 1.8 |
-| fs_hot | 47.1 | 17.2 | 0.36 | 8.4 | 315.8 | 123.4 | 2.1 |
+| tt | 45.4 | 16.5 | 0.36 | 14.7 | 279.9 | 108.2 | 3.0 |
+| ss_cold | 46.9 | 15.4 | 0.33 | 12.3 | 436.6 | 168.9 | 4.9 |
+| ff_hot | 44.1 | 16.2 | 0.37 | 15.3 | 202.6 | 75.5 | 2.1 |
+| sf_cold | 44.2 | 14.5 | 0.33 | 14.1 | 331.4 | 107.6 | 2.9 |
+| fs_hot | 47.5 | 15.7 | 0.33 | 11.0 | 377.8 | 157.9 | 1.9 |
 <!-- end generated replica timing -->
 
 ## Building and signing off

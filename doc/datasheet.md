@@ -85,25 +85,25 @@ idle clock. Reset clears Q to 0 and stops any access in progress.
 ## Timing
 
 <!-- begin generated timing: scripts/datasheet.py, do not edit by hand -->
-CLK must stay high for at least 3.0 ns and low for at least 5.0 ns, over the whole supply, temperature and process range. The phases bench runs the whole macro with the extracted column at exactly those times at each corner: an idle cycle, writes of both data into two words, a read after a write, and reads after reads of opposite data in the same columns. The lowest bitline is the lower of bl and blb over the 16 columns at each rising edge of CLK, the restore runs from precharge turning on to the lowest bitline coming within 50 mV of the supply (signoff run of 7724f88):
+CLK must stay high for at least 3.0 ns and low for at least 5.0 ns, over the whole supply, temperature and process range. The phases bench runs the whole macro with the extracted column and the logic's extracted kit cells at exactly those times at each corner: an idle cycle, writes of both data into two words, a read after a write, and reads after reads of opposite data in the same columns. The lowest bitline is the lower of bl and blb over the 16 columns at each rising edge of CLK, the restore runs from precharge turning on to the lowest bitline coming within 50 mV of the supply (signoff run of 0850117):
 
 | Corner | Bits correct | Lowest bitline at an edge, below the supply (mV) | Longest restore (ns) | Accesses not restored by the next edge |
 |---|---|---|---|---|
-| tt | 96 of 96 | 0 | 0.47 | 0 |
-| ss_cold | 96 of 96 | 169 | 0.71 | 0 |
-| ff_hot | 96 of 96 | 0 | 0.36 | 0 |
-| sf_cold | 96 of 96 | 31 | 0.72 | 0 |
-| fs_hot | 96 of 96 | 1 | 0.52 | 0 |
+| tt | 96 of 96 | 0 | 0.64 | 0 |
+| ss_cold | 96 of 96 | 115 | 0.83 | 0 |
+| ff_hot | 96 of 96 | 0 | 0.55 | 0 |
+| sf_cold | 96 of 96 | 18 | 0.79 | 0 |
+| fs_hot | 96 of 96 | 1 | 0.62 | 0 |
 
-A read needs CLK high until SAE has risen, and a write until the cell has flipped. CLK low must bring precharge back through the logic's delay chain, restore the bitlines and the replica bitline, and let SAE fall before the next rising edge. The sums of the model's table below, from the model bench's block runs (signoff run of 7724f88), show how much of each phase those paths use, with no margin:
+A read needs CLK high until SAE has risen, and a write until the cell has flipped; in a write the wordline waits for wr_en, which the model's sums below leave out. CLK low must bring precharge back through the logic's delay chain, restore the bitlines and the replica bitline, and let SAE fall before the next rising edge. The sums of the model's table below, from the model bench's block runs (signoff run of 0850117), show how much of each phase those paths use, with no margin:
 
 | Corner | CLK high, read, code 4 (ns) | CLK high, read, code 7 (ns) | CLK high, write (ns) | CLK low (ns) |
 |---|---|---|---|---|
-| tt | 1.08 | 1.24 | 0.87 | 2.06 |
-| ss_cold | 1.68 | 1.93 | 1.34 | 3.26 |
-| ff_hot | 0.81 | 0.93 | 0.67 | 1.57 |
-| sf_cold | 1.41 | 1.59 | 1.15 | 2.94 |
-| fs_hot | 1.38 | 1.62 | 1.12 | 2.48 |
+| tt | 1.19 | 1.35 | 0.94 | 2.14 |
+| ss_cold | 1.87 | 2.12 | 1.46 | 3.49 |
+| ff_hot | 0.89 | 1.01 | 0.71 | 1.60 |
+| sf_cold | 1.52 | 1.70 | 1.21 | 3.12 |
+| fs_hot | 1.55 | 1.79 | 1.22 | 2.57 |
 
 The inputs A, D, CEN and WEN must be held for 1 ns after CLK rises. The input latches close on that edge, and the stock flow's static timing of the logic (`doc/flow.md`) assumes that hold at the pins.
 <!-- end generated timing -->
@@ -111,41 +111,41 @@ The inputs A, D, CEN and WEN must be held for 1 ns after CLK rises. The input la
 ## Read path and energy
 
 <!-- begin generated transistors: scripts/datasheet.py, do not edit by hand -->
-The whole macro on transistors with the extracted column (macro bench, signoff run of 7724f88), at the default code and 20 MHz. The read access is the worst of the 32 reads of the pattern, from CLK to Q at half the supply, and the split is the worst column's bitline split at SAE. The stage delays are those of that read. The read swing is the low bitline's lowest point below the supply in any read, the wordline's fall is taken after SAE in the worst read, and the write droop is the undriven bitline's lowest point below the supply in any write. The supply current is the average over 32 alternating reads and writes of the checkerboard, and the specification holds it at tt only.
+The whole macro on transistors with the extracted column and the logic's kit cells extracted from the kit's layouts (macro bench, signoff run of 0850117), at the default code and 20 MHz. The read access is the worst of the 32 reads of the pattern, from CLK to Q at half the supply, and the split is the worst column's bitline split at SAE. The stage delays are those of that read. The read swing is the low bitline's lowest point below the supply in any read, the wordline's fall is taken after SAE in the worst read, and the write droop is the undriven bitline's lowest point below the supply in any write. The supply current is the average over 32 alternating reads and writes of the checkerboard, and the specification holds it at tt only.
 
 | Corner | Read access (ns) | CLK to wl_en | wl_en to WL | RWL to RBL trip | RBL trip to SAE | SAE to Q | Split (mV) | Read swing (mV) | WL fall after SAE (ps) | Write droop (mV) | Supply current (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.61 | 0.25 | 0.52 | 0.07 | 0.39 | 0.51 | 306 | 373 | -148 | 480 | 78.3 |
-| ss_cold | 2.54 | 0.42 | 0.84 | 0.11 | 0.62 | 0.78 | 191 | 283 | -248 | 515 | 68.0 |
-| ff_hot | 1.23 | 0.21 | 0.40 | 0.06 | 0.30 | 0.36 | 349 | 473 | -97 | 608 | 94.3 |
-| sf_cold | 2.20 | 0.34 | 0.73 | 0.07 | 0.50 | 0.75 | 304 | 320 | -178 | 654 | 67.3 |
-| fs_hot | 2.07 | 0.31 | 0.66 | 0.11 | 0.52 | 0.63 | 211 | 355 | -204 | 363 | 73.0 |
+| tt | 1.76 | 0.36 | 0.52 | 0.07 | 0.42 | 0.53 | 317 | 353 | -181 | 436 | 78.2 |
+| ss_cold | 2.77 | 0.60 | 0.76 | 0.11 | 0.64 | 0.81 | 386 | 395 | -287 | 382 | 68.6 |
+| ff_hot | 1.30 | 0.27 | 0.38 | 0.05 | 0.31 | 0.37 | 448 | 439 | -124 | 435 | 92.8 |
+| sf_cold | 2.35 | 0.47 | 0.69 | 0.07 | 0.54 | 0.74 | 303 | 412 | -223 | 306 | 66.4 |
+| fs_hot | 2.27 | 0.47 | 0.64 | 0.11 | 0.54 | 0.65 | 255 | 334 | -237 | 331 | 72.6 |
 
-Energy a cycle by supply branch, averaged over the same alternating reads and writes (pJ). The columns' branch holds the precharge, write drivers, sense and output latches, and the array's the cells.
+Energy a cycle by supply branch, averaged over the same alternating reads and writes (pJ). The columns' branch holds the precharge, write drivers, sense and output latches, and the array's the cells. The logic's branch includes its kit cells' own junctions and wiring.
 
 | Corner | Array | Columns | Replica | Row decoder | Logic | Total |
 |---|---|---|---|---|---|---|
-| tt | 0.10 | 2.43 | 1.87 | 0.77 | 1.88 | 7.05 |
-| ss_cold | 0.08 | 1.96 | 1.42 | 0.60 | 1.45 | 5.51 |
-| ff_hot | 0.13 | 3.13 | 2.55 | 1.00 | 2.52 | 9.33 |
-| sf_cold | 0.05 | 1.93 | 1.41 | 0.59 | 1.46 | 5.45 |
-| fs_hot | 0.12 | 2.05 | 1.56 | 0.63 | 1.56 | 5.92 |
+| tt | 0.10 | 2.43 | 1.38 | 0.73 | 2.39 | 7.04 |
+| ss_cold | 0.10 | 1.96 | 1.06 | 0.57 | 1.87 | 5.56 |
+| ff_hot | 0.14 | 3.16 | 1.81 | 0.95 | 3.14 | 9.19 |
+| sf_cold | 0.05 | 1.84 | 1.06 | 0.57 | 1.85 | 5.38 |
+| fs_hot | 0.10 | 2.05 | 1.14 | 0.60 | 1.98 | 5.88 |
 
-Current at rest (nA). Deselected with CLK low after a reset, the standby bench takes the whole macro's current and the array's (the 16 columns and the replica) once it has settled. The hold bench holds one column, the replica and the row decoder, and measures their current deselected and then over the last 50 us of a write held for 100 us with CLK high (signoff run of 7724f88, extracted column):
+Current at rest (nA). Deselected with CLK low after a reset, the standby bench takes the whole macro's current and the array's (the 16 columns and the replica) once it has settled. The hold bench holds one column, the replica and the row decoder, and measures their current deselected and then over the last 50 us of a write held for 100 us with CLK high (signoff run of 0850117, extracted column):
 
 | Corner | Cells | Array | Macro | Hold deck, deselected | Hold deck, held write | Held-write excess |
 |---|---|---|---|---|---|---|
-| tt | 2.3 | 4.6 | 5.4 | 0.8 | 0.8 | 0.1 |
-| ss_cold | 1.6 | 3.4 | 4.2 | 0.6 | 0.5 | -0.0 |
-| ff_hot | 15.7 | 110.5 | 128.9 | 41.0 | 69.4 | 28.5 |
-| sf_cold | 1.6 | 3.4 | 3.9 | 0.6 | 0.5 | -0.0 |
-| fs_hot | 30.9 | 117.1 | 125.6 | 21.0 | 46.5 | 25.5 |
+| tt | 2.3 | 4.6 | 5.3 | 0.7 | 0.8 | 0.0 |
+| ss_cold | 1.6 | 3.4 | 4.3 | 0.5 | 0.5 | -0.0 |
+| ff_hot | 15.7 | 101.4 | 118.7 | 32.0 | 65.9 | 34.0 |
+| sf_cold | 1.6 | 3.5 | 5.2 | 0.5 | 0.5 | -0.0 |
+| fs_hot | 30.9 | 114.1 | 122.3 | 18.1 | 44.5 | 26.4 |
 <!-- end generated transistors -->
 
 ## Bit cell and sense amplifier
 
 <!-- begin generated cell: scripts/datasheet.py, do not edit by hand -->
-Read static noise margin and write trip of the bit cell's schematic at -20 and 85 C at each corner, without local mismatch (snm and write benches, signoff run of 7724f88). The write trip is the highest level of the low bitline at which the cell flips.
+Read static noise margin and write trip of the bit cell's schematic at -20 and 85 C at each corner, without local mismatch (snm and write benches, signoff run of 0850117). The write trip is the highest level of the low bitline at which the cell flips.
 
 | Corner | Read SNM, -20 C (mV) | Read SNM, 85 C (mV) | Write trip, -20 C (mV) | Write trip, 85 C (mV) |
 |---|---|---|---|---|
@@ -155,15 +155,15 @@ Read static noise margin and write trip of the bit cell's schematic at -20 and 8
 | sf_cold | 326 | 305 | 721 | 708 |
 | fs_hot | 432 | 416 | 480 | 464 |
 
-Sense-amplifier offset of the extracted column, with the bitlines pulled apart by charge and a bisection on that split (offset bench, signoff run of 7724f88). Sigma is over the fixed-seed mismatch samples, with n - 1; the nominal offset is the same bench without mismatch. The trim does not act on the offset.
+Sense-amplifier offset of the extracted column, with the bitlines pulled apart by charge and a bisection on that split (offset bench, signoff run of 0850117). Sigma is over the fixed-seed mismatch samples, with n - 1; the nominal offset is the same bench without mismatch. The trim does not act on the offset.
 
 | Corner | Sigma (mV) | Mean (mV) | Samples | Without mismatch (mV) |
 |---|---|---|---|---|
-| tt | 9.57 | 1.83 | 30 | -0.62 |
-| ss_cold | 9.34 | 1.91 | 30 | -0.44 |
-| ff_hot | 9.80 | 1.69 | 30 | -0.73 |
-| sf_cold | 9.27 | 1.85 | 30 | -0.47 |
-| fs_hot | 9.59 | 1.88 | 30 | -0.52 |
+| tt | 9.77 | 0.90 | 30 | -0.54 |
+| ss_cold | 9.56 | 0.96 | 30 | -0.44 |
+| ff_hot | 10.10 | 0.87 | 30 | -0.73 |
+| sf_cold | 9.51 | 0.93 | 30 | -0.47 |
+| fs_hot | 9.85 | 0.98 | 30 | -0.52 |
 <!-- end generated cell -->
 
 ![Offset distribution at the corner of the largest sigma](datasheet_offset.png)
@@ -195,25 +195,25 @@ its CPU budget, which put the same read 4.4% late at tt (`doc/model.md`), so the
 figure is the one to design against.
 
 <!-- begin generated model: scripts/datasheet.py, do not edit by hand -->
-Read access at the default code (model bench, signoff run of 7724f88). The transistor read is the whole macro with the extracted column, two reads that change every bit of Q, and the access is the slower of them:
+Read access at the default code (model bench, signoff run of 0850117). The transistor read is the whole macro with the extracted column, two reads that change every bit of Q, and the access is the slower of them:
 
 | Corner | Model (ns) | Transistors (ns) | Error (%) |
 |---|---|---|---|
-| tt | 1.576 | 1.577 | 0.1 |
-| ss_cold | 2.457 | 2.461 | 0.2 |
-| ff_hot | 1.171 | 1.172 | 0.1 |
-| sf_cold | 2.130 | 2.135 | 0.2 |
-| fs_hot | 1.985 | 1.988 | 0.1 |
+| tt | 1.691 | 1.695 | 0.2 |
+| ss_cold | 2.664 | 2.673 | 0.3 |
+| ff_hot | 1.248 | 1.248 | 0.0 |
+| sf_cold | 2.259 | 2.263 | 0.2 |
+| fs_hot | 2.162 | 2.173 | 0.5 |
 
-Bitline split at SAE for each code, the model's against the replica bench's transistors (mV, model / transistors, the same signoff run of 7724f88):
+Bitline split at SAE for each code, the model's against the replica bench's transistors (mV, model / transistors, the same signoff run of 0850117):
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 798 / 182 | 806 / 191 | 826 / 214 | 845 / 235 | 891 / 287 | 941 / 343 | 1048 / 465 | 1326 / 800 |
-| ss_cold | 852 / 162 | 859 / 170 | 879 / 191 | 895 / 209 | 941 / 258 | 990 / 313 | 1097 / 438 | 1379 / 881 |
-| ff_hot | 776 / 226 | 784 / 236 | 806 / 264 | 825 / 288 | 872 / 344 | 923 / 405 | 1031 / 529 | 1305 / 843 |
-| sf_cold | 953 / 187 | 957 / 190 | 980 / 217 | 996 / 236 | 1054 / 305 | 1105 / 371 | 1224 / 545 | 1519 / 1078 |
-| fs_hot | 615 / 135 | 622 / 143 | 639 / 160 | 655 / 177 | 690 / 214 | 732 / 258 | 819 / 347 | 1049 / 586 |
+| tt | 930 / 241 | 942 / 255 | 963 / 279 | 985 / 305 | 1028 / 356 | 1084 / 420 | 1192 / 547 | 1473 / 909 |
+| ss_cold | 984 / 226 | 995 / 238 | 1015 / 260 | 1037 / 284 | 1079 / 334 | 1133 / 398 | 1240 / 541 | 1529 / 1017 |
+| ff_hot | 898 / 271 | 911 / 287 | 933 / 314 | 956 / 344 | 1001 / 399 | 1055 / 466 | 1165 / 595 | 1444 / 920 |
+| sf_cold | 1109 / 243 | 1120 / 257 | 1143 / 287 | 1167 / 319 | 1217 / 385 | 1277 / 471 | 1396 / 667 | 1701 / 1203 |
+| fs_hot | 714 / 183 | 724 / 194 | 741 / 212 | 760 / 233 | 793 / 267 | 837 / 314 | 924 / 404 | 1156 / 652 |
 <!-- end generated model -->
 
 ## Trim code
@@ -226,37 +226,37 @@ the split at the latch nodes, which is what the latch resolves, beside the bitli
 from the replica bench on transistors.
 
 <!-- begin generated trim: scripts/datasheet.py, do not edit by hand -->
-Split at the latch nodes and on the bitlines (mV, latch / bitline), replica bench on transistors with the extracted column, read 10 after the supply ramp (signoff run of 7724f88). The latch split is taken where SAE reaches 30% of the supply and the tail begins to conduct, and it is what the latch resolves:
+Split at the latch nodes and on the bitlines (mV, latch / bitline), replica bench on transistors with the extracted column, read 10 after the supply ramp (signoff run of 0850117). The latch split is taken where SAE reaches 30% of the supply and the tail begins to conduct, and it is what the latch resolves:
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 158 / 182 | 166 / 191 | 185 / 214 | 203 / 235 | 245 / 287 | 291 / 343 | 386 / 465 | 593 / 800 |
-| ss_cold | 149 / 162 | 156 / 170 | 174 / 191 | 189 / 209 | 231 / 258 | 275 / 313 | 362 / 438 | 491 / 881 |
-| ff_hot | 179 / 226 | 187 / 236 | 207 / 264 | 226 / 288 | 268 / 344 | 314 / 405 | 408 / 529 | 629 / 843 |
-| sf_cold | 159 / 187 | 162 / 190 | 182 / 217 | 196 / 236 | 243 / 305 | 283 / 371 | 358 / 545 | 449 / 1078 |
-| fs_hot | 125 / 135 | 133 / 143 | 148 / 160 | 164 / 177 | 198 / 214 | 237 / 258 | 317 / 347 | 514 / 586 |
+| tt | 195 / 241 | 206 / 255 | 225 / 279 | 245 / 305 | 283 / 356 | 330 / 420 | 419 / 547 | 611 / 909 |
+| ss_cold | 196 / 226 | 205 / 238 | 222 / 260 | 241 / 284 | 277 / 334 | 321 / 398 | 396 / 541 | 498 / 1017 |
+| ff_hot | 197 / 271 | 207 / 287 | 227 / 314 | 247 / 344 | 286 / 399 | 333 / 466 | 424 / 595 | 640 / 920 |
+| sf_cold | 186 / 243 | 195 / 257 | 213 / 287 | 231 / 319 | 266 / 385 | 305 / 471 | 364 / 667 | 451 / 1203 |
+| fs_hot | 164 / 183 | 174 / 194 | 190 / 212 | 208 / 233 | 238 / 267 | 279 / 314 | 356 / 404 | 546 / 652 |
 
-No code has a latch split under 72 mV at any corner, so the procedure bars none. The least latch split at code 0 is 125 mV (fs_hot), 10.4 offset sigmas at the 12 mV limit.
+No code has a latch split under 72 mV at any corner, so the procedure bars none. The least latch split at code 0 is 164 mV (fs_hot), 13.7 offset sigmas at the 12 mV limit.
 
-Read swing for each code, the low bitline's lowest point below the supply in the same read (mV, replica bench, signoff run of 7724f88):
-
-| Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 |
-|---|---|---|---|---|---|---|---|---|
-| tt | 359 | 359 | 359 | 359 | 359 | 359 | 451 | 777 |
-| ss_cold | 257 | 257 | 257 | 257 | 266 | 324 | 454 | 883 |
-| ff_hot | 459 | 458 | 458 | 458 | 459 | 459 | 468 | 765 |
-| sf_cold | 250 | 250 | 250 | 250 | 313 | 381 | 552 | 1065 |
-| fs_hot | 342 | 342 | 342 | 342 | 342 | 342 | 342 | 576 |
-
-Read access (ns) for each code, from the model (model bench, signoff run of 7724f88):
+Read swing for each code, the low bitline's lowest point below the supply in the same read (mV, replica bench, signoff run of 0850117):
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.54 | 1.54 | 1.55 | 1.56 | 1.58 | 1.60 | 1.64 | 1.74 |
-| ss_cold | 2.40 | 2.41 | 2.42 | 2.44 | 2.46 | 2.49 | 2.55 | 2.70 |
-| ff_hot | 1.14 | 1.15 | 1.15 | 1.16 | 1.17 | 1.19 | 1.22 | 1.29 |
-| sf_cold | 2.09 | 2.09 | 2.10 | 2.11 | 2.13 | 2.15 | 2.19 | 2.31 |
-| fs_hot | 1.93 | 1.94 | 1.95 | 1.97 | 1.99 | 2.02 | 2.07 | 2.22 |
+| tt | 355 | 355 | 354 | 355 | 355 | 392 | 513 | 860 |
+| ss_cold | 258 | 258 | 261 | 286 | 337 | 402 | 540 | 999 |
+| ff_hot | 448 | 448 | 448 | 448 | 448 | 448 | 500 | 839 |
+| sf_cold | 250 | 253 | 283 | 313 | 376 | 457 | 642 | 1181 |
+| fs_hot | 334 | 335 | 334 | 334 | 334 | 334 | 386 | 633 |
+
+Read access (ns) for each code, from the model (model bench, signoff run of 0850117):
+
+| Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.65 | 1.66 | 1.67 | 1.68 | 1.69 | 1.71 | 1.75 | 1.85 |
+| ss_cold | 2.61 | 2.62 | 2.63 | 2.64 | 2.66 | 2.70 | 2.75 | 2.91 |
+| ff_hot | 1.22 | 1.22 | 1.23 | 1.24 | 1.25 | 1.26 | 1.29 | 1.37 |
+| sf_cold | 2.22 | 2.22 | 2.23 | 2.24 | 2.26 | 2.28 | 2.33 | 2.44 |
+| fs_hot | 2.11 | 2.12 | 2.13 | 2.14 | 2.16 | 2.19 | 2.25 | 2.40 |
 <!-- end generated trim -->
 
 ![Bitline split at SAE against the trim code](datasheet_split_code.png)

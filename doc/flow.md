@@ -95,7 +95,7 @@ attribute from the netlist but reads its value as an integer, and stops at `link
 run, and the flow then holds all 33 named cells dont_touch from floorplan to the end. The figure
 `delay_cells` walks back from `latch_gate`'s B pin through cells named `delay_N` of
 `sky130_fd_sc_hd__clkdlybuf4s50_1` in the final netlist, so a chain cell removed, resized, renamed or
-bypassed shortens it. The project row `flow_delay_cells` holds it at exactly 3, the RTL's count.
+bypassed shortens it. The project row `flow_delay_cells` holds it at exactly 2, the RTL's count.
 
 ## Results
 
@@ -123,9 +123,12 @@ Every other setup check has more than 15 ns of slack, because the paths that the
 rests on are short against the 50 ns cycle.
 
 The table above is from the logic with three `dlygate4sd3_1` in the guard chain and a `buf_4` on
-`wr_en`. With three `clkdlybuf4s50_1` and a `buf_8` (the flow bench in the CI run of 7724f88)
-the flow gave 0.698 ns of setup slack and 0.655 ns of hold slack, 0
-routing violations and 3 delay cells.
+`wr_en`. The logic now has two `clkdlybuf4s50_1` in the chain, an `or2_2` latch gate, `buf_4`
+drivers on `pre_n` and `wr_en` and an `and4_2` wordline gate. Its flow, run by `make build` in
+the clean clone of the CI check of 0850117, gave 0.703 ns of setup slack (0.956 ns slow) and
+0.523 ns of hold slack (0.784 ns fast), 0 routing violations after the last detailed routing
+iteration (6 after the first), 0 antenna violations, 2 delay cells, 40 cells, 545.5 um2 of cell
+area and 1576.5 um2 of core on a 43.9 by 43.9 um die.
 
 ## The routed netlist in the macro bench
 

@@ -180,3 +180,13 @@ the most was not found. The CI run of 7724f88 on a clean clone took 45.8 minutes
 about 25 minutes before. The crossings were run on the same machine during its last 11 minutes,
 which slowed the faults: an earlier full run of the same design took 1506 s and 480 s for them.
 The macro bench is the critical path, with the planted faults after it.
+
+## With the logic's kit cells extracted
+
+Every bench that holds the logic now simulates its kit cells from C-only extractions of the kit's
+layouts. In the CI run of 0850117 the macro bench took 837 s at tt, 962 s at ss_cold, 825 s at
+ff_hot, 933 s at sf_cold and 781 s at fs_hot (start of the deck to the end of its log, six
+macro-sized runs at once), and the whole check on a clean clone took 44.4 minutes of wall time on
+8 cores (`make test` 2658 s: the simulation rows 1766 s and the planted faults 657 s), still past
+the 30-minute aim.
+
