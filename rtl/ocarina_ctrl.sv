@@ -66,9 +66,9 @@ module ocarina_ctrl (
     // falling at ss_cold with the cells' own parasitics, bring the precharge back 0.59 to 1.34 ns
     // after the last wordline or write driver turns off (macro bench), and early enough in the
     // least CLK low for the bitlines and latch nodes to recover before the next edge; with a
-    // third cell a read after an opposite read failed at ss_cold. dlygate4sd3_1 has the same delay, but its 0.42/0.5
-    // hvt pull-ups fall in a model bin with negative ss parameters, where each cell leaked 38 nA
-    // at ss -20 C.
+    // third cell a read after an opposite read failed at ss_cold. dlygate4sd3_1 has the same
+    // delay, but its 0.42/0.5 hvt pull-ups fall in a model bin with negative ss parameters, where
+    // each cell leaked 38 nA at ss -20 C.
     (* keep, dont_touch = "true" *)
     sky130_fd_sc_hd__clkdlybuf4s50_1 delay_0 (.A(act), .X(act_chain));
 
@@ -85,8 +85,8 @@ module ocarina_ctrl (
     // The CLK pin drives this gate directly, so no clock buffer sits in the read access path. In
     // a write the wordline waits for wr_en, so the driven bitline is already falling when the
     // cell opens. A wordline that rose with wr_en let the cell pull the undriven bitline down by
-    // 670 mV at tt before it flipped, and restoring that charge in all 16 columns was about
-    // 0.4 pJ of every write.
+    // 670 mV at tt before it flipped, and restoring that charge in all 16 columns took about
+    // 0.9 pJ of every write.
     (* keep, dont_touch = "true" *)
     sky130_fd_sc_hd__or2_1 access_go_gate (.A(rd), .B(wr_en), .X(access_go));
 

@@ -41,8 +41,9 @@ CELL_PFET_L = 0.25
 # width because it now drives the wordline stop and the sense wait as well as the sae driver.
 # Widths, then the pull-up's length.
 DETECTOR = (0.84, 3.36, SENSE_PFET_L)
-# Two fingers drive SAE. Four drew 0.4 pJ a read cycle more on sae and det_b for about 40 ps less
-# read access at tt, and the later SAE widens the isolation's lead and the latch split.
+# Two fingers drive SAE. Four drew about 0.08 pJ a cycle more on sae and det_b at tt (supply
+# meters on a scratch copy of the macro deck) for about 40 ps less read access, and the later SAE
+# widens the isolation's lead and the latch split.
 SAE_FINGERS = 2
 SAE_STAGES = [(0.42, 0.84, 0.15), (3.81, 7.62, SENSE_PFET_L)]
 
@@ -60,7 +61,7 @@ SENSE_WAIT = [(0.42, 0.84, 0.15), (1.26, 2.52, SENSE_PFET_L)]
 # turns that off. Only the falling edge of stop_n and the rising edge of the kill line are timed.
 STOP_DRIVER = (5.04, 1.68)
 KILL_NFET = 2.52
-# kill line driver, row decoder and replica, each in proportion to its lines
+# kill line driver, row decoder and replica, each in proportion to the kill devices on its lines
 KILL_DRIVER = (0.84, 7.62, SENSE_PFET_L)
 KILL_FINGERS = 2
 REPLICA_KILL_DRIVER = (0.42, 1.9, SENSE_PFET_L)
@@ -84,7 +85,8 @@ GATE_FF_PER_UM = 1.28
 # columns' isolation gates, so iso is at 90% by the time SAE is at 50%. iso falls only once the
 # precharge is back on, so its nfets are small. The 16 columns' isolation gates are most of the
 # load, about 130 fF, and iso switches in every access, so the fingers are as few as keep the lead
-# over SAE: three, where six drew about 0.2 pJ a cycle more on iso, det_n and wr_term_n. The
+# over SAE: three, where six drew about 0.2 pJ a cycle more on iso, det_n and wr_term_n at tt
+# (the same meters). The
 # pull-ups of det_n and wr_term_n are 2.52 um so that iso's falling edge, which waits for det to
 # fall after the replica bitline is restored, leaves the latch nodes time to recover in the least
 # CLK low.
@@ -102,7 +104,8 @@ COLUMN_WORDLINE_FF = 1.21
 # group is a wordline scaled by REPLICA_LINE_SCALE: its row gate, driver, kill device, cells'
 # access gates and route are that share of a wordline's, so every group switches with a
 # wordline's delay and edge whatever its size. At full scale the three groups of the default code
-# drew 0.25 pJ a cycle at tt; half scale keeps the edges and halves that.
+# drew 0.25 pJ a cycle at tt; at half scale, with the replica's kill driver halved too, the
+# replica drew 1.38 pJ a cycle at tt against 1.57 pJ (macro bench and the same meters).
 REPLICA_GROUPS = [("rwl", "vdd", 1), ("rwl1", "en1", 1), ("rwl2", "en2", 2), ("rwl4", "en4", 4)]
 REPLICA_LINE_SCALE = 0.5
 LOAD_CELLS = 8
