@@ -30,7 +30,9 @@ driver to the write hold on a met4 pair at x = -1.565 and +1.565 um, one a side.
 
 Every cell row is bounded by a p-tap on one side and an n-tap on the other, shared with its
 mirrored neighbour, so wells and substrate are tied within 3.1 um everywhere in the array. Each
-periphery block has its own taps.
+periphery block has its own taps. Every p-tap strip stops 0.135 um inside the column's edges while
+its psdm runs to the edges, so psdm encloses the tap by more than the 0.125 um of psd.5a, and the
+p-taps of two columns side by side are 0.27 um apart, the least diff and tap spacing (difftap.3).
 
 Cell
 ----
@@ -118,9 +120,10 @@ Checks
 ------
 
 ``signoff run signoff/ocarina_column.toml --only drc,lvs,pex`` finds no violation in Magic's full
-rules or KLayout's deck, LVS matches, and the extraction is C only. The balance bench
-(``ocarina.measure.balance``) adds up every extracted capacitor on each net, and the coupling of
-sa and of sab to sae and to iso:
+rules or KLayout's deck, LVS matches, and the extraction is C only. The kit's KLayout deck has no
+rule for psdm's enclosure of a tap (psd.5a); the drawing keeps it as described under Floor plan.
+The balance bench (``ocarina.measure.balance``) adds up every extracted capacitor on each net, and
+the coupling of sa and of sab to sae and to iso:
 
 =============  ========
 Net            C

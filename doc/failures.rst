@@ -609,3 +609,13 @@ write about 0.4. Attempts, each on that scratch deck at tt:
 
 An ``or2_1`` for the latch gate closed the input latches too late for the flow's hold repair
 (RSZ-3009 on A[0]); the latch gate is an ``or2_2``.
+
+P-taps not enclosed by psdm at the column's edges
+-------------------------------------------------
+
+The p-tap strips across the array and the periphery ran to the column's edges with their psdm,
+so psdm enclosed each tap by 0 at both ends, against the 0.125 um of psd.5a: 26 misses in a
+KLayout check of that rule, none of them reported by signoff's DRC (Magic's full rules and the
+kit's KLayout deck). Every p-tap now stops 0.135 um inside the edges with its psdm still drawn
+to them. Only the tap layer changed: the extracted devices are the same and no extracted
+capacitor changed by more than 0.2 aF.

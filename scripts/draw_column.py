@@ -120,9 +120,12 @@ def licon_row(canvas, y, x0, x1, pitch=340):
 
 # taps
 
-def ptap_strip(canvas, y, x0=-HALF_WIDTH, x1=HALF_WIDTH):
+def ptap_strip(canvas, y, x0=-HALF_WIDTH + 135, x1=HALF_WIDTH - 135):
+    # the tap stops 0.135 um inside the column's edges so that psdm, drawn to the edges, encloses
+    # it by the 0.125 um of psd.5a, and the taps of two columns side by side are 0.27 um apart
+    # (difftap.3)
     canvas.box("tap", x0, y - 135, x1, y + 135)
-    canvas.box("psdm", x0, y - 270, x1, y + 270)
+    canvas.box("psdm", x0 - 135, y - 270, x1 + 135, y + 270)
     tap_contacts(canvas, y, x0, x1)
 
 
