@@ -542,9 +542,10 @@ current at tt rose to 80.5 uA against 80. ``wr_en`` was then driven by a ``buf_8
 brought the droop to 363 to 654 mV and the supply current at tt to 78.3 uA, both with the
 logic's kit cells from their plain netlists. With the kit cells extracted the droop was 670 mV at
 tt and about 950 mV at ss_cold and ff_hot. The wordline of a write now waits for ``wr_en``, so the
-driven bitline is already falling when the cell opens: 306 to 436 mV. The droop row stands in
-``signoff/pending``: holding the undriven bitline within 100 mV while a cell sinks its read
-current needs a pull-up of about 1 kOhm on it for the whole write.
+driven bitline is already falling when the cell opens: 306 to 436 mV in the CI run of 0850117,
+306 to 435 mV in that of e590e77. The droop row stands in ``signoff/pending``: holding the
+undriven bitline within 100 mV while a cell sinks its read current needs a pull-up of about
+1 kOhm on it for the whole write.
 
 Charge sharing after a read
 ---------------------------

@@ -98,15 +98,15 @@ with a transistor read. `doc/datasheet.md` has every corner's figures, and `sign
 lists what is not met.
 
 <!-- begin generated results: scripts/datasheet.py, do not edit by hand -->
-signoff's own tables of the run of 0850117, `signoff/ocarina.toml` first and then `signoff/ocarina_column.toml`. The worst value is over every corner that a row holds:
+signoff's own tables of the run of e590e77, `signoff/ocarina.toml` first and then `signoff/ocarina_column.toml`. The worst value is over every corner that a row holds:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Checkerboard and inverse written and read back, bits correct, typical corner | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
 | Checkerboard and inverse written and read back, bits correct | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
-| Read access, clock to data out, default trim code | at most 4 | 2.7666 | ns | ss_cold | 1.3048 | 2.7666 | met on the schematic |
+| Read access, clock to data out, default trim code | at most 4 | 2.7634 | ns | ss_cold | 1.3048 | 2.7634 | met on the schematic |
 | Bitline split at sense enable, default trim code | at least 100 | 254.95 | mV | fs_hot | 254.95 | 448.45 | met on the schematic |
-| Sense-amplifier offset sigma, untrimmed, fixed-seed mismatch | at most 12 | 10.105 | mV | ff_hot, sigma of 30 samples | 9.5081 | 10.105 | met on the schematic |
+| Sense-amplifier offset sigma, untrimmed, fixed-seed mismatch | at most 12 | 10.105 | mV | ff_hot, sigma of 30 samples | 9.5082 | 10.105 | met on the schematic |
 | Read static noise margin, global corners without local mismatch | at least 140 | 305.28 | mV | sf_cold temp=85 | 305.28 | 432.23 | met on the schematic |
 | Write trip, highest low-bitline level at which the cell flips | at least 300 | 463.63 | mV | fs_hot temp=85 | 463.63 | 869.62 | met on the schematic |
 | Average supply current of macro and logic, 20 MHz, alternating checkerboard reads and writes | at most 80 | 78.193 | uA | tt | 78.193 | 78.193 | met on the schematic |
@@ -117,7 +117,7 @@ signoff's own tables of the run of 0850117, `signoff/ocarina.toml` first and the
 | Stock flow, worst hold slack at the slow and fast corners with 5% derate | at least 0 | 0.5232 | ns | tt | 0.5232 | 0.5232 | met |
 | Stock flow, routing and DRC violations after detailed routing | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | Array standby leakage, fast corner, 85 C, 1.98 V | at most 400 | 101.39 | nA | ff_hot | 101.39 | 101.39 | met on the schematic (stretch) |
-| Read access, clock to data out, default trim code, stretch | at most 3 | 2.7666 | ns | ss_cold | 1.3048 | 2.7666 | met on the schematic (stretch) |
+| Read access, clock to data out, default trim code, stretch | at most 3 | 2.7634 | ns | ss_cold | 1.3048 | 2.7634 | met on the schematic (stretch) |
 | Sense-amplifier offset without mismatch, column with its bitlines pulled apart by charge | at least -2, at most 2 | -0.72696 | mV | ff_hot | -0.72696 | -0.44258 | met on the schematic |
 | Array standby leakage, the 16 columns and the replica, deselected, fast corner, 85 C, 1.98 V | at most 400 | 101.39 | nA | ff_hot | 101.39 | 101.39 | met on the schematic |
 | Macro standby current, deselected with the periphery powered, fast corner, 85 C, 1.98 V | at most 2000 | 118.69 | nA | ff_hot | 118.69 | 118.69 | met on the schematic |
@@ -125,20 +125,20 @@ signoff's own tables of the run of 0850117, `signoff/ocarina.toml` first and the
 | Precharge off ahead of the first wordline or write-driver rise, least over all accesses | at least 50 | 296.04 | ps | ff_hot | 296.04 | 657.59 | met on the schematic |
 | Precharge on after the last wordline or write-driver fall, least over all accesses | at least 50 | 591.03 | ps | ff_hot | 591.03 | 1341.8 | met on the schematic |
 | Low bitline's lowest point below the supply within its read, worst read and column | at most 900 | 439.31 | mV | ff_hot | 334.13 | 439.31 | met on the schematic |
-| Undriven bitline's lowest point below the supply while wr_en is high, worst write and column | at most 100 | 435.5 | mV | tt | 305.98 | 435.5 | missed on the schematic |
+| Undriven bitline's lowest point below the supply while wr_en is high, worst write and column | at most 100 | 435.34 | mV | tt | 305.95 | 435.34 | missed on the schematic |
 | Bits read correctly with CLK at its least high and low times, reads after writes and after opposite reads | at least 96, at most 96 | 96 | bits | tt | 96 | 96 | met on the schematic |
-| Smallest rise of the bitline split at SAE from one trim code to the next | at least 1 | 11.016 | mV | fs_hot | 11.016 | 15.278 | met on the schematic |
-| Detector trip to SAE less the replica wordline's lead, the smaller of codes 0 and 7 | at least 1 | 202.57 | ps | ff_hot | 202.57 | 436.59 | met on the schematic |
+| Smallest rise of the bitline split at SAE from one trim code to the next | at least 1 | 11.017 | mV | fs_hot | 11.017 | 15.278 | met on the schematic |
+| Detector trip to SAE less the replica wordline's lead, the smaller of codes 0 and 7 | at least 1 | 202.57 | ps | ff_hot | 202.57 | 436.6 | met on the schematic |
 | Bitline split at SAE at the default trim code | at least 150, at most 500 | 398.74 | mV | ff_hot | 266.9 | 398.74 | met on the schematic |
 | Bitline split at SAE at trim code 0, the earliest sense | at least 92 | 183.41 | mV | fs_hot | 183.41 | 271.29 | met on the schematic |
-| Split between the latch nodes as the tail starts to conduct, default trim code | at least 60 | 238.26 | mV | fs_hot | 238.26 | 285.87 | met on the schematic |
+| Split between the latch nodes as the tail starts to conduct, default trim code | at least 60 | 238.26 | mV | fs_hot | 238.26 | 285.88 | met on the schematic |
 | SAE at 50% less iso at 90% in read 10, least over the eight trim codes | at least 0 | 75.5 | ps | ff_hot | 75.5 | 168.9 | met on the schematic |
 | Peak of SAE while a write is held for 100 us | at most 180 | 0.12837 | mV | ff_hot | 0.051093 | 0.12837 | met on the schematic |
-| Change of Q from its last read while a write is held for 100 us | at most 180 | 0.0010658 | mV | ff_hot | 0.00038181 | 0.0010658 | met on the schematic |
-| Block supply current of a write held for 100 us, less the same blocks deselected | at most 100 | 33.959 | nA | ff_hot | -0.011888 | 33.959 | met on the schematic |
+| Change of Q from its last read while a write is held for 100 us | at most 180 | 0.0010658 | mV | ff_hot | 0.00038184 | 0.0010658 | met on the schematic |
+| Block supply current of a write held for 100 us, less the same blocks deselected | at most 100 | 33.959 | nA | ff_hot | -0.011883 | 33.959 | met on the schematic |
 | Drain currents of two identical nfet_01v8 at the same bias, difference in a mismatch sample | at least 0.1 | 3.6054 | % | tt sample 10 | 3.6054 | 102.91 | met |
 | Named clkdlybuf4s50_1 cells between act and the latch gate in the routed netlist | at least 2, at most 2 | 2 | cells | tt | 2 | 2 | met |
-| Smallest rise of the model's split at SAE from one trim code to the next | at least 1 | 10.287 | mV | fs_hot | 10.287 | 13.125 | met on the schematic |
+| Smallest rise of the model's split at SAE from one trim code to the next | at least 1 | 10.286 | mV | fs_hot | 10.286 | 13.125 | met on the schematic |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -176,7 +176,7 @@ SAE between read 1 and read 10 after the supply ramp, and between the read after
 and the settled read at that code.
 
 <!-- begin generated replica timing: scripts/datasheet.py, do not edit by hand -->
-Read 10 after the supply ramp, replica bench on the extracted column (signoff run of 0850117):
+Read 10 after the supply ramp, replica bench on the extracted column (signoff run of e590e77):
 
 | Corner | Code | t_lead (ps) | t_rep (ps) | t_det (ps) | Bitline split (mV) | Latch split (mV) | Read swing (mV) |
 |---|---|---|---|---|---|---|---|
@@ -185,7 +185,7 @@ Read 10 after the supply ramp, replica bench on the extracted column (signoff ru
 | tt | 7 | 121 | 195 | 453 | 909 | 611 | 860 |
 | ss_cold | 0 | 160 | 93 | 596 | 226 | 196 | 258 |
 | ss_cold | 4 | 162 | 129 | 613 | 334 | 277 | 337 |
-| ss_cold | 7 | 167 | 291 | 697 | 1017 | 498 | 999 |
+| ss_cold | 7 | 167 | 291 | 697 | 1016 | 498 | 1000 |
 | ff_hot | 0 | 96 | 34 | 298 | 271 | 197 | 448 |
 | ff_hot | 4 | 97 | 55 | 305 | 399 | 286 | 448 |
 | ff_hot | 7 | 99 | 149 | 330 | 920 | 640 | 839 |
@@ -199,10 +199,10 @@ Read 10 after the supply ramp, replica bench on the extracted column (signoff ru
 | Corner | C_BL (fF) | C_RBL (fF) | m | Smallest split step (mV) | t_det - t_lead, codes 0 and 7 (ps) | iso lead (ps) | Drift (ps) |
 |---|---|---|---|---|---|---|---|
 | tt | 45.4 | 16.5 | 0.36 | 14.7 | 279.9 | 108.2 | 3.0 |
-| ss_cold | 46.9 | 15.4 | 0.33 | 12.3 | 436.6 | 168.9 | 4.9 |
+| ss_cold | 46.9 | 15.4 | 0.33 | 12.2 | 436.6 | 168.9 | 4.9 |
 | ff_hot | 44.1 | 16.2 | 0.37 | 15.3 | 202.6 | 75.5 | 2.1 |
 | sf_cold | 44.2 | 14.5 | 0.33 | 14.1 | 331.4 | 107.6 | 2.9 |
-| fs_hot | 47.5 | 15.7 | 0.33 | 11.0 | 377.8 | 157.9 | 1.9 |
+| fs_hot | 47.5 | 15.6 | 0.33 | 11.0 | 377.8 | 157.9 | 1.9 |
 <!-- end generated replica timing -->
 
 ## Building and signing off

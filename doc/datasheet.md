@@ -85,22 +85,22 @@ idle clock. Reset clears Q to 0 and stops any access in progress.
 ## Timing
 
 <!-- begin generated timing: scripts/datasheet.py, do not edit by hand -->
-CLK must stay high for at least 3.0 ns and low for at least 5.0 ns, over the whole supply, temperature and process range. The phases bench runs the whole macro with the extracted column and the logic's extracted kit cells at exactly those times at each corner: an idle cycle, writes of both data into two words, a read after a write, and reads after reads of opposite data in the same columns. The lowest bitline is the lower of bl and blb over the 16 columns at each rising edge of CLK, the restore runs from precharge turning on to the lowest bitline coming within 50 mV of the supply (signoff run of 0850117):
+CLK must stay high for at least 3.0 ns and low for at least 5.0 ns, over the whole supply, temperature and process range. The phases bench runs the whole macro with the extracted column and the logic's extracted kit cells at exactly those times at each corner: an idle cycle, writes of both data into two words, a read after a write, and reads after reads of opposite data in the same columns. The lowest bitline is the lower of bl and blb over the 16 columns at each rising edge of CLK, the restore runs from precharge turning on to the lowest bitline coming within 50 mV of the supply (signoff run of e590e77):
 
 | Corner | Bits correct | Lowest bitline at an edge, below the supply (mV) | Longest restore (ns) | Accesses not restored by the next edge |
 |---|---|---|---|---|
 | tt | 96 of 96 | 0 | 0.64 | 0 |
 | ss_cold | 96 of 96 | 115 | 0.83 | 0 |
 | ff_hot | 96 of 96 | 0 | 0.55 | 0 |
-| sf_cold | 96 of 96 | 18 | 0.79 | 0 |
+| sf_cold | 96 of 96 | 16 | 0.79 | 0 |
 | fs_hot | 96 of 96 | 1 | 0.62 | 0 |
 
-A read needs CLK high until SAE has risen, and a write until the cell has flipped; in a write the wordline waits for wr_en, which the model's sums below leave out. CLK low must bring precharge back through the logic's delay chain, restore the bitlines and the replica bitline, and let SAE fall before the next rising edge. The sums of the model's table below, from the model bench's block runs (signoff run of 0850117), show how much of each phase those paths use, with no margin:
+A read needs CLK high until SAE has risen, and a write until the cell has flipped; in a write the wordline waits for wr_en, which the model's sums below leave out. CLK low must bring precharge back through the logic's delay chain, restore the bitlines and the replica bitline, and let SAE fall before the next rising edge. The sums of the model's table below, from the model bench's block runs (signoff run of e590e77), show how much of each phase those paths use, with no margin:
 
 | Corner | CLK high, read, code 4 (ns) | CLK high, read, code 7 (ns) | CLK high, write (ns) | CLK low (ns) |
 |---|---|---|---|---|
 | tt | 1.19 | 1.35 | 0.94 | 2.14 |
-| ss_cold | 1.87 | 2.12 | 1.46 | 3.49 |
+| ss_cold | 1.87 | 2.12 | 1.46 | 3.50 |
 | ff_hot | 0.89 | 1.01 | 0.71 | 1.60 |
 | sf_cold | 1.52 | 1.70 | 1.21 | 3.12 |
 | fs_hot | 1.55 | 1.79 | 1.22 | 2.57 |
@@ -111,15 +111,15 @@ The inputs A, D, CEN and WEN must be held for 1 ns after CLK rises. The input la
 ## Read path and energy
 
 <!-- begin generated transistors: scripts/datasheet.py, do not edit by hand -->
-The whole macro on transistors with the extracted column and the logic's kit cells extracted from the kit's layouts (macro bench, signoff run of 0850117), at the default code and 20 MHz. The read access is the worst of the 32 reads of the pattern, from CLK to Q at half the supply, and the split is the worst column's bitline split at SAE. The stage delays are those of that read. The read swing is the low bitline's lowest point below the supply in any read, the wordline's fall is taken after SAE in the worst read, and the write droop is the undriven bitline's lowest point below the supply in any write. The supply current is the average over 32 alternating reads and writes of the checkerboard, and the specification holds it at tt only.
+The whole macro on transistors with the extracted column and the logic's kit cells extracted from the kit's layouts (macro bench, signoff run of e590e77), at the default code and 20 MHz. The read access is the worst of the 32 reads of the pattern, from CLK to Q at half the supply, and the split is the worst column's bitline split at SAE. The stage delays are those of that read. The read swing is the low bitline's lowest point below the supply in any read, the wordline's fall is taken after SAE in the worst read, and the write droop is the undriven bitline's lowest point below the supply in any write. The supply current is the average over 32 alternating reads and writes of the checkerboard, and the specification holds it at tt only.
 
 | Corner | Read access (ns) | CLK to wl_en | wl_en to WL | RWL to RBL trip | RBL trip to SAE | SAE to Q | Split (mV) | Read swing (mV) | WL fall after SAE (ps) | Write droop (mV) | Supply current (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.76 | 0.36 | 0.52 | 0.07 | 0.42 | 0.53 | 317 | 353 | -181 | 436 | 78.2 |
-| ss_cold | 2.77 | 0.60 | 0.76 | 0.11 | 0.64 | 0.81 | 386 | 395 | -287 | 382 | 68.6 |
-| ff_hot | 1.30 | 0.27 | 0.38 | 0.05 | 0.31 | 0.37 | 448 | 439 | -124 | 435 | 92.8 |
+| tt | 1.76 | 0.36 | 0.52 | 0.07 | 0.42 | 0.53 | 317 | 353 | -181 | 435 | 78.2 |
+| ss_cold | 2.76 | 0.60 | 0.76 | 0.11 | 0.64 | 0.81 | 386 | 395 | -287 | 382 | 68.6 |
+| ff_hot | 1.30 | 0.27 | 0.38 | 0.05 | 0.31 | 0.37 | 448 | 439 | -124 | 430 | 92.8 |
 | sf_cold | 2.35 | 0.47 | 0.69 | 0.07 | 0.54 | 0.74 | 303 | 412 | -223 | 306 | 66.4 |
-| fs_hot | 2.27 | 0.47 | 0.64 | 0.11 | 0.54 | 0.65 | 255 | 334 | -237 | 331 | 72.6 |
+| fs_hot | 2.27 | 0.47 | 0.64 | 0.11 | 0.54 | 0.65 | 255 | 334 | -237 | 333 | 72.6 |
 
 Energy a cycle by supply branch, averaged over the same alternating reads and writes (pJ). The columns' branch holds the precharge, write drivers, sense and output latches, and the array's the cells. The logic's branch includes its kit cells' own junctions and wiring.
 
@@ -131,7 +131,7 @@ Energy a cycle by supply branch, averaged over the same alternating reads and wr
 | sf_cold | 0.05 | 1.84 | 1.06 | 0.57 | 1.85 | 5.38 |
 | fs_hot | 0.10 | 2.05 | 1.14 | 0.60 | 1.98 | 5.88 |
 
-Current at rest (nA). Deselected with CLK low after a reset, the standby bench takes the whole macro's current and the array's (the 16 columns and the replica) once it has settled. The hold bench holds one column, the replica and the row decoder, and measures their current deselected and then over the last 50 us of a write held for 100 us with CLK high (signoff run of 0850117, extracted column):
+Current at rest (nA). Deselected with CLK low after a reset, the standby bench takes the whole macro's current and the array's (the 16 columns and the replica) once it has settled. The hold bench holds one column, the replica and the row decoder, and measures their current deselected and then over the last 50 us of a write held for 100 us with CLK high (signoff run of e590e77, extracted column):
 
 | Corner | Cells | Array | Macro | Hold deck, deselected | Hold deck, held write | Held-write excess |
 |---|---|---|---|---|---|---|
@@ -145,7 +145,7 @@ Current at rest (nA). Deselected with CLK low after a reset, the standby bench t
 ## Bit cell and sense amplifier
 
 <!-- begin generated cell: scripts/datasheet.py, do not edit by hand -->
-Read static noise margin and write trip of the bit cell's schematic at -20 and 85 C at each corner, without local mismatch (snm and write benches, signoff run of 0850117). The write trip is the highest level of the low bitline at which the cell flips.
+Read static noise margin and write trip of the bit cell's schematic at -20 and 85 C at each corner, without local mismatch (snm and write benches, signoff run of e590e77). The write trip is the highest level of the low bitline at which the cell flips.
 
 | Corner | Read SNM, -20 C (mV) | Read SNM, 85 C (mV) | Write trip, -20 C (mV) | Write trip, 85 C (mV) |
 |---|---|---|---|---|
@@ -155,7 +155,7 @@ Read static noise margin and write trip of the bit cell's schematic at -20 and 8
 | sf_cold | 326 | 305 | 721 | 708 |
 | fs_hot | 432 | 416 | 480 | 464 |
 
-Sense-amplifier offset of the extracted column, with the bitlines pulled apart by charge and a bisection on that split (offset bench, signoff run of 0850117). Sigma is over the fixed-seed mismatch samples, with n - 1; the nominal offset is the same bench without mismatch. The trim does not act on the offset.
+Sense-amplifier offset of the extracted column, with the bitlines pulled apart by charge and a bisection on that split (offset bench, signoff run of e590e77). Sigma is over the fixed-seed mismatch samples, with n - 1; the nominal offset is the same bench without mismatch. The trim does not act on the offset.
 
 | Corner | Sigma (mV) | Mean (mV) | Samples | Without mismatch (mV) |
 |---|---|---|---|---|
@@ -195,24 +195,24 @@ its CPU budget, which put the same read 4.4% late at tt (`doc/model.md`), so the
 figure is the one to design against.
 
 <!-- begin generated model: scripts/datasheet.py, do not edit by hand -->
-Read access at the default code (model bench, signoff run of 0850117). The transistor read is the whole macro with the extracted column, two reads that change every bit of Q, and the access is the slower of them:
+Read access at the default code (model bench, signoff run of e590e77). The transistor read is the whole macro with the extracted column, two reads that change every bit of Q, and the access is the slower of them:
 
 | Corner | Model (ns) | Transistors (ns) | Error (%) |
 |---|---|---|---|
 | tt | 1.691 | 1.695 | 0.2 |
 | ss_cold | 2.664 | 2.673 | 0.3 |
 | ff_hot | 1.248 | 1.248 | 0.0 |
-| sf_cold | 2.259 | 2.263 | 0.2 |
+| sf_cold | 2.257 | 2.266 | 0.4 |
 | fs_hot | 2.162 | 2.173 | 0.5 |
 
-Bitline split at SAE for each code, the model's against the replica bench's transistors (mV, model / transistors, the same signoff run of 0850117):
+Bitline split at SAE for each code, the model's against the replica bench's transistors (mV, model / transistors, the same signoff run of e590e77):
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 |
 |---|---|---|---|---|---|---|---|---|
 | tt | 930 / 241 | 942 / 255 | 963 / 279 | 985 / 305 | 1028 / 356 | 1084 / 420 | 1192 / 547 | 1473 / 909 |
-| ss_cold | 984 / 226 | 995 / 238 | 1015 / 260 | 1037 / 284 | 1079 / 334 | 1133 / 398 | 1240 / 541 | 1529 / 1017 |
+| ss_cold | 984 / 226 | 995 / 238 | 1015 / 260 | 1037 / 284 | 1079 / 334 | 1133 / 398 | 1240 / 541 | 1529 / 1016 |
 | ff_hot | 898 / 271 | 911 / 287 | 933 / 314 | 956 / 344 | 1001 / 399 | 1055 / 466 | 1165 / 595 | 1444 / 920 |
-| sf_cold | 1109 / 243 | 1120 / 257 | 1143 / 287 | 1167 / 319 | 1217 / 385 | 1277 / 471 | 1396 / 667 | 1701 / 1203 |
+| sf_cold | 1109 / 243 | 1120 / 257 | 1143 / 287 | 1167 / 319 | 1218 / 385 | 1277 / 471 | 1396 / 667 | 1701 / 1203 |
 | fs_hot | 714 / 183 | 724 / 194 | 741 / 212 | 760 / 233 | 793 / 267 | 837 / 314 | 924 / 404 | 1156 / 652 |
 <!-- end generated model -->
 
@@ -226,36 +226,36 @@ the split at the latch nodes, which is what the latch resolves, beside the bitli
 from the replica bench on transistors.
 
 <!-- begin generated trim: scripts/datasheet.py, do not edit by hand -->
-Split at the latch nodes and on the bitlines (mV, latch / bitline), replica bench on transistors with the extracted column, read 10 after the supply ramp (signoff run of 0850117). The latch split is taken where SAE reaches 30% of the supply and the tail begins to conduct, and it is what the latch resolves:
+Split at the latch nodes and on the bitlines (mV, latch / bitline), replica bench on transistors with the extracted column, read 10 after the supply ramp (signoff run of e590e77). The latch split is taken where SAE reaches 30% of the supply and the tail begins to conduct, and it is what the latch resolves:
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 |
 |---|---|---|---|---|---|---|---|---|
 | tt | 195 / 241 | 206 / 255 | 225 / 279 | 245 / 305 | 283 / 356 | 330 / 420 | 419 / 547 | 611 / 909 |
-| ss_cold | 196 / 226 | 205 / 238 | 222 / 260 | 241 / 284 | 277 / 334 | 321 / 398 | 396 / 541 | 498 / 1017 |
+| ss_cold | 196 / 226 | 205 / 238 | 222 / 260 | 241 / 284 | 277 / 334 | 321 / 398 | 396 / 541 | 498 / 1016 |
 | ff_hot | 197 / 271 | 207 / 287 | 227 / 314 | 247 / 344 | 286 / 399 | 333 / 466 | 424 / 595 | 640 / 920 |
 | sf_cold | 186 / 243 | 195 / 257 | 213 / 287 | 231 / 319 | 266 / 385 | 305 / 471 | 364 / 667 | 451 / 1203 |
-| fs_hot | 164 / 183 | 174 / 194 | 190 / 212 | 208 / 233 | 238 / 267 | 279 / 314 | 356 / 404 | 546 / 652 |
+| fs_hot | 164 / 183 | 174 / 194 | 190 / 212 | 208 / 233 | 238 / 267 | 279 / 314 | 357 / 404 | 546 / 652 |
 
 No code has a latch split under 72 mV at any corner, so the procedure bars none. The least latch split at code 0 is 164 mV (fs_hot), 13.7 offset sigmas at the 12 mV limit.
 
-Read swing for each code, the low bitline's lowest point below the supply in the same read (mV, replica bench, signoff run of 0850117):
+Read swing for each code, the low bitline's lowest point below the supply in the same read (mV, replica bench, signoff run of e590e77):
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 |
 |---|---|---|---|---|---|---|---|---|
 | tt | 355 | 355 | 354 | 355 | 355 | 392 | 513 | 860 |
-| ss_cold | 258 | 258 | 261 | 286 | 337 | 402 | 540 | 999 |
+| ss_cold | 258 | 258 | 261 | 286 | 337 | 401 | 540 | 1000 |
 | ff_hot | 448 | 448 | 448 | 448 | 448 | 448 | 500 | 839 |
 | sf_cold | 250 | 253 | 283 | 313 | 376 | 457 | 642 | 1181 |
-| fs_hot | 334 | 335 | 334 | 334 | 334 | 334 | 386 | 633 |
+| fs_hot | 334 | 335 | 334 | 334 | 334 | 334 | 387 | 633 |
 
-Read access (ns) for each code, from the model (model bench, signoff run of 0850117):
+Read access (ns) for each code, from the model (model bench, signoff run of e590e77):
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 4 | Code 5 | Code 6 | Code 7 |
 |---|---|---|---|---|---|---|---|---|
 | tt | 1.65 | 1.66 | 1.67 | 1.68 | 1.69 | 1.71 | 1.75 | 1.85 |
 | ss_cold | 2.61 | 2.62 | 2.63 | 2.64 | 2.66 | 2.70 | 2.75 | 2.91 |
 | ff_hot | 1.22 | 1.22 | 1.23 | 1.24 | 1.25 | 1.26 | 1.29 | 1.37 |
-| sf_cold | 2.22 | 2.22 | 2.23 | 2.24 | 2.26 | 2.28 | 2.33 | 2.44 |
+| sf_cold | 2.22 | 2.22 | 2.23 | 2.24 | 2.26 | 2.28 | 2.32 | 2.43 |
 | fs_hot | 2.11 | 2.12 | 2.13 | 2.14 | 2.16 | 2.19 | 2.25 | 2.40 |
 <!-- end generated trim -->
 
